@@ -1,0 +1,60 @@
+* match: ratio error of the matched primitives after extraction
+
+* Sweep a common base voltage; every collector sits at the supply
+Vb b 0 0.75
+Vc c 0 {vdd}
+
+* Lone leaf, the reference of the input transistor
+Vc_leaf c c_leaf 0
+Xleaf c_leaf b 0 0 leaf_npn13G2_nx1
+
+* Pair 4 + 4
+Vca_4x4 c ca_4x4 0
+Vcb_4x4 c cb_4x4 0
+Xp4x4 ca_4x4 b cb_4x4 b 0 0 hbt_pair_4x4
+
+* Pair 1:8
+Vca_1x8 c ca_1x8 0
+Vcb_1x8 c cb_1x8 0
+Xp1x8 ca_1x8 b cb_1x8 b 0 0 hbt_pair_1x8
+
+* Input transistor, 16 units in parallel
+Vc_q1 c c_q1 0
+Xq1 c_q1 b 0 0 hbt_pair_q1
+
+.control
+dc Vb 0.55 0.95 0.0005
+
+* Currents per emitter unit
+let unit_leaf = i(Vc_leaf)
+let unit_a_4x4 = i(Vca_4x4) / 4
+let unit_b_4x4 = i(Vcb_4x4) / 4
+let unit_a_1x8 = i(Vca_1x8) / 1
+let unit_b_1x8 = i(Vcb_1x8) / 8
+let unit_q1 = i(Vc_q1) / 16
+
+* Find the base voltage of 10 uA per unit in group B, or in the lone leaf
+meas dc vbe_4x4 when unit_b_4x4 = 10u
+meas dc vbe_1x8 when unit_b_1x8 = 10u
+meas dc vbe_leaf when unit_leaf = 10u
+
+* Read the other group at that voltage
+meas dc a_4x4 find unit_a_4x4 at = vbe_4x4
+meas dc a_1x8 find unit_a_1x8 at = vbe_1x8
+meas dc a_q1 find unit_q1 at = vbe_leaf
+
+* Print each ratio error against its drawn ratio
+let error_4x4 = abs(a_4x4 / 10u - 1) * 100
+let error_1x8 = abs(a_1x8 / 10u - 1) * 100
+let error_q1 = abs(a_q1 / 10u - 1) * 100
+echo "hbt_pair_4x4_vbe = $&vbe_4x4"
+echo "hbt_pair_4x4_ratio_error = $&error_4x4"
+echo "hbt_pair_ratio_error = $&error_4x4"
+echo "hbt_pair_1x8_vbe = $&vbe_1x8"
+echo "hbt_pair_1x8_ratio_error = $&error_1x8"
+echo "hbt_pair_ratio_error = $&error_1x8"
+echo "hbt_pair_q1_vbe = $&vbe_leaf"
+echo "hbt_pair_q1_ratio_error = $&error_q1"
+echo "hbt_pair_ratio_error = $&error_q1"
+.endc
+.end

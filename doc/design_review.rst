@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan in *latisk architecture* was reviewed once, before any design work began, for ordinary operation, for limits and mode changes, and for budgets. Each finding came with a failing case, and the plan was fixed before the project started. The table below keeps each finding of *Design review of the architecture* with the project's test or run that covers it and its status today. When the architecture changes later, the changed plan goes through the same review and its findings are added here.
+
+The figures in the failing cases and fixes are the review's own. They come from small ngspice decks of the schematic core that are not part of the project. A figure from the project's own runs goes into the status column, with the run that made it, once that run exists.
+
+A status of open means that the covering part is not built yet. In progress means that it is being built now.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 23 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - The 1:15 PMOS load mirror copies the reference device's noise into A. ENC was 1,029 e- (tt), 873 e- (slow_cold) and 1,233 e- (fast_hot) against the 800 e- limit. A longer load (L = 2 µm) still gave 736 e- at fast_hot and fell into triode at slow_cold.
+     - high
+     - An RC low-pass on the load's gate, made of an rppd resistor and a capacitor to VDD, with its corner at or below 100 kHz. With 1 MΩ and 2 pF, ENC was 527, 486 and 583 e-. The load is sized from ``.noise`` with each device's contribution printed, and it stays saturated at slow_cold.
+     - The noise testbench at the three corners, printing each device's contribution, with the unfiltered load kept as a listed comparison. The load's contribution is checked once by hand against (N+1)·4kTγ·g_m.
+     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+   * - 2
+     - Only npn13G2 writes terminal texts (C, B and E on 63/0). The nmos, pmos, rppd and cmim PCells name none, and the MOS gate sits on GatPoly, so the pin tables would be empty and no primitive could be strapped.
+     - high
+     - Each device has a terminal rule taken from the geometry its PCell draws. The leaf script fails when a model terminal has no shape, or when a MOS has fewer than ng + 1 source and drain strips.
+     - A leaf test for each PCell, with a deleted terminal and a garbled case that must both fail. Each leaf is also a case of the primitive matrix, so LVS confirms its rule.
+     - In progress for npn13G2 only. ``leaf/pcell.py`` is being built with its tests, in which a deleted terminal and a garbled case must fail. The nmos, pmos, rppd and cmim leaves come later with their own tests, and the LVS confirmation comes with the primitive matrix (``plan:matrix``).
+   * - 3
+     - The pmos PCell draws NWell and p+ Activ but no n+ tap, and the plan's only tie was the ptap ring. Every PMOS bulk extracted as a floating well, so LVS would fail for the load, the reference and the trim switches.
+     - high
+     - Every primitive that holds PMOS draws its own n+ tap in the NWell, at least 1 µm wide (NBL.a), and ties it to a well port.
+     - A PMOS ``mos_mirror`` case in the matrix whose LVS shows the bulk on its well port, and the ``well_tap_removed`` patch, which must fail LVS.
+     - Open. Comes with the PMOS well tap of ``mos_mirror`` (``plan:primitive:mos_mirror``) and its fault (``plan:fault:well_tap_removed``).
+   * - 4
+     - With the filtered load, tripling the input current moved ENC in the review's decks from 527 to 537 e- (tt), 486 to 528 e- (slow_cold) and 583 to 538 e- (fast_hot), because the optimum of ENC against current is flat. An escaped fault fails ``signoff run``, and the plan had no legal place to list it.
+     - high
+     - No design fix. The design is not moved toward the limit to catch the fault. The locked pending list holds ``csa:faults:input_mirror_tripled``, and the measured escape is recorded in this table.
+     - ``signoff run signoff/csa.toml`` with the fault planted, printing the faulted ENC at every corner.
+     - Open. Comes with the fault (``plan:fault:input_mirror_tripled``) and the noise testbench. The measured ENC with the fault at each corner is entered here when the CSA fault is run. The figures in the failing case are the review's, not project runs.
+   * - 5
+     - The shaper's state starts at zero while OUT starts at its rest level. The 121 mV start-up transient still leaves 25 µV at 300 ns, against 55 nV per electron, and taking the maximum over the run gave an ENC near zero, a false pass.
+     - medium
+     - The charge is injected after 20τ, the peak is taken from the level just before the pulse, and the testbench fails unless that level is within 1% of the peak.
+     - The noise testbench prints its pre-pulse level. ENC is compared once with a hand calculation from a known noise source at IN.
+     - Open. Comes with the noise testbench (``plan:csa:bench:noise``).
+   * - 6
+     - The follower's gain is about 0.85, so A swings about 235 mV, not 200 mV. A 10 µm follower with a short sink put OUT at 0.07 to 0.09 V at 200 fC, with an INL of 1.2 to 2.4% at every corner.
+     - high
+     - The follower and its sink are sized so that OUT at 200 fC stays above the sink's saturation voltage at every corner. A 40 µm follower at 0.13 µm with a long sink gave 0.04 to 0.15%.
+     - The linearity testbench at every corner and at the crossing "fast and hot at low supply", printing OUT at rest and at 200 fC.
+     - Open. Comes with the linearity testbench (``plan:csa:bench:linearity``) and the crossings (``plan:csa:crossings``).
+   * - 7
+     - A planner change that drops the row-end dummies removes them from both the GDS and the netlist. LVS drops shorted dummies anyway, so neither LVS nor a check built on the plan would fail.
+     - medium
+     - ``rules/dummies.py`` takes the expected dummies from the cell's description and the primitive's documented dummy rule, and finds the devices in the GDS by their layers.
+     - The ``dummy_dropped`` patch, a deliberate test bug that removes one end dummy in the planner and must be caught, and a case just past the check's limit.
+     - Open. Comes with the dummy check (``plan:check:dummies``) and its fault (``plan:fault:dummy_dropped``).
+   * - 8
+     - The INL fit began at 10 fC while the row is defined from 0 to 200 fC, so the small-signal end went unjudged.
+     - low
+     - The fit uses 0, 2, 5, 10, 25, 50, 100, 150 and 200 fC.
+     - The linearity testbench prints the charges it used.
+     - Open. Comes with the linearity testbench (``plan:csa:bench:linearity``).
+   * - 9
+     - A ring contact written as its own boundary costs 64 bytes, so the Q1 ring alone at a 0.34 µm pitch takes about 38 KB. The complete CSA came to about 200 KB against the 50 KB limit for each view.
+     - high
+     - Every regular row or grid of cuts, in the tiler and in the leaves, is written as an array reference of a one-cut cell.
+     - The size test on every file in ``build/gds``, ``build/spice`` and ``build/lef``, the complete CSA included.
+     - In progress for the primitive matrix. The cut grids are being written as array references in the tiler and the leaves, together with the size test on every file of the three folders. The complete CSA comes with the CSA layout (``plan:csa:layout``).
+   * - 10
+     - The plan did not name the trim switch device. An NMOS pass switch at A (0.68 to 0.85 V) measured 190 kΩ at tt and 400 MΩ at slow_cold, so the trim would do nothing. A small PMOS alone reached 15 kΩ at the bottom of the swing.
+     - medium
+     - A transmission gate or a PMOS to A and an NMOS to VSS, with on-resistance times group capacitance at or below 0.5 ns at the lowest A of every corner. The trim search clamps its code to 0 to 15.
+     - The linearity testbench at slow_cold at codes 0 and 15.
+     - Open. Comes with the trim switches of the CSA schematic (``plan:csa:schematic``) and the linearity testbench (``plan:csa:bench:linearity``).
+   * - 11
+     - Q1's 16 units need 40 slots of 6.7 × 7.1 µm, and a 25 fF unit needs a 5.47 µm pitch. The corrected total is about 11,900 µm² with the load filter, still under the 20,000 µm² limit.
+     - low
+     - The area budget was recomputed from PCell sizes.
+     - signoff's ``CELL.area_um2`` from LVS, as ``hbt_pair_q1.area_um2`` of the Q1 case now and as ``csa.area_um2`` of the whole CSA later.
+     - Open. The Q1 figure comes with the ``hbt_pair_q1`` case of the primitive matrix (``plan:primitive:hbt_pair``), and the CSA figure with the CSA layout (``plan:csa:layout``).
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Nothing was simulated for them, and their figures are the hand estimates of each case. Each case sets a rule for a part that is not built yet, and *Charge-sensitive amplifier* already describes the CSA with these rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 32 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Status
+   * - 1
+     - Retrimming at every corner hides gain drift. A chip is trimmed at 27 °C and 1.2 V and keeps its static TRIM code at other temperatures and supplies, but the planned testbench picks a new code at each corner.
+     - Each testbench chooses the code with the corner's process models at 27 °C and 1.2 V, and holds that code while it measures at the corner's temperature and supply.
+     - Open. Comes with the step testbench (``plan:csa:bench:step``).
+   * - 2
+     - Output headroom is worst with MOS ss, HBT bcs and 85 °C, where A rests lowest and the follower's Vgs is highest. No run reaches that case at 200 fC, because the crossings table has no slow hot case and the crossings run only the shortest testbench.
+     - Add the crossing with MOS ss, HBT bcs, RES and CAP bcs, 1.14 V and 85 °C, and run the linearity testbench there as well as the shortest testbench.
+     - Open. Comes with the crossings (``plan:csa:crossings``) and the linearity testbench (``plan:csa:bench:linearity``).
+   * - 3
+     - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
+     - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
+     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).

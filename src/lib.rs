@@ -1,0 +1,11 @@
+//! latisk: layout primitives for IHP SG13G2
+
+pub mod compile;
+pub mod describe;
+pub mod geom;
+pub mod layout;
+pub mod leaf;
+pub mod netlist;
+pub mod plan;
+pub mod primitives;
+pub mod rules;

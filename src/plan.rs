@@ -1,0 +1,122 @@
+//! Placement plans
+
+/// What a slot holds
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Role {
+    /// A device of group 0 (A), 1 (B) and so on
+    Group(usize),
+    Dummy,
+}
+
+/// How a leaf sits in its slot
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Orientation {
+    R0,
+    /// Mirrored left to right, about the slot's vertical centre line
+    MirrorY,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Slot {
+    pub role: Role,
+    pub orientation: Orientation,
+}
+
+/// A grid of slots, stored row by row from the bottom row up
+#[derive(Clone, Debug, PartialEq)]
+pub struct Plan {
+    pub rows: usize,
+    pub cols: usize,
+    pub slots: Vec<Slot>,
+}
+
+impl Plan {
+    pub fn new(rows: usize, cols: usize, slots: Vec<Slot>) -> Plan {
+        assert_eq!(slots.len(), rows * cols, "plan of {rows} x {cols} needs as many slots");
+        Plan { rows, cols, slots }
+    }
+
+    pub fn slot(&self, row: usize, col: usize) -> Slot {
+        self.slots[row * self.cols + col]
+    }
+
+    /// Row, column and slot in row-major order
+    pub fn iter(&self) -> impl Iterator<Item = (usize, usize, Slot)> + '_ {
+        self.slots.iter().enumerate().map(|(i, s)| (i / self.cols, i % self.cols, *s))
+    }
+
+    pub fn count(&self, role: Role) -> usize {
+        self.slots.iter().filter(|s| s.role == role).count()
+    }
+
+    /// Centroid of a role as twice the mean (row, column), exact in integers times the count
+    pub fn centroid_sum(&self, role: Role) -> (usize, usize) {
+        self.iter().filter(|(_, _, s)| s.role == role).fold((0, 0), |(r, c), (row, col, _)| (r + row, c + col))
+    }
+
+    /// True when every group has its centroid at one point
+    pub fn common_centroid(&self, groups: usize) -> bool {
+        let counts: Vec<usize> = (0..groups).map(|g| self.count(Role::Group(g))).collect();
+        if counts.contains(&0) {
+            return false;
+        }
+        let sums: Vec<(usize, usize)> = (0..groups).map(|g| self.centroid_sum(Role::Group(g))).collect();
+        (1..groups).all(|g| {
+            sums[g].0 * counts[0] == sums[0].0 * counts[g] && sums[g].1 * counts[0] == sums[0].1 * counts[g]
+        })
+    }
+
+    /// Rows that hold at least one device
+    pub fn active_rows(&self) -> Vec<usize> {
+        (0..self.rows).filter(|&r| (0..self.cols).any(|c| self.slot(r, c).role != Role::Dummy)).collect()
+    }
+
+    /// Columns that hold at least one device
+    pub fn active_cols(&self) -> Vec<usize> {
+        (0..self.cols).filter(|&c| (0..self.rows).any(|r| self.slot(r, c).role != Role::Dummy)).collect()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn plan_of(rows: usize, cols: usize, roles: &str) -> Plan {
+        let slots = roles
+            .chars()
+            .map(|ch| Slot {
+                role: match ch {
+                    'A' => Role::Group(0),
+                    'B' => Role::Group(1),
+                    _ => Role::Dummy,
+                },
+                orientation: Orientation::R0,
+            })
+            .collect();
+        Plan::new(rows, cols, slots)
+    }
+
+    #[test]
+    fn abba_rows_mirrored_share_a_centroid() {
+        assert!(plan_of(2, 4, "ABBABAAB").common_centroid(2));
+    }
+
+    #[test]
+    fn shifted_group_breaks_the_centroid() {
+        assert!(!plan_of(1, 4, "AABB").common_centroid(2));
+        assert!(!plan_of(1, 4, "BBAA").common_centroid(2));
+    }
+
+    #[test]
+    fn empty_group_is_no_centroid() {
+        assert!(!plan_of(1, 3, "BBB").common_centroid(2));
+    }
+
+    #[test]
+    fn active_rows_and_columns_skip_dummies() {
+        let plan = plan_of(3, 3, "DDDDADDDD");
+        assert_eq!(plan.active_rows(), [1]);
+        assert_eq!(plan.active_cols(), [1]);
+        assert_eq!(plan.iter().nth(4).unwrap().2.role, Role::Group(0));
+    }
+}

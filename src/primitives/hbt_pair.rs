@@ -1,0 +1,434 @@
+//! Common-centroid npn13G2 pair
+//!
+//! Two groups A and B of npn13G2 emitter units at a ratio m:n share one emitter net E.
+//! Equal groups are placed ABBA along each row with the next row mirrored (BAAB).
+//! Unequal groups put A on the slots nearest the array's centre, so the smaller group
+//! sits in the middle of the larger one. The planner refuses a size whose groups do
+//! not share one centroid.
+//!
+//! Dummy rule: one dummy unit at each end of every row, and, when there is more than
+//! one row of devices, a full row of dummies above and below. So r rows of c devices
+//! take (c + 2) x (r + 2) slots, and a single row takes (c + 2) x 1. Every terminal of a
+//! dummy is tied to VSS.
+//!
+//! Wiring: each unit's own substrate ring is contacted and covered with Metal1, and the
+//! rings of neighbouring slots abut into one VSS mesh. Each row of devices carries, on
+//! Metal2, an emitter strap through the units' emitter plates, a collector track for each
+//! group above it and a base track for each group below it. Group A reaches its tracks
+//! with Via1 on its own collector and base strips, group B with Metal1 jogs to the outer
+//! tracks. Metal3 verticals gather group A's tracks on the left side and group B's on
+//! the right, and the emitter straps meet Metal3 verticals between the device columns,
+//! which Metal3 bars join at the array's top and bottom edges.
+//! In parallel mode Metal3 bars above and below the array join the two groups' collectors
+//! and bases at the ports C and B, which is the form of the CSA's input transistor.
+
+use super::hbt_unit::HbtUnit;
+use super::{Built, add_leaf, check_ports};
+use crate::describe::{CellDescription, Mode};
+use crate::geom::{METAL1, METAL2, METAL3, Rect, VIA1, VIA2};
+use crate::layout::{Cell, CutGrid, Library};
+use crate::leaf::Leaf;
+use crate::plan::{Orientation, Plan, Role, Slot};
+use crate::rules::{GRID, MN_B, MN_C, MN_E, MN_E_W, V1_A, V1_C, V1_C1, VN_A, VN_B, VN_B1, VN_B1_NR, VN_C1};
+
+/// Metal2 track width, kept below the wide-metal width of Mn.e
+const STRAP_WIDTH: i32 = 300;
+/// Space between neighbouring tracks
+const STRAP_SPACE: i32 = MN_B + 20;
+/// Space from the wide emitter plate to the first tracks (Mn.e)
+const WIDE_CLEARANCE: i32 = MN_E + 10;
+/// Metal1 jog width, kept at or below the wide-metal width of M1.e
+const JOG_WIDTH: i32 = 290;
+/// Metal3 side vertical width, below Mn.e's wide width
+const VERTICAL_WIDTH: i32 = 380;
+const VERTICAL_SPACE: i32 = 300;
+/// Metal3 emitter vertical width
+const EMITTER_WIDTH: i32 = 1000;
+/// Clearance from the slot array to its side verticals and bars
+const SIDE_CLEARANCE: i32 = 300;
+const BAR_WIDTH: i32 = 600;
+
+/// Place groups of m and n units in rows with their dummies
+pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
+    let total = m + n;
+    if m == 0 || n == 0 || rows == 0 || total % rows != 0 {
+        return Err(format!("hbt_pair: {m} + {n} units do not fill {rows} rows"));
+    }
+    let cols = total / rows;
+
+    // Assign the device grid
+    let mut roles = vec![Role::Dummy; total];
+    if m == n {
+        for r in 0..rows {
+            for c in 0..cols {
+                let outer = matches!(c % 4, 0 | 3);
+                roles[r * cols + c] = Role::Group(if outer != (r % 2 == 1) { 0 } else { 1 });
+            }
+        }
+    } else {
+        let mut order: Vec<usize> = (0..total).collect();
+        let distance = |i: usize| {
+            let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
+            let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
+            dr * dr + dc * dc
+        };
+        order.sort_by_key(|&i| (distance(i), i));
+        for (rank, &i) in order.iter().enumerate() {
+            roles[i] = Role::Group(if rank < m { 0 } else { 1 });
+        }
+    }
+
+    // Surround with dummies
+    let ring = if rows > 1 { 1 } else { 0 };
+    let (all_rows, all_cols) = (rows + 2 * ring, cols + 2);
+    let mut slots = Vec::with_capacity(all_rows * all_cols);
+    for r in 0..all_rows {
+        for c in 0..all_cols {
+            let inside = r >= ring && r < rows + ring && c >= 1 && c <= cols;
+            let role = if inside { roles[(r - ring) * cols + c - 1] } else { Role::Dummy };
+            let orientation = if 2 * c + 1 > all_cols { Orientation::MirrorY } else { Orientation::R0 };
+            slots.push(Slot { role, orientation });
+        }
+    }
+    let plan = Plan::new(all_rows, all_cols, slots);
+    if plan.count(Role::Group(0)) != m || plan.count(Role::Group(1)) != n || !plan.common_centroid(2) {
+        return Err(format!("hbt_pair: no common-centroid placement of {m}:{n} in {rows} rows"));
+    }
+    Ok(plan)
+}
+
+/// Metal2 track k of the collectors, in leaf coordinates
+fn collector_track(unit: &HbtUnit, k: i32) -> (i32, i32) {
+    let y0 = unit.emitter_metal2.y1 + WIDE_CLEARANCE + k * (STRAP_WIDTH + STRAP_SPACE);
+    (y0, y0 + STRAP_WIDTH)
+}
+
+/// Metal2 track k of the bases, in leaf coordinates
+fn base_track(unit: &HbtUnit, k: i32) -> (i32, i32) {
+    let y1 = unit.emitter_metal2.y0 - WIDE_CLEARANCE - k * (STRAP_WIDTH + STRAP_SPACE);
+    (y1 - STRAP_WIDTH, y1)
+}
+
+fn via_on(x: i32, y: i32) -> Rect {
+    Rect::centred(x, y, V1_A, V1_A)
+}
+
+/// Reach track k from a strip with a via, through a Metal1 jog beyond the first track
+fn connect(cell: &mut Cell, strip: Rect, track: (i32, i32), k: i32, upward: bool) -> Result<(), String> {
+    let x = strip.centre_x();
+    let (t0, t1) = track;
+    let track_rect = Rect::new(strip.x0, t0, strip.x1, t1);
+    let via = if k == 0 { via_on(x, strip.centre_y()) } else { via_on(x, (t0 + t1) / 2) };
+    if track_rect.enclosure(&via) < MN_C {
+        return Err(format!("hbt_pair: a Via1 at y = {} falls outside its Metal2 track", via.centre_y()));
+    }
+    if k == 0 {
+        if strip.enclosure(&via) < V1_C {
+            return Err("hbt_pair: a terminal strip is too narrow for Via1".to_string());
+        }
+    } else if upward {
+        cell.rect(METAL1, Rect::new(x - JOG_WIDTH / 2, strip.y0, x + JOG_WIDTH / 2, via.y1 + V1_C1));
+    } else {
+        cell.rect(METAL1, Rect::new(x - JOG_WIDTH / 2, via.y0 - V1_C1, x + JOG_WIDTH / 2, strip.y1));
+    }
+    cell.rect(VIA1, via);
+    Ok(())
+}
+
+/// Draw the cell of one role: the leaf, its tie, and the role's own wiring
+fn role_cell(library: &mut Library, unit: &HbtUnit, tie: &str, name: &str, role: Role) -> Result<(), String> {
+    let mut cell = Cell::new(name);
+    cell.place(&unit.leaf, 0, 0, Orientation::R0);
+    cell.place(tie, 0, 0, Orientation::R0);
+    match role {
+        Role::Group(g) => {
+            let k = g as i32;
+            connect(&mut cell, unit.collector, collector_track(unit, k), k, true)?;
+            connect(&mut cell, unit.base, base_track(unit, k), k, false)?;
+        }
+        Role::Dummy => {
+            // Tie collector, base and emitter to the ring
+            let (c, b, e, inner) = (unit.collector, unit.base, unit.emitter_metal1, unit.ring_inner);
+            let half = JOG_WIDTH / 2;
+            cell.rect(METAL1, Rect::new(c.centre_x() - half, c.y1, c.centre_x() + half, inner.y1));
+            cell.rect(METAL1, Rect::new(b.centre_x() - half, inner.y0, b.centre_x() + half, b.y0));
+            cell.rect(METAL1, Rect::new(e.x1, -half, inner.x1, half));
+        }
+    }
+    library.add(cell.finish());
+    Ok(())
+}
+
+/// Nets of the four terminals of a slot's unit
+fn terminal_nets(role: Role, mode: Mode) -> Vec<String> {
+    let names: [&str; 4] = match (role, mode) {
+        (Role::Dummy, _) => ["VSS", "VSS", "VSS", "VSS"],
+        (Role::Group(_), Mode::Parallel) => ["C", "B", "E", "VSS"],
+        (Role::Group(0), Mode::Pair) => ["CA", "BA", "E", "VSS"],
+        (Role::Group(_), Mode::Pair) => ["CB", "BB", "E", "VSS"],
+    };
+    names.iter().map(|s| s.to_string()).collect()
+}
+
+/// Fill an emitter crossing with Via2, at the array spacing of Vn.b1 where it applies
+fn emitter_vias(area: Rect) -> Option<CutGrid> {
+    let grid = CutGrid::fill(area, VN_A, VN_B, VN_C1, GRID)?;
+    if grid.cols > VN_B1_NR && grid.rows > VN_B1_NR {
+        return CutGrid::fill(area, VN_A, VN_B1, VN_C1, GRID);
+    }
+    Some(grid)
+}
+
+pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
+    let [m, n] = cell.ratio.ok_or_else(|| format!("cell {}: hbt_pair needs ratio = [m, n]", cell.name))?;
+    let rows = cell.rows.ok_or_else(|| format!("cell {}: hbt_pair needs rows", cell.name))?;
+    let ports: &[&str] = match cell.mode {
+        Mode::Pair => &["CA", "BA", "CB", "BB", "E", "VSS"],
+        Mode::Parallel => &["C", "B", "E", "VSS"],
+    };
+    check_ports(cell, ports)?;
+    let unit = HbtUnit::new(leaf)?;
+    let plan = plan(m as usize, n as usize, rows as usize).map_err(|e| format!("cell {}: {e}", cell.name))?;
+    let active_cols = plan.active_cols();
+    if active_cols.len() < 2 {
+        return Err(format!("cell {}: hbt_pair needs at least two columns of devices", cell.name));
+    }
+
+    // Draw the role cells
+    let mut library = Library::new();
+    add_leaf(&mut library, leaf);
+    let tie = unit.tie(&mut library);
+    let role_name = |role: Role| match role {
+        Role::Group(0) => format!("{}_unit_a", cell.name),
+        Role::Group(_) => format!("{}_unit_b", cell.name),
+        Role::Dummy => format!("{}_dummy", cell.name),
+    };
+    for role in [Role::Group(0), Role::Group(1), Role::Dummy] {
+        role_cell(&mut library, &unit, &tie, &role_name(role), role)?;
+    }
+
+    // Place the slots
+    let (pitch_x, pitch_y) = (unit.boundary.width(), unit.boundary.height());
+    let width = plan.cols as i32 * pitch_x;
+    let height = plan.rows as i32 * pitch_y;
+    let mut top = Cell::new(&cell.name);
+    for (r, c, slot) in plan.iter() {
+        let x = match slot.orientation {
+            Orientation::R0 => c as i32 * pitch_x - unit.boundary.x0,
+            Orientation::MirrorY => c as i32 * pitch_x + unit.boundary.x1,
+        };
+        top.place(&role_name(slot.role), x, r as i32 * pitch_y - unit.boundary.y0, slot.orientation);
+    }
+    let row_y = |r: usize, (y0, y1): (i32, i32)| {
+        let dy = r as i32 * pitch_y - unit.boundary.y0;
+        (y0 + dy, y1 + dy)
+    };
+
+    // Lay out the side verticals
+    let inner_left = Rect::new(-SIDE_CLEARANCE - VERTICAL_WIDTH, 0, -SIDE_CLEARANCE, 0);
+    let outer_left = inner_left.shift(-VERTICAL_WIDTH - VERTICAL_SPACE, 0);
+    let inner_right = inner_left.mirror_x().shift(width, 0);
+    let outer_right = outer_left.mirror_x().shift(width, 0);
+    let active_rows = plan.active_rows();
+    debug_assert!(active_rows.windows(2).all(|w| w[1] == w[0] + 1), "device rows are contiguous");
+    let (first, last) = (active_rows[0], *active_rows.last().expect("a row of devices"));
+    let top_bar = (height + SIDE_CLEARANCE, height + SIDE_CLEARANCE + BAR_WIDTH);
+    let bottom_bar = (-SIDE_CLEARANCE - BAR_WIDTH, -SIDE_CLEARANCE);
+
+    for g in 0..2 {
+        let k = g as i32;
+        let (collector_vertical, base_vertical) =
+            if g == 0 { (inner_left, outer_left) } else { (inner_right, outer_right) };
+
+        // Draw each row's tracks
+        for &r in &active_rows {
+            let (c0, c1) = row_y(r, collector_track(&unit, k));
+            let (b0, b1) = row_y(r, base_track(&unit, k));
+            let (collector_span, base_span) = if g == 0 {
+                ((collector_vertical.x0, width), (base_vertical.x0, width))
+            } else {
+                ((0, collector_vertical.x1), (0, base_vertical.x1))
+            };
+            top.rect(METAL2, Rect::new(collector_span.0, c0, collector_span.1, c1));
+            top.rect(METAL2, Rect::new(base_span.0, b0, base_span.1, b1));
+        }
+
+        // Drop one column of Via2 from each vertical onto its tracks
+        for (vertical, track) in [(collector_vertical, collector_track(&unit, k)), (base_vertical, base_track(&unit, k))] {
+            let (t0, t1) = row_y(first, track);
+            let cut = Rect::centred(vertical.centre_x(), (t0 + t1) / 2, VN_A, VN_A);
+            let rows = active_rows.len() as i32;
+            let grid = CutGrid { x: cut.x0, y: cut.y0, cols: 1, rows, size: VN_A, pitch_x: VN_A, pitch_y };
+            top.cuts(&mut library, VIA2, &grid);
+        }
+
+        // Run the verticals out to the bars
+        let lowest_collector = row_y(first, collector_track(&unit, k)).0;
+        let highest_base = row_y(last, base_track(&unit, k)).1;
+        top.rect(METAL3, Rect::new(collector_vertical.x0, lowest_collector, collector_vertical.x1, top_bar.1));
+        top.rect(METAL3, Rect::new(base_vertical.x0, bottom_bar.0, base_vertical.x1, highest_base));
+        if cell.mode == Mode::Pair {
+            let (collector, base) = if g == 0 { ("CA", "BA") } else { ("CB", "BB") };
+            let mid_top = (top_bar.0 + top_bar.1) / 2;
+            let mid_bottom = (bottom_bar.0 + bottom_bar.1) / 2;
+            top.label(collector, METAL3.label(), collector_vertical.centre_x(), mid_top);
+            top.label(base, METAL3.label(), base_vertical.centre_x(), mid_bottom);
+        }
+    }
+
+    // Join the groups in parallel mode
+    if cell.mode == Mode::Parallel {
+        let collector_bar = Rect::new(inner_left.x0, top_bar.0, inner_right.x1, top_bar.1);
+        let base_bar = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, bottom_bar.1);
+        top.rect(METAL3, collector_bar);
+        top.rect(METAL3, base_bar);
+        top.label("C", METAL3.label(), collector_bar.centre_x(), collector_bar.centre_y());
+        top.label("B", METAL3.label(), base_bar.centre_x(), base_bar.centre_y());
+    }
+
+    // Strap the emitters of each row
+    let plate = |c: usize, orientation: Orientation| {
+        let local = match orientation {
+            Orientation::R0 => unit.emitter_metal2.shift(-unit.boundary.x0, 0),
+            Orientation::MirrorY => unit.emitter_metal2.mirror_x().shift(unit.boundary.x1, 0),
+        };
+        local.shift(c as i32 * pitch_x, 0)
+    };
+    let (first_col, last_col) = (active_cols[0], *active_cols.last().expect("two columns"));
+    for &r in &active_rows {
+        let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
+        let x0 = plate(first_col, plan.slot(r, first_col).orientation).x0;
+        let x1 = plate(last_col, plan.slot(r, last_col).orientation).x1;
+        top.rect(METAL2, Rect::new(x0, y0, x1, y1));
+    }
+
+    // Gather the emitter straps on Metal3 between device columns
+    debug_assert!(EMITTER_WIDTH > MN_E_W);
+    let mut emitter_label = None;
+    for pair in active_cols.windows(2) {
+        let x = pair[1] as i32 * pitch_x;
+        top.rect(METAL3, Rect::new(x - EMITTER_WIDTH / 2, 0, x + EMITTER_WIDTH / 2, height));
+        for &r in &active_rows {
+            let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
+            let area = Rect::new(x - EMITTER_WIDTH / 2, y0, x + EMITTER_WIDTH / 2, y1);
+            let grid = emitter_vias(area).ok_or_else(|| format!("cell {}: no room for Via2 on the emitter", cell.name))?;
+            top.cuts(&mut library, VIA2, &grid);
+        }
+        if pair[1] == active_cols[active_cols.len() / 2] {
+            emitter_label = Some(x);
+        }
+    }
+    let emitter_x = emitter_label.expect("a middle emitter vertical");
+    top.label("E", METAL3.label(), emitter_x, height / 2);
+
+    // Join the emitter verticals at both ends, so that none reaches E through the straps alone
+    let left = active_cols[1] as i32 * pitch_x - EMITTER_WIDTH / 2;
+    let right = last_col as i32 * pitch_x + EMITTER_WIDTH / 2;
+    top.rect(METAL3, Rect::new(left, 0, right, EMITTER_WIDTH));
+    top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
+    top.label("VSS", METAL1.label(), pitch_x / 2, (unit.ring_inner.y0 - unit.boundary.y0) / 2);
+
+    library.add(top.finish());
+    let extent = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, top_bar.1);
+    let netlist = crate::netlist::subckt(&cell.name, &cell.ports, source, &plan, leaf, |role| terminal_nets(role, cell.mode));
+    Ok(Built { library, netlist, extent })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn roles(plan: &Plan) -> String {
+        (0..plan.rows)
+            .rev()
+            .map(|r| {
+                (0..plan.cols)
+                    .map(|c| match plan.slot(r, c).role {
+                        Role::Group(0) => 'A',
+                        Role::Group(_) => 'B',
+                        Role::Dummy => '.',
+                    })
+                    .collect::<String>()
+            })
+            .collect::<Vec<_>>()
+            .join("/")
+    }
+
+    #[test]
+    fn equal_groups_are_abba_with_mirrored_rows() {
+        let plan = plan(4, 4, 2).unwrap();
+        assert_eq!(roles(&plan), "....../.BAAB./.ABBA./......");
+    }
+
+    #[test]
+    fn input_transistor_takes_forty_slots() {
+        let plan = plan(8, 8, 2).unwrap();
+        assert_eq!((plan.rows, plan.cols), (4, 10));
+        assert_eq!(plan.count(Role::Dummy), 24);
+    }
+
+    #[test]
+    fn one_to_eight_puts_a_in_the_middle() {
+        let plan = plan(1, 8, 3).unwrap();
+        assert_eq!(roles(&plan), "...../.BBB./.BAB./.BBB./.....");
+    }
+
+    #[test]
+    fn single_row_has_no_dummy_rows() {
+        let plan = plan(2, 2, 1).unwrap();
+        assert_eq!(roles(&plan), ".ABBA.");
+    }
+
+    #[test]
+    fn right_half_is_mirrored() {
+        let plan = plan(1, 8, 3).unwrap();
+        let orientations: Vec<Orientation> = (0..5).map(|c| plan.slot(0, c).orientation).collect();
+        use Orientation::*;
+        assert_eq!(orientations, [R0, R0, R0, MirrorY, MirrorY]);
+    }
+
+    #[test]
+    fn sizes_without_a_common_centroid_fail() {
+        assert_eq!(roles(&plan(1, 2, 1).unwrap()), ".BAB.");
+        assert!(plan(2, 1, 1).is_err());
+        assert!(plan(1, 3, 1).is_err());
+        assert!(plan(3, 4, 2).is_err());
+        assert!(plan(0, 4, 1).is_err());
+    }
+
+    #[test]
+    fn cut_rows_are_array_references() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let description = crate::describe::Description::parse(include_str!("../../tests/cases/primitives.toml")).unwrap();
+        let cell = description.cells.iter().find(|c| c.name == "hbt_pair_q1").unwrap();
+        let built = build(cell, &leaf, "test").unwrap();
+        let structs = built.library.structs();
+        let boundaries_on = |name: &str, layer: i16| {
+            let s = structs.iter().find(|s| s.name == name).unwrap();
+            s.elems.iter().filter(|e| matches!(e, gds21::GdsElement::GdsBoundary(b) if b.layer == layer)).count()
+        };
+        let arrays_of = |name: &str, cut: &str| {
+            let s = structs.iter().find(|s| s.name == name).unwrap();
+            s.elems.iter().filter(|e| matches!(e, gds21::GdsElement::GdsArrayRef(a) if a.name == cut)).count()
+        };
+        assert_eq!(boundaries_on("npn13G2_nx1_tie", 6), 0);
+        assert_eq!(arrays_of("npn13G2_nx1_tie", "cut_6_0_160x160"), 2);
+        assert_eq!(boundaries_on("hbt_pair_q1", 29), 0);
+        assert_eq!(arrays_of("hbt_pair_q1", "cut_29_0_190x190"), 4 + 7 * 2);
+    }
+
+    #[test]
+    fn tracks_keep_their_spacing() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        let (a0, a1) = collector_track(&unit, 0);
+        let (b0, _) = collector_track(&unit, 1);
+        assert!(a0 - unit.emitter_metal2.y1 >= MN_E);
+        assert!(b0 - a1 >= MN_B);
+        let (_, d1) = base_track(&unit, 0);
+        let (_, e1) = base_track(&unit, 1);
+        assert!(unit.emitter_metal2.y0 - d1 >= MN_E);
+        assert!(base_track(&unit, 0).0 - e1 >= MN_B);
+        assert!(STRAP_WIDTH <= MN_E_W);
+    }
+}

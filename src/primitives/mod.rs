@@ -1,0 +1,45 @@
+//! Primitive generators
+
+pub mod hbt_pair;
+pub mod hbt_unit;
+pub mod leaf_cell;
+
+use crate::describe::CellDescription;
+use crate::geom::Rect;
+use crate::layout::Library;
+use crate::leaf::Leaf;
+
+/// A cell drawn and netlisted
+pub struct Built {
+    pub library: Library,
+    pub netlist: String,
+    pub extent: Rect,
+}
+
+/// Draw one described cell from its leaf
+pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
+    match cell.primitive.as_str() {
+        "leaf" => leaf_cell::build(cell, leaf, source),
+        "hbt_pair" => hbt_pair::build(cell, leaf, source),
+        other => Err(format!("cell {}: unknown primitive {other}", cell.name)),
+    }
+}
+
+/// Copy a leaf and its one-cut cells into a library
+pub fn add_leaf(library: &mut Library, leaf: &Leaf) {
+    for s in &leaf.structs {
+        library.add(s.clone());
+    }
+}
+
+/// Check that the described ports are the primitive's nets, in any order
+pub fn check_ports(cell: &CellDescription, nets: &[&str]) -> Result<(), String> {
+    let mut given: Vec<&str> = cell.ports.iter().map(|p| p.as_str()).collect();
+    let mut wanted = nets.to_vec();
+    given.sort();
+    wanted.sort();
+    if given != wanted {
+        return Err(format!("cell {}: ports {:?} are not the primitive's {:?}", cell.name, cell.ports, nets));
+    }
+    Ok(())
+}

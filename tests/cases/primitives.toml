@@ -1,0 +1,34 @@
+# Primitive test matrix
+
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "leaf_npn13G2_nx1"
+primitive = "leaf"
+leaf = "npn13G2_nx1"
+ports = ["C", "B", "E", "VSS"]
+
+[[cell]]
+name = "hbt_pair_4x4"
+primitive = "hbt_pair"
+leaf = "npn13G2_nx1"
+ratio = [4, 4]
+rows = 2
+ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
+
+[[cell]]
+name = "hbt_pair_q1"
+primitive = "hbt_pair"
+leaf = "npn13G2_nx1"
+mode = "parallel"
+ratio = [8, 8]
+rows = 2
+ports = ["C", "B", "E", "VSS"]
+
+[[cell]]
+name = "hbt_pair_1x8"
+primitive = "hbt_pair"
+leaf = "npn13G2_nx1"
+ratio = [1, 8]
+rows = 3
+ports = ["CA", "BA", "CB", "BB", "E", "VSS"]

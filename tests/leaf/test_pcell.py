@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# Tests of the leaf cell generator leaf/pcell.py
+
+import filecmp
+import json
+import os
+import shutil
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "leaf"
+WORK = ROOT / "build" / "test" / "leaf"
+KLAYOUT = os.environ.get("KLAYOUT", "klayout")
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+LEAF = "npn13G2_nx1"
+PARAMETERS = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
+
+EXPECTED_PINS = {
+    "leaf": LEAF,
+    "pcell": "npn13G2",
+    "model": "npn13G2",
+    "params": {"Nx": "1", "le": "0.9u", "we": "0.07u"},
+    "boundary": [-3350, -3330, 3350, 3780],
+    "terminals": {
+        "c": [{"layer": [8, 0], "box": [-925, 1010, 925, 1250]}],
+        "b": [{"layer": [8, 0], "box": [-975, -1260, 975, -1020]}],
+        "e": [
+            {"layer": [8, 0], "box": [-350, -785, 350, 770]},
+            {"layer": [10, 0], "box": [-925, -785, 925, 770]},
+        ],
+        "bn": [
+            {"layer": [1, 0], "box": [-3150, -3130, 3150, -2630]},
+            {"layer": [1, 0], "box": [-3150, 3080, 3150, 3580]},
+            {"layer": [1, 0], "box": [-3150, -2630, -2650, 3080]},
+            {"layer": [1, 0], "box": [2650, -2630, 3150, 3080]},
+        ],
+    },
+}
+
+
+def klayout(script, variables, kit=KIT_KLAYOUT):
+    command = [KLAYOUT, "-zz", "-r", str(script)]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit))
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def build_leaf(case, leaf=LEAF, kit=KIT_KLAYOUT, **variables):
+    # Start each case from an empty folder
+    out = WORK / case
+    shutil.rmtree(out, ignore_errors=True)
+    arguments = {"out": out, **variables}
+    if leaf is not None:
+        arguments = {"name": leaf, **arguments}
+    return out, klayout(ROOT / "leaf" / "pcell.py", arguments, kit)
+
+
+class CleanBuild(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out, build = build_leaf("clean")
+        if build.returncode != 0:
+            raise AssertionError(f"build of {LEAF} failed: {build.stderr.strip()}")
+        cls.gds = cls.out / f"{LEAF}.gds"
+        cls.pins_path = cls.out / f"{LEAF}.pins.json"
+        cls.pins_text = cls.pins_path.read_text()
+
+        # Describe the GDS against the PCell placed directly
+        report = cls.out / "inspect.json"
+        inspect = klayout(
+            CASES / "inspect_gds.py",
+            {"gds": cls.gds, "report": report, "pcell": "npn13G2", "params": json.dumps(PARAMETERS)},
+        )
+        if inspect.returncode != 0:
+            raise AssertionError(f"inspect_gds.py failed: {inspect.stderr.strip()}")
+        cls.report = json.loads(report.read_text())
+
+    def test_pin_table_figures(self):
+        self.assertEqual(json.loads(self.pins_text), EXPECTED_PINS)
+
+    def test_pin_table_layout(self):
+        pins = json.loads(self.pins_text)
+        self.assertEqual(list(pins), ["leaf", "pcell", "model", "params", "boundary", "terminals"])
+        self.assertEqual(list(pins["terminals"]), ["c", "b", "e", "bn"])
+        self.assertEqual(list(pins["params"]), ["Nx", "le", "we"])
+        self.assertTrue(self.pins_text.startswith('{\n  "leaf": "npn13G2_nx1",\n'))
+        self.assertTrue(self.pins_text.endswith("}\n"))
+
+    def test_database_unit(self):
+        self.assertAlmostEqual(self.report["dbu"], 0.001, places=9)
+
+    def test_one_top_cell(self):
+        self.assertEqual(self.report["top_cells"], [LEAF])
+        self.assertEqual(self.report["cells"], ["cut_19_0_190x190", LEAF])
+
+    def test_via1_array(self):
+        # Compare the two steps as a set, since KLayout's GDS reader swaps a and b of an AREF
+        self.assertEqual(len(self.report["instances"]), 1)
+        array = self.report["instances"][0]
+        self.assertEqual(array["cell"], "cut_19_0_190x190")
+        self.assertEqual(array["origin"], [-300, -720])
+        steps = sorted([(array["a"], array["na"]), (array["b"], array["nb"])])
+        self.assertEqual(steps, [([0, 410], 4), ([410, 0], 2)])
+
+    def test_no_cut_lost(self):
+        for layer, (built, reference) in self.report["cuts"].items():
+            self.assertEqual(built, reference, f"cuts on {layer}")
+        self.assertEqual(self.report["cuts"]["19/0"], [8, 8])
+        self.assertEqual(self.report["cuts"]["6/0"], [2, 2])
+        self.assertEqual(self.report["differing_layers"], [])
+
+    def test_rebuild_identical(self):
+        again, run = build_leaf("rebuild")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        for suffix in (".gds", ".pins.json"):
+            self.assertTrue(
+                filecmp.cmp(self.out / f"{LEAF}{suffix}", again / f"{LEAF}{suffix}", shallow=False),
+                f"{LEAF}{suffix} differs between two builds",
+            )
+
+
+class RefusedBuild(unittest.TestCase):
+    def assertRefused(self, out, run, *words):
+        lines = run.stderr.strip().splitlines()
+        self.assertNotEqual(run.returncode, 0)
+        self.assertEqual(len(lines), 1, f"expected one line on stderr, got {run.stderr!r}")
+        for word in words:
+            self.assertIn(word, lines[0])
+        self.assertFalse(out.exists() and any(out.iterdir()), f"{out} is not empty")
+
+    def test_deleted_base_metal(self):
+        out, run = build_leaf("delete_base_metal", edit=CASES / "delete_base_metal.py")
+        self.assertRefused(out, run, LEAF, "terminal b ")
+
+    def test_garbled_name(self):
+        out, run = build_leaf("garbled_name", leaf="npn13G2_nxQ")
+        self.assertRefused(out, run, "npn13G2_nxQ", "does not parse")
+
+    def test_unknown_pcell(self):
+        out, run = build_leaf("unknown_pcell", leaf="nokit_dev_nx1")
+        self.assertRefused(out, run, "nokit_dev_nx1", "unknown PCell nokit")
+
+    def test_missing_name(self):
+        out, run = build_leaf("missing_name", leaf=None)
+        self.assertRefused(out, run, "usage:", "name=LEAF")
+
+    def test_library_not_loaded(self):
+        empty = WORK / "empty_klayout_path"
+        empty.mkdir(parents=True, exist_ok=True)
+        out, run = build_leaf("library_not_loaded", kit=empty)
+        self.assertRefused(out, run, LEAF, "SG13_dev")
+
+
+class PinTableCases(unittest.TestCase):
+    def test_garbled_table_does_not_parse(self):
+        with self.assertRaises(json.JSONDecodeError):
+            json.loads((CASES / "garbled.pins.json").read_text())
+
+    def test_missing_terminal_table_lacks_bn(self):
+        pins = json.loads((CASES / "missing_terminal.pins.json").read_text())
+        self.assertEqual(list(pins["terminals"]), ["c", "b", "e"])
+
+
+class MakeFragment(unittest.TestCase):
+    def make(self, *arguments):
+        command = ["make", "--no-print-directory", "-f", "leaf/leaf.mk", "LEAVES=npn13G2_nx1 npn13G2_nx2"]
+        return subprocess.run(command + list(arguments), cwd=ROOT, capture_output=True, text=True)
+
+    def test_leaf_files(self):
+        run = self.make("--eval", "show-leaf-files: ; @echo $(LEAF_FILES)", "show-leaf-files")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertEqual(run.stdout.split(), [
+            "build/leaf/npn13G2_nx1.gds", "build/leaf/npn13G2_nx1.pins.json",
+            "build/leaf/npn13G2_nx2.gds", "build/leaf/npn13G2_nx2.pins.json",
+        ])
+
+    def test_one_run_makes_both_files(self):
+        # Dry run only, so nothing under build/leaf is touched
+        run = self.make("-n", "-B", "build/leaf/npn13G2_nx2.gds", "build/leaf/npn13G2_nx2.pins.json")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        commands = [line for line in run.stdout.splitlines() if "pcell.py" in line]
+        self.assertEqual(len(commands), 1, run.stdout)
+        self.assertIn("-rd name=npn13G2_nx2 -rd out=build/leaf", commands[0])
+        self.assertIn(f"KLAYOUT_PATH={KIT_KLAYOUT}", commands[0])
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    suite = unittest.TestSuite()
+    loader = unittest.TestLoader()
+    for case in (CleanBuild, RefusedBuild, PinTableCases, MakeFragment):
+        suite.addTests(loader.loadTestsFromTestCase(case))
+    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
+    result = runner.run(suite)
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    return 0 if result.wasSuccessful() else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
