@@ -1,0 +1,52 @@
+# latisk
+
+latisk draws matched layout primitives for the IHP SG13G2 PDK. It tiles the kit's SG13_dev PCells into common-centroid arrays with dummies, straps them on Metal2 and Metal3, and writes each cell as GDS and as a SPICE netlist that follows the same placement plan. The first block built from it is a bipolar-input charge-sensitive amplifier (CSA). Its input transistor Q1 is the `hbt_pair_q1` case of the primitive matrix.
+
+## Set-up
+
+You build everything from source and then test it with two commands:
+
+```
+make
+make test
+```
+
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, the tests of the leaf script, of the strap resistance check and of the view size check, then runs the strap resistance check and the size check on the built cells.
+
+You need these tools on the machine.
+
+| Tool | Used for |
+|---|---|
+| KLayout with the SG13G2 PDK under `$PDK_ROOT` | leaf cells, own checks |
+| Rust (Cargo) | the `latisk` command |
+| Python 3, and `$PYTHON_EXE` with the `klayout` and `numpy` modules | tests and own checks |
+| `signoff` | the project's sign-off, with ngspice, Magic and Netgen |
+
+`.ci/run` installs what is missing, runs both commands, then `signoff run` on `signoff/primitives.toml` and `signoff/csa.toml`, and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is the sign-off of this project. Run it from the project's root:
+
+```
+signoff run signoff/primitives.toml
+signoff run signoff/csa.toml
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met or not built yet.
+
+## Cells
+
+A cell description is a TOML file with the kit and a `[[cell]]` table per cell. The primitive matrix is `tests/cases/primitives.toml`.
+
+| Key | Meaning |
+|---|---|
+| `name` | cell name, also the GDS top cell and the subcircuit |
+| `primitive` | `leaf` (one leaf with its substrate tie) or `hbt_pair` |
+| `leaf` | leaf name, which encodes its parameters, such as `npn13G2_nx1` |
+| `ports` | port order of the subcircuit |
+| `ratio` | units of groups A and B, for `hbt_pair` |
+| `rows` | rows of devices, for `hbt_pair` |
+| `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS) |
+
+You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
