@@ -5,7 +5,7 @@ The plan in *latisk architecture* was reviewed once, before any design work bega
 
 The figures in the failing cases and fixes are the review's own. They come from small ngspice decks of the schematic core that are not part of the project. A figure from the project's own runs goes into the status column, with the run that made it, once that run exists.
 
-A status of open means that the covering part is not built yet. In progress means that it is being built now.
+A status of open means that the covering part is not built yet. Covered names the run or test that now covers the finding.
 
 Findings
 --------
@@ -31,7 +31,7 @@ Findings
      - high
      - Each device has a terminal rule taken from the geometry its PCell draws. The leaf script fails when a model terminal has no shape, or when a MOS has fewer than ng + 1 source and drain strips.
      - A leaf test for each PCell, with a deleted terminal and a garbled case that must both fail. Each leaf is also a case of the primitive matrix, so LVS confirms its rule.
-     - In progress for npn13G2 only. ``leaf/pcell.py`` is being built with its tests, in which a deleted terminal and a garbled case must fail. The nmos, pmos, rppd and cmim leaves come later with their own tests, and the LVS confirmation comes with the primitive matrix (``plan:matrix``).
+     - Covered for npn13G2. ``tests/leaf/test_pcell.py`` passes its 16 cases, among them a deleted base metal, a garbled leaf name and an unknown PCell, which fail as they must. The Rust tests refuse a garbled and an incomplete pin table. signoff's LVS matches ``leaf_npn13G2_nx1`` with 1 device and 4 ports in the CI run of issue 2. The nmos, pmos, rppd and cmim leaves are open (``plan:leaf-cells``).
    * - 3
      - The pmos PCell draws NWell and p+ Activ but no n+ tap, and the plan's only tie was the ptap ring. Every PMOS bulk extracted as a floating well, so LVS would fail for the load, the reference and the trim switches.
      - high
@@ -73,7 +73,7 @@ Findings
      - high
      - Every regular row or grid of cuts, in the tiler and in the leaves, is written as an array reference of a one-cut cell.
      - The size test on every file in ``build/gds``, ``build/spice`` and ``build/lef``, the complete CSA included.
-     - In progress for the primitive matrix. The cut grids are being written as array references in the tiler and the leaves, together with the size test on every file of the three folders. The complete CSA comes with the CSA layout (``plan:csa:layout``).
+     - Covered for the primitive matrix. Ring contacts, strap vias and the leaf's Via1 grid are array references of one-cut cells, which the Rust test ``cut_rows_are_array_references`` and the leaf tests confirm. ``tests/sizes.py`` passes every file in ``build/gds`` and ``build/spice`` in the CI run of issue 2, the largest being ``hbt_pair_q1.gds``. No LEF is written yet (``plan:writer:lef``), and the complete CSA comes with the CSA layout (``plan:csa:layout``).
    * - 10
      - The plan did not name the trim switch device. An NMOS pass switch at A (0.68 to 0.85 V) measured 190 kΩ at tt and 400 MΩ at slow_cold, so the trim would do nothing. A small PMOS alone reached 15 kΩ at the bottom of the swing.
      - medium
@@ -85,7 +85,7 @@ Findings
      - low
      - The area budget was recomputed from PCell sizes.
      - signoff's ``CELL.area_um2`` from LVS, as ``hbt_pair_q1.area_um2`` of the Q1 case now and as ``csa.area_um2`` of the whole CSA later.
-     - Open. The Q1 figure comes with the ``hbt_pair_q1`` case of the primitive matrix (``plan:primitive:hbt_pair``), and the CSA figure with the CSA layout (``plan:csa:layout``).
+     - Q1 covered. signoff's LVS gives ``hbt_pair_q1.area_um2`` = 2,108 µm² in the CI run of issue 2, inside the plan's 2,200 µm², before the guard ring of ``plan:primitive:guard_ring`` is added. The CSA figure comes with the CSA layout (``plan:csa:layout``).
 
 Second review
 -------------
@@ -112,3 +112,28 @@ A second reading of the plan found three more cases. Nothing was simulated for t
      - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
      - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
      - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+
+Found while building
+--------------------
+
+These cases came up while the primitives were built. Each was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - In ``hbt_pair`` the Metal3 emitter verticals met the E port only through the Metal2 emitter straps. With only the labelled vertical as sink, ``rules/strap_resistance.py`` put the Q1 case at 1.02 %, over the 1 % ratio limit, from a worst emitter drop of 236 µV.
+     - medium
+     - Metal3 bars join all emitter verticals at the array's top and bottom edges.
+     - ``rules/strap_resistance.py`` on every ``hbt_pair`` case in ``make test``, which now gives 0.14 % for ``hbt_pair_q1``.
+   * - B2
+     - Magic writes no wire resistor for a cell of npn13G2 units. With ``parasitics = "rc"`` every ``hbt_pair`` case extracted with 0 resistors and the lone leaf failed, so the match testbench cannot see strap resistance.
+     - medium
+     - No design fix. Every primitive case keeps ``parasitics = "c"``, the ``tool:`` row ``plan:pex:npn-resistance`` stays open, and ``rules/strap_resistance.py`` stands in. It models the emitter straps and the Via2 crossings, and takes Metal3 as ideal.
+     - ``tests/rules/test_strap_resistance.py``, whose hand calculation and limit cases pass.

@@ -50,3 +50,18 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS) |
 
 You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
+
+## CI time
+
+CI must end within 60 minutes on 2 cores. These step times come from `.ci/run` on a clean clone of commit a4b1bca with an empty HOME, held to two cores with `taskset -c 0,1`. The step times are in seconds, as the script prints them.
+
+| Step | Seconds |
+|---|---|
+| install (all tools present) | 1 |
+| leaf cells | 2 |
+| Cargo build, crates fetched | 31 |
+| `make`, the matrix cells | 0 |
+| `make test` | 29 |
+| `signoff run signoff/primitives.toml`, with one fault | 19 |
+| `signoff run signoff/csa.toml`, nothing drawn yet | 0 |
+| Whole run | 82 |
