@@ -38,6 +38,9 @@ pub struct CellDescription {
     pub rows: Option<u32>,
     #[serde(default)]
     pub mode: Mode,
+    /// Rings drawn around the cell, which the ring check looks for
+    #[serde(default)]
+    pub rings: Vec<String>,
 }
 
 impl Description {

@@ -9,7 +9,8 @@
 //! Dummy rule: one dummy unit at each end of every row, and, when there is more than
 //! one row of devices, a full row of dummies above and below. So r rows of c devices
 //! take (c + 2) x (r + 2) slots, and a single row takes (c + 2) x 1. Every terminal of a
-//! dummy is tied to VSS.
+//! dummy is tied to VSS. Slot (row 0, column 0) has its lower-left corner at the cell's
+//! origin, and slots repeat at the leaf's boundary size, rows counted from the bottom.
 //!
 //! Wiring: each unit's own substrate ring is contacted and covered with Metal1, and the
 //! rings of neighbouring slots abut into one VSS mesh. Each row of devices carries, on
@@ -21,9 +22,10 @@
 //! which Metal3 bars join at the array's top and bottom edges.
 //! In parallel mode Metal3 bars above and below the array join the two groups' collectors
 //! and bases at the ports C and B, which is the form of the CSA's input transistor.
+//! A closed ptap guard ring, tied to the VSS mesh through a Metal1 frame, surrounds it all.
 
 use super::hbt_unit::HbtUnit;
-use super::{Built, add_leaf, check_ports};
+use super::{Built, add_leaf, check_ports, wrap};
 use crate::describe::{CellDescription, Mode};
 use crate::geom::{METAL1, METAL2, METAL3, Rect, VIA1, VIA2};
 use crate::layout::{Cell, CutGrid, Library};
@@ -328,8 +330,9 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
     top.label("VSS", METAL1.label(), pitch_x / 2, (unit.ring_inner.y0 - unit.boundary.y0) / 2);
 
+    let core = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, top_bar.1);
+    let extent = wrap(&mut library, &mut top, cell, core, Rect::new(0, 0, width, height))?;
     library.add(top.finish());
-    let extent = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, top_bar.1);
     let netlist = crate::netlist::subckt(&cell.name, &cell.ports, source, &plan, leaf, |role| terminal_nets(role, cell.mode));
     Ok(Built { library, netlist, extent })
 }

@@ -1,7 +1,7 @@
 //! A lone leaf with its substrate tie and port labels
 
 use super::hbt_unit::HbtUnit;
-use super::{Built, add_leaf, check_ports};
+use super::{Built, add_leaf, check_ports, wrap};
 use crate::describe::CellDescription;
 use crate::geom::{METAL1, METAL2};
 use crate::layout::{Cell, Library};
@@ -27,6 +27,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     top.label("B", METAL1.label(), unit.base.centre_x(), unit.base.centre_y());
     top.label("E", METAL2.label(), unit.emitter_metal2.centre_x(), unit.emitter_metal2.centre_y());
     top.label("VSS", METAL1.label(), unit.boundary.centre_x(), (unit.boundary.y0 + unit.ring_inner.y0) / 2);
+    let extent = wrap(&mut library, &mut top, cell, unit.boundary, unit.boundary)?;
     library.add(top.finish());
 
     // Netlist the one slot
@@ -34,5 +35,5 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let netlist = crate::netlist::subckt(&cell.name, &cell.ports, source, &plan, leaf, |_| {
         ["C", "B", "E", "VSS"].iter().map(|s| s.to_string()).collect()
     });
-    Ok(Built { library, netlist, extent: unit.boundary })
+    Ok(Built { library, netlist, extent })
 }

@@ -1,12 +1,14 @@
 //! Primitive generators
 
+pub mod guard_ring;
 pub mod hbt_pair;
 pub mod hbt_unit;
 pub mod leaf_cell;
 
 use crate::describe::CellDescription;
 use crate::geom::Rect;
-use crate::layout::Library;
+use crate::layout::{Cell, Library};
+use crate::plan::Orientation;
 use crate::leaf::Leaf;
 
 /// A cell drawn and netlisted
@@ -42,4 +44,18 @@ pub fn check_ports(cell: &CellDescription, nets: &[&str]) -> Result<(), String> 
         return Err(format!("cell {}: ports {:?} are not the primitive's {:?}", cell.name, cell.ports, nets));
     }
     Ok(())
+}
+
+/// Wrap a primitive's devices in its guard ring, which the description must list
+///
+/// core is all that the ring encloses, and mesh the VSS Metal1 that the ring is tied to.
+pub fn wrap(library: &mut Library, top: &mut Cell, cell: &CellDescription, core: Rect, mesh: Rect) -> Result<Rect, String> {
+    if cell.rings != ["guard_ring"] {
+        return Err(format!("cell {}: a primitive that holds devices lists rings = [\"guard_ring\"], not {:?}", cell.name, cell.rings));
+    }
+    let name = format!("{}_guard_ring", cell.name);
+    let outer = guard_ring::draw(library, &name, core);
+    top.place(&name, 0, 0, Orientation::R0);
+    guard_ring::tie(top, mesh, core);
+    Ok(outer)
 }

@@ -7,6 +7,7 @@ name = "leaf_npn13G2_nx1"
 primitive = "leaf"
 leaf = "npn13G2_nx1"
 ports = ["C", "B", "E", "VSS"]
+rings = ["guard_ring"]
 
 [[cell]]
 name = "hbt_pair_4x4"
@@ -15,6 +16,7 @@ leaf = "npn13G2_nx1"
 ratio = [4, 4]
 rows = 2
 ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
+rings = ["guard_ring"]
 
 [[cell]]
 name = "hbt_pair_q1"
@@ -24,6 +26,7 @@ mode = "parallel"
 ratio = [8, 8]
 rows = 2
 ports = ["C", "B", "E", "VSS"]
+rings = ["guard_ring"]
 
 [[cell]]
 name = "hbt_pair_1x8"
@@ -32,3 +35,4 @@ leaf = "npn13G2_nx1"
 ratio = [1, 8]
 rows = 3
 ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
+rings = ["guard_ring"]
