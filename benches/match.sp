@@ -22,7 +22,38 @@ Xp1x8 ca_1x8 b cb_1x8 b 0 0 hbt_pair_1x8
 Vc_q1 c c_q1 0
 Xq1 c_q1 b 0 0 hbt_pair_q1
 
+* Mirrors fed with 10 uA per reference unit, each output held at its input's voltage
+Iin_1x1 0 in_1x1 20u
+Eout_1x1 drive_1x1 0 in_1x1 0 1
+Vout_1x1 drive_1x1 out_1x1 0
+Xm1x1 in_1x1 out_1x1 0 0 hbt_mirror_1x1
+
+Iin_1x4 0 in_1x4 80u
+Eout_1x4 drive_1x4 0 in_1x4 0 1
+Vout_1x4 drive_1x4 out_1x4 0
+Xm1x4 in_1x4 out_1x4 0 0 hbt_mirror_1x4
+
+Iin_1x8 0 in_1x8 80u
+Eout_1x8 drive_1x8 0 in_1x8 0 1
+Vout_1x8 drive_1x8 out_1x8 0
+Xm1x8 in_1x8 out_1x8 0 0 hbt_mirror_1x8
+
 .control
+op
+
+* Compare each mirror's output with its drawn share of the input
+let mirror_1x1 = abs(i(Vout_1x1) / 20u / (2 / 2) - 1) * 100
+let mirror_1x4 = abs(i(Vout_1x4) / 80u / (2 / 8) - 1) * 100
+let mirror_1x8 = abs(i(Vout_1x8) / 80u / (1 / 8) - 1) * 100
+let input_1x1 = v(in_1x1)
+echo "hbt_mirror_1x1_input = $&input_1x1"
+echo "hbt_mirror_1x1_ratio_error = $&mirror_1x1"
+echo "hbt_mirror_ratio_error = $&mirror_1x1"
+echo "hbt_mirror_1x4_ratio_error = $&mirror_1x4"
+echo "hbt_mirror_ratio_error = $&mirror_1x4"
+echo "hbt_mirror_1x8_ratio_error = $&mirror_1x8"
+echo "hbt_mirror_ratio_error = $&mirror_1x8"
+
 dc Vb 0.55 0.95 0.0005
 
 * Currents per emitter unit

@@ -181,14 +181,32 @@ fn emitter_vias(area: Rect) -> Option<CutGrid> {
     Some(grid)
 }
 
-pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
-    let [m, n] = cell.ratio.ok_or_else(|| format!("cell {}: hbt_pair needs ratio = [m, n]", cell.name))?;
-    let rows = cell.rows.ok_or_else(|| format!("cell {}: hbt_pair needs rows", cell.name))?;
-    let ports: &[&str] = match cell.mode {
-        Mode::Pair => &["CA", "BA", "CB", "BB", "E", "VSS"],
-        Mode::Parallel => &["C", "B", "E", "VSS"],
-    };
-    check_ports(cell, ports)?;
+/// Metal3 verticals and bars that gather the groups' tracks at the array's sides
+pub(super) struct Sides {
+    /// Collector verticals of groups A and B
+    pub collector: [Rect; 2],
+    /// Base verticals of groups A and B
+    pub base: [Rect; 2],
+    /// Lowest collector track of groups A and B, where each collector vertical starts
+    pub collector_bottom: [i32; 2],
+    pub top_bar: (i32, i32),
+    pub bottom_bar: (i32, i32),
+}
+
+/// A tiled array with its tracks, verticals and emitter wiring, ready for its joins
+pub(super) struct Array {
+    pub library: Library,
+    pub top: Cell,
+    pub plan: Plan,
+    pub sides: Sides,
+    pub core: Rect,
+    pub mesh: Rect,
+}
+
+/// Tile the plan of a described pair, strap every row, and gather the tracks on Metal3
+pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String> {
+    let [m, n] = cell.ratio.ok_or_else(|| format!("cell {}: {} needs ratio = [m, n]", cell.name, cell.primitive))?;
+    let rows = cell.rows.ok_or_else(|| format!("cell {}: {} needs rows", cell.name, cell.primitive))?;
     let unit = HbtUnit::new(leaf)?;
     let plan = plan(m as usize, n as usize, rows as usize).map_err(|e| format!("cell {}: {e}", cell.name))?;
     let active_cols = plan.active_cols();
@@ -237,6 +255,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let top_bar = (height + SIDE_CLEARANCE, height + SIDE_CLEARANCE + BAR_WIDTH);
     let bottom_bar = (-SIDE_CLEARANCE - BAR_WIDTH, -SIDE_CLEARANCE);
 
+    let mut collector_bottom = [0; 2];
     for g in 0..2 {
         let k = g as i32;
         let (collector_vertical, base_vertical) =
@@ -269,23 +288,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         let highest_base = row_y(last, base_track(&unit, k)).1;
         top.rect(METAL3, Rect::new(collector_vertical.x0, lowest_collector, collector_vertical.x1, top_bar.1));
         top.rect(METAL3, Rect::new(base_vertical.x0, bottom_bar.0, base_vertical.x1, highest_base));
-        if cell.mode == Mode::Pair {
-            let (collector, base) = if g == 0 { ("CA", "BA") } else { ("CB", "BB") };
-            let mid_top = (top_bar.0 + top_bar.1) / 2;
-            let mid_bottom = (bottom_bar.0 + bottom_bar.1) / 2;
-            top.label(collector, METAL3.label(), collector_vertical.centre_x(), mid_top);
-            top.label(base, METAL3.label(), base_vertical.centre_x(), mid_bottom);
-        }
-    }
-
-    // Join the groups in parallel mode
-    if cell.mode == Mode::Parallel {
-        let collector_bar = Rect::new(inner_left.x0, top_bar.0, inner_right.x1, top_bar.1);
-        let base_bar = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, bottom_bar.1);
-        top.rect(METAL3, collector_bar);
-        top.rect(METAL3, base_bar);
-        top.label("C", METAL3.label(), collector_bar.centre_x(), collector_bar.centre_y());
-        top.label("B", METAL3.label(), base_bar.centre_x(), base_bar.centre_y());
+        collector_bottom[g] = lowest_collector;
     }
 
     // Strap the emitters of each row
@@ -330,12 +333,63 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
     top.label("VSS", METAL1.label(), pitch_x / 2, (unit.ring_inner.y0 - unit.boundary.y0) / 2);
 
+    let sides = Sides {
+        collector: [inner_left, inner_right],
+        base: [outer_left, outer_right],
+        collector_bottom,
+        top_bar,
+        bottom_bar,
+    };
     let core = Rect::new(outer_left.x0, bottom_bar.0, outer_right.x1, top_bar.1);
-    let extent = wrap(&mut library, &mut top, cell, core, Rect::new(0, 0, width, height))?;
-    library.add(top.finish());
-    let netlist = crate::netlist::subckt(&cell.name, &cell.ports, source, &plan, leaf, |role| terminal_nets(role, cell.mode));
-    Ok(Built { library, netlist, extent })
+    Ok(Array { library, top, plan, sides, core, mesh: Rect::new(0, 0, width, height) })
 }
+
+/// Wrap the array in its guard ring and netlist its plan
+pub(super) fn finish(
+    mut array: Array,
+    cell: &CellDescription,
+    leaf: &Leaf,
+    source: &str,
+    nets: impl Fn(Role) -> Vec<String>,
+) -> Result<Built, String> {
+    let extent = wrap(&mut array.library, &mut array.top, cell, array.core, array.mesh)?;
+    array.library.add(array.top.finish());
+    let netlist = crate::netlist::subckt(&cell.name, &cell.ports, source, &array.plan, leaf, nets);
+    Ok(Built { library: array.library, netlist, extent })
+}
+
+pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
+    let ports: &[&str] = match cell.mode {
+        Mode::Pair => &["CA", "BA", "CB", "BB", "E", "VSS"],
+        Mode::Parallel => &["C", "B", "E", "VSS"],
+    };
+    check_ports(cell, ports)?;
+    let mut array = tile(cell, leaf)?;
+    let sides = &array.sides;
+    let top = &mut array.top;
+    let mid_top = (sides.top_bar.0 + sides.top_bar.1) / 2;
+    let mid_bottom = (sides.bottom_bar.0 + sides.bottom_bar.1) / 2;
+    match cell.mode {
+        Mode::Pair => {
+            // Label each group's verticals
+            for (g, (collector, base)) in [("CA", "BA"), ("CB", "BB")].into_iter().enumerate() {
+                top.label(collector, METAL3.label(), sides.collector[g].centre_x(), mid_top);
+                top.label(base, METAL3.label(), sides.base[g].centre_x(), mid_bottom);
+            }
+        }
+        Mode::Parallel => {
+            // Join the groups above and below the array
+            let collector_bar = Rect::new(sides.collector[0].x0, sides.top_bar.0, sides.collector[1].x1, sides.top_bar.1);
+            let base_bar = Rect::new(sides.base[0].x0, sides.bottom_bar.0, sides.base[1].x1, sides.bottom_bar.1);
+            top.rect(METAL3, collector_bar);
+            top.rect(METAL3, base_bar);
+            top.label("C", METAL3.label(), collector_bar.centre_x(), mid_top);
+            top.label("B", METAL3.label(), base_bar.centre_x(), mid_bottom);
+        }
+    }
+    finish(array, cell, leaf, source, |role| terminal_nets(role, cell.mode))
+}
+
 
 #[cfg(test)]
 mod tests {

@@ -1,6 +1,7 @@
 //! Primitive generators
 
 pub mod guard_ring;
+pub mod hbt_mirror;
 pub mod hbt_pair;
 pub mod hbt_unit;
 pub mod leaf_cell;
@@ -23,6 +24,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     match cell.primitive.as_str() {
         "leaf" => leaf_cell::build(cell, leaf, source),
         "hbt_pair" => hbt_pair::build(cell, leaf, source),
+        "hbt_mirror" => hbt_mirror::build(cell, leaf, source),
         other => Err(format!("cell {}: unknown primitive {other}", cell.name)),
     }
 }

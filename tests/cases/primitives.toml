@@ -36,3 +36,30 @@ ratio = [1, 8]
 rows = 3
 ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
 rings = ["guard_ring"]
+
+[[cell]]
+name = "hbt_mirror_1x1"
+primitive = "hbt_mirror"
+leaf = "npn13G2_nx1"
+ratio = [2, 2]
+rows = 1
+ports = ["IN", "OUT", "E", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "hbt_mirror_1x4"
+primitive = "hbt_mirror"
+leaf = "npn13G2_nx1"
+ratio = [2, 8]
+rows = 2
+ports = ["IN", "OUT", "E", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "hbt_mirror_1x8"
+primitive = "hbt_mirror"
+leaf = "npn13G2_nx1"
+ratio = [1, 8]
+rows = 3
+ports = ["IN", "OUT", "E", "VSS"]
+rings = ["guard_ring"]
