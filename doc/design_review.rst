@@ -137,3 +137,8 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - medium
      - No design fix. Every primitive case keeps ``parasitics = "c"``, the ``tool:`` row ``plan:pex:npn-resistance`` stays open, and ``rules/strap_resistance.py`` stands in. It models the emitter straps and the Via2 crossings, and takes Metal3 as ideal.
      - ``tests/rules/test_strap_resistance.py``, whose hand calculation and limit cases pass.
+   * - B3
+     - An ``hbt_mirror`` whose reference is its smaller group loses (m + n) / (n β) of its output to base current. A case at 8:1 (8 output units, 1 reference unit) gave 1.18 % at tt, 1.41 % at slow_cold and 0.88 % at fast_hot in ``signoff sim signoff/primitives.toml match``, over the 1 % limit at two corners.
+     - medium
+     - None in ``hbt_mirror``, which is the plain two-transistor mirror. Its matrix cases 1:1, 1:4 and 1:8 run the larger group as the reference, as their ratio m:n gives. A mirror that must multiply by 8 needs base-current compensation, which no primitive offers yet.
+     - The match testbench, whose 1:1, 1:4 and 1:8 figures agree with (m + n) / (n β) at every corner.

@@ -3,7 +3,8 @@
 //! The array, its dummy rule and its wiring are those of `hbt_pair`, for groups A and B at
 //! a ratio m:n. Group B is diode-connected and forms the reference: its collectors and the
 //! bases of both groups are the input IN, and group A's collectors are the output OUT. So the
-//! mirror's drawn current ratio OUT:IN is m:n. The Metal3 bar below the array joins both base
+//! mirror's drawn current ratio OUT:IN is m:n. Base current costs the output (m + n) / (n beta),
+//! so a mirror whose reference is its smaller group loses the most. The Metal3 bar below the array joins both base
 //! verticals, and group B's collector vertical runs down to that bar.
 
 use super::hbt_pair::{finish, tile};

@@ -2,8 +2,8 @@
 //!
 //! Two groups A and B of npn13G2 emitter units at a ratio m:n share one emitter net E.
 //! Equal groups are placed ABBA along each row with the next row mirrored (BAAB).
-//! Unequal groups put A on the slots nearest the array's centre, so the smaller group
-//! sits in the middle of the larger one. The planner refuses a size whose groups do
+//! Unequal groups put the smaller group on the slots nearest the array's centre, in the
+//! middle of the larger one. The planner refuses a size whose groups do
 //! not share one centroid.
 //!
 //! Dummy rule: one dummy unit at each end of every row, and, when there is more than
@@ -75,8 +75,9 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
             dr * dr + dc * dc
         };
         order.sort_by_key(|&i| (distance(i), i));
+        let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
         for (rank, &i) in order.iter().enumerate() {
-            roles[i] = Role::Group(if rank < m { 0 } else { 1 });
+            roles[i] = Role::Group(if rank < count { inner } else { outer });
         }
     }
 
@@ -431,6 +432,12 @@ mod tests {
     }
 
     #[test]
+    fn smaller_group_takes_the_middle_in_either_order() {
+        assert_eq!(roles(&plan(8, 1, 3).unwrap()), "...../.AAA./.ABA./.AAA./.....");
+        assert_eq!(roles(&plan(1, 8, 3).unwrap()), "...../.BBB./.BAB./.BBB./.....");
+    }
+
+    #[test]
     fn single_row_has_no_dummy_rows() {
         let plan = plan(2, 2, 1).unwrap();
         assert_eq!(roles(&plan), ".ABBA.");
@@ -447,7 +454,8 @@ mod tests {
     #[test]
     fn sizes_without_a_common_centroid_fail() {
         assert_eq!(roles(&plan(1, 2, 1).unwrap()), ".BAB.");
-        assert!(plan(2, 1, 1).is_err());
+        assert_eq!(roles(&plan(2, 1, 1).unwrap()), ".ABA.");
+        assert!(plan(2, 2, 3).is_err());
         assert!(plan(1, 3, 1).is_err());
         assert!(plan(3, 4, 2).is_err());
         assert!(plan(0, 4, 1).is_err());

@@ -1,0 +1,328 @@
+# Dummy check of the hbt_pair and hbt_mirror cells
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+PROGRAM = "dummies.py"
+DATABASE_UNIT = 0.001
+NAME = re.compile(r"^[A-Za-z0-9_]+$")
+
+ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
+LEAF_PRIMITIVE = "leaf"
+DEVICE_MODEL = "npn13G2"
+
+# Layers that the kit's LVS deck reads for npn13G2 (lvs/rule_decks/layers_definitions.lvs)
+ACTIV = [(1, 0), (1, 22)]
+ACTIV_MASK = (1, 20)
+GATPOLY = [(5, 0), (5, 22)]
+NSD = (7, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+RES = (24, 0)
+TRANS = (26, 0)
+IND = (27, 0)
+IND_PIN = (27, 2)
+SALBLOCK = (28, 0)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+EMWIND = (33, 0)
+EDGESEAL = (39, 0)
+SUBSTRATE = (40, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
+RECOG_ESD = (99, 30)
+RECOG_DIODE = (99, 31)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+EMWIHV = (156, 0)
+
+# npn13G2 is a fixed emitter of 0.07 x 0.9 um (npn13G2_e_pin in bjt_derivations.lvs)
+EMITTER_WIDTH = 70
+EMITTER_LENGTH = 900
+EMITTER_AREA = EMITTER_WIDTH * EMITTER_LENGTH
+
+
+class CheckError(Exception):
+    pass
+
+
+class Leaf(NamedTuple):
+    name: str
+    model: str
+    emitters: int
+    width: int
+    height: int
+
+
+class Grid(NamedTuple):
+    columns: int
+    rows: int
+    dummies: frozenset
+    devices: int
+
+
+class Result(NamedTuple):
+    cell: str
+    passed: bool
+    summary: str
+
+
+def progress(text):
+    print(f"{PROGRAM}: {text}", flush=True)
+
+
+def report(cell, text):
+    print(f"{cell}: {text}", flush=True)
+
+
+def dummy_grid(cell, m, n, rows):
+    """Dummy rule of hbt_pair (header of src/primitives/hbt_pair.rs)
+
+    hbt_mirror takes the same rule (header of src/primitives/hbt_mirror.rs).
+
+    Every row of devices has one dummy unit at each end. With more than one row of devices,
+    a full row of dummies lies above and below them. So r rows of c = (m + n) / r devices
+    take (c + 2) x (r + 2) slots, and a single row takes (c + 2) x 1. Slots are given as
+    (row, column), rows counted from the bottom.
+    """
+    if (m + n) % rows != 0:
+        raise CheckError(f"{cell}: ratio {m}:{n} does not fill {rows} rows")
+    columns = (m + n) // rows + 2
+    if rows == 1:
+        dummies = {(0, 0), (0, columns - 1)}
+        return Grid(columns, 1, frozenset(dummies), m + n)
+    dummies = set()
+    for row in range(rows + 2):
+        for column in range(columns):
+            if row in (0, rows + 1) or column in (0, columns - 1):
+                dummies.add((row, column))
+    return Grid(columns, rows + 2, frozenset(dummies), m + n)
+
+
+def read_description(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the description ({error.strerror})")
+    try:
+        description = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: the description does not parse ({error})")
+
+    # Check the fields the rule needs
+    cells = description.get("cell")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, dict) for cell in cells):
+        raise CheckError(f"{path}: no [[cell]] tables")
+    names = set()
+    for index, cell in enumerate(cells):
+        name = cell.get("name")
+        if not isinstance(name, str) or not NAME.match(name):
+            raise CheckError(f"{path}: cell {index + 1} has no plain name")
+        if name in names:
+            raise CheckError(f"{path}: cell {name} is described twice")
+        names.add(name)
+        if not isinstance(cell.get("primitive"), str):
+            raise CheckError(f"{path}: {name} names no primitive")
+        if cell["primitive"] not in ARRAY_PRIMITIVES + (LEAF_PRIMITIVE,):
+            continue
+        if not isinstance(cell.get("leaf"), str) or not NAME.match(cell["leaf"]):
+            raise CheckError(f"{path}: {name} names no leaf")
+        if cell["primitive"] in ARRAY_PRIMITIVES:
+            ratio, rows = cell.get("ratio"), cell.get("rows")
+            if not (isinstance(ratio, list) and len(ratio) == 2 and all(type(part) is int and part > 0 for part in ratio)):
+                raise CheckError(f"{path}: {name} needs ratio = [m, n] with m and n above zero")
+            if type(rows) is not int or rows < 1:
+                raise CheckError(f"{path}: {name} needs rows of at least 1")
+            cell["grid"] = dummy_grid(name, ratio[0], ratio[1], rows)
+    return cells
+
+
+def read_leaf(folder, name):
+    path = folder / f"{name}.pins.json"
+    try:
+        pins = json.loads(path.read_text())
+        x0, y0, x1, y1 = pins["boundary"]
+        model = pins["model"]
+        emitters = int(pins["params"]["Nx"])
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the leaf pin table ({error.strerror})")
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{path}: the leaf pin table does not parse ({error!r})")
+    if not all(type(value) is int for value in (x0, y0, x1, y1)) or x1 <= x0 or y1 <= y0 or emitters < 1:
+        raise CheckError(f"{path}: boundary {pins['boundary']} or Nx = {emitters} is not a leaf size")
+    return Leaf(name, model, emitters, x1 - x0, y1 - y0)
+
+
+def read_layout(folder, cell):
+    path = folder / f"{cell}.gds"
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0].replace(f": {path}", "").removesuffix(" in Layout.read") or "unknown reason"
+        raise CheckError(f"{path}: not a readable GDS ({reason})")
+    if abs(layout.dbu - DATABASE_UNIT) > 1e-9:
+        raise CheckError(f"{path}: database unit {layout.dbu} um, expected {DATABASE_UNIT} um")
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{path}: holds no cell {cell}")
+    return layout, top
+
+
+def find_emitters(layout, top):
+    """npn13G2 emitters as the kit's LVS deck derives npn13G2_e_pin"""
+
+    def region(*layers):
+        shapes = db.Region()
+        for layer in layers:
+            index = layout.find_layer(*layer)
+            if index is not None:
+                shapes += db.Region(top.begin_shapes_rec(index))
+        return shapes
+
+    # Derive pwell and the holes of the substrate ties (general_derivations.lvs)
+    chip = db.Region(top.bbox())
+    digisub = region(DIGISUB)
+    pwell = chip - region(PWELL_BLOCK) - region(NWELL) - (digisub - digisub.sized(-1))
+    gatpoly = region(*GATPOLY)
+    activ = region(*ACTIV)
+    ptap = (activ & region(PSD)) & pwell - region(RECOG_DIODE) - gatpoly
+    ptap_holes = (ptap - region(EDGESEAL)).holes()
+
+    # Exclude what marks other devices (bjt_derivations.lvs)
+    bjt_exclude = gatpoly + region(
+        PWELL_BLOCK, NSD, SALBLOCK, POLYRES, EXTBLOCK, RES, RECOG_DIODE, RECOG_ESD, IND, IND_PIN, SUBSTRATE
+    )
+    npn_exclude = region(NWELL, PSD, NBULAY) + bjt_exclude
+    npn_mark = region(TRANS) & pwell & ptap_holes
+    emitter_exclude = activ + region(EMWIHV) + npn_exclude
+
+    # Keep the fixed emitter size
+    emitters = (region(EMWIND) & region(ACTIV_MASK) & region(NSD_BLOCK) & npn_mark) - emitter_exclude
+    emitters = emitters.with_bbox_min(EMITTER_WIDTH, False).with_bbox_max(EMITTER_LENGTH, False)
+    emitters = emitters.with_area(EMITTER_AREA, False)
+    return [polygon.bbox() for polygon in emitters.each_merged()]
+
+
+def check_array(cell, grid, leaf, emitters):
+    report(
+        cell["name"],
+        f"grid {grid.columns} x {grid.rows} slots (columns x rows) of {leaf.width} x {leaf.height} nm, "
+        f"{len(grid.dummies)} dummies, {grid.devices} devices, slots named (row, column) from the origin",
+    )
+
+    # Place each emitter in the slot that holds it
+    counts = {}
+    problems = []
+    for box in emitters:
+        centre = box.center()
+        row, column = int(centre.y // leaf.height), int(centre.x // leaf.width)
+        slot = db.Box(column * leaf.width, row * leaf.height, (column + 1) * leaf.width, (row + 1) * leaf.height)
+        if not box.inside(slot):
+            problems.append(f"device at ({centre.x}, {centre.y}) nm lies across a slot edge")
+        elif not (0 <= row < grid.rows and 0 <= column < grid.columns):
+            problems.append(f"device in slot ({row}, {column}), outside the grid")
+        else:
+            counts[(row, column)] = counts.get((row, column), 0) + 1
+    for slot, count in sorted(counts.items()):
+        if count != leaf.emitters:
+            problems.append(f"slot {slot} holds {count} emitters, a device of {leaf.name} has {leaf.emitters}")
+
+    # Compare with the rule
+    missing = sorted(grid.dummies - counts.keys())
+    device_slots = {(row, column) for row in range(grid.rows) for column in range(grid.columns)} - grid.dummies
+    found_devices = device_slots & counts.keys()
+    report(cell["name"], f"dummies expected {len(grid.dummies)}, found {len(grid.dummies) - len(missing)}")
+    for row, column in missing:
+        report(cell["name"], f"missing dummy in slot ({row}, {column})")
+    report(cell["name"], f"device slots found {len(found_devices)}, m + n = {grid.devices}")
+    for row, column in sorted(device_slots - counts.keys()):
+        report(cell["name"], f"empty device slot ({row}, {column})")
+    for problem in problems:
+        report(cell["name"], problem)
+
+    faults = []
+    if missing:
+        faults.append(f"{len(missing)} missing {'dummy' if len(missing) == 1 else 'dummies'}")
+    if len(found_devices) != grid.devices:
+        faults.append(f"{len(found_devices)} of {grid.devices} devices")
+    if problems:
+        faults.append(f"{len(problems)} misplaced")
+    return faults
+
+
+def check_leaf(cell, leaf, emitters):
+    report(cell["name"], f"the leaf {leaf.name} alone, no dummies")
+    report(cell["name"], f"device emitters found {len(emitters)}, one device of {leaf.name} has {leaf.emitters}")
+    if len(emitters) != leaf.emitters:
+        return [f"{len(emitters)} emitters for one device"]
+    return []
+
+
+def check_cell(cell, arguments, leaves):
+    name, primitive = cell["name"], cell["primitive"]
+    if primitive not in ARRAY_PRIMITIVES + (LEAF_PRIMITIVE,):
+        report(name, f"not checked, no dummy rule for primitive {primitive}")
+        return Result(name, False, "not checked")
+
+    # Read the leaf once
+    if cell["leaf"] not in leaves:
+        leaves[cell["leaf"]] = read_leaf(arguments.leaf, cell["leaf"])
+    leaf = leaves[cell["leaf"]]
+    if leaf.model != DEVICE_MODEL:
+        report(name, f"not checked, leaf {leaf.name} is a {leaf.model}, and only {DEVICE_MODEL} is recognised")
+        return Result(name, False, "not checked")
+
+    progress(f"reading {arguments.gds / (name + '.gds')}")
+    layout, top = read_layout(arguments.gds, name)
+    emitters = find_emitters(layout, top)
+    progress(f"{name}: {len(emitters)} {DEVICE_MODEL} emitters recognised")
+    if primitive == LEAF_PRIMITIVE:
+        faults = check_leaf(cell, leaf, emitters)
+    else:
+        faults = check_array(cell, cell["grid"], leaf, emitters)
+    report(name, "FAIL" if faults else "pass")
+    return Result(name, not faults, ", ".join(faults))
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        prog=PROGRAM,
+        description="Check that every dummy that the description and the primitive's dummy rule call for holds an npn13G2",
+    )
+    parser.add_argument("description", type=Path, help="TOML description of the cells")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds (default build/gds)")
+    parser.add_argument("--leaf", type=Path, default=ROOT / "build" / "leaf", help="folder of the leaf pin tables (default build/leaf)")
+    arguments = parser.parse_args()
+
+    try:
+        cells = read_description(arguments.description)
+        progress(f"{arguments.description}: {len(cells)} cells")
+        leaves = {}
+        results = [check_cell(cell, arguments, leaves) for cell in cells]
+    except CheckError as error:
+        print(f"{PROGRAM}: error: {error}", file=sys.stderr)
+        return 2
+
+    # Sum up
+    failed = [result for result in results if not result.passed]
+    if failed:
+        listing = "; ".join(f"{result.cell} ({result.summary})" for result in failed)
+        print(f"{PROGRAM}: {len(failed)} of {len(results)} cells fail: {listing}", file=sys.stderr)
+        return 1
+    progress(f"{len(results)} cells pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

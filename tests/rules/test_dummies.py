@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+# Tests of the dummy check rules/dummies.py
+
+import json
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "rules" / "dummies.py"
+CASES = ROOT / "tests" / "cases" / "rules"
+MATRIX = ROOT / "tests" / "cases" / "primitives.toml"
+BUILT = ROOT / "build" / "gds"
+LEAVES = ROOT / "build" / "leaf"
+WORK = ROOT / "build" / "test" / "dummies"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
+
+MISSING = re.compile(r"^(\S+): missing dummy in slot \((\d+), (\d+)\)$", re.M)
+DUMMIES = re.compile(r"^(\S+): dummies expected (\d+), found (\d+)$", re.M)
+DEVICES = re.compile(r"^(\S+): device slots found (\d+), m \+ n = (\d+)$", re.M)
+EMPTY = re.compile(r"^(\S+): empty device slot \((\d+), (\d+)\)$", re.M)
+OUTSIDE = re.compile(r"^(\S+): device in slot \((-?\d+), (-?\d+)\), outside the grid$", re.M)
+VERDICT = re.compile(r"^(\S+): (pass|FAIL|not checked.*)$", re.M)
+
+
+def check(description, gds=None, leaf=None):
+    command = [PYTHON_EXE, str(SCRIPT), str(description)]
+    if gds is not None:
+        command += ["--gds", str(gds)]
+    if leaf is not None:
+        command += ["--leaf", str(leaf)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def read_cells(path):
+    return {cell["name"]: cell for cell in tomllib.loads(path.read_text())["cell"]}
+
+
+def require_built(test, names):
+    missing = [f"build/gds/{name}.gds" for name in names if not (BUILT / f"{name}.gds").is_file()]
+    test.assertEqual(missing, [], "run make first, the built matrix is missing")
+
+
+def grid_size(cell):
+    # Restate the hbt_pair dummy rule: columns and rows of slots, and the dummy count
+    m, n = cell["ratio"]
+    rows = cell["rows"]
+    columns = (m + n) // rows + 2
+    if rows == 1:
+        return columns, 1, 2
+    return columns, rows + 2, columns * (rows + 2) - (m + n)
+
+
+def leaf_boundary(name):
+    return json.loads((LEAVES / f"{name}.pins.json").read_text())["boundary"]
+
+
+def slot_box(leaf, row, column):
+    x0, y0, x1, y1 = leaf_boundary(leaf)
+    width, height = x1 - x0, y1 - y0
+    return db.Box(column * width, row * height, (column + 1) * width, (row + 1) * height)
+
+
+def open_built(name):
+    layout = db.Layout()
+    layout.read(str(BUILT / f"{name}.gds"))
+    return layout, layout.cell(name)
+
+
+def remove_leaves(name, leaf, slots, folder):
+    """Copy a built cell with the leaf instance of each slot deleted"""
+    layout, top = open_built(name)
+    for row, column in slots:
+        # Find the one placement in the slot that holds the leaf
+        box = slot_box(leaf, row, column)
+        holders = []
+        for instance in top.each_inst():
+            if not instance.bbox().inside(box):
+                continue
+            if instance.cell.name == leaf or any(child.cell.name == leaf for child in instance.cell.each_inst()):
+                holders.append(instance)
+        if len(holders) != 1:
+            raise AssertionError(f"{name}: {len(holders)} placements hold {leaf} in slot ({row}, {column}), expected one")
+        instance = holders[0]
+
+        # Delete the leaf, in a copy of the slot's cell when the leaf sits one level down
+        if instance.cell.name == leaf:
+            instance.delete()
+            continue
+        copy = instance.cell.dup()
+        for child in list(copy.each_inst()):
+            if child.cell.name == leaf:
+                child.delete()
+        instance.cell_index = copy.cell_index()
+    return write(layout, name, folder)
+
+
+def add_leaf(name, leaf, row, column, folder):
+    """Copy a built cell with one more leaf placed in slot (row, column)"""
+    layout, top = open_built(name)
+    x0, y0, _, _ = leaf_boundary(leaf)
+    box = slot_box(leaf, row, column)
+    top.insert(db.CellInstArray(layout.cell(leaf).cell_index(), db.Trans(box.left - x0, box.bottom - y0)))
+    return write(layout, name, folder)
+
+
+def write(layout, name, folder):
+    out = WORK / folder
+    out.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out / f"{name}.gds"))
+    return out
+
+
+def missing_slots(run):
+    found = {}
+    for cell, row, column in MISSING.findall(run.stdout):
+        found.setdefault(cell, []).append((int(row), int(column)))
+    return found
+
+
+def verdicts(run):
+    return dict(VERDICT.findall(run.stdout))
+
+
+class CasesMatchTheMatrix(unittest.TestCase):
+    def test_fixed_cases_copy_the_matrix(self):
+        matrix = read_cells(MATRIX)
+        for path in sorted(CASES.glob("dummies_*.toml")):
+            if path.name in ("dummies_garbled.toml", "dummies_no_rows.toml"):
+                continue
+            for name, cell in read_cells(path).items():
+                if cell["primitive"] in ARRAY_PRIMITIVES:
+                    print(f"cases: {path.name} {name} as in the matrix")
+                    self.assertEqual(cell, matrix.get(name), f"{path.name}: {name} differs from {MATRIX.name}")
+
+
+class Clean(unittest.TestCase):
+    def test_built_matrix_passes(self):
+        cells = read_cells(MATRIX)
+        require_built(self, cells)
+        run = check(MATRIX)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        results = verdicts(run)
+        dummies = {cell: (int(expected), int(found)) for cell, expected, found in DUMMIES.findall(run.stdout)}
+        devices = {cell: (int(found), int(total)) for cell, found, total in DEVICES.findall(run.stdout)}
+        for name, cell in cells.items():
+            self.assertEqual(results.get(name), "pass", name)
+            if cell["primitive"] not in ARRAY_PRIMITIVES:
+                print(f"clean: {name} ({cell['primitive']}) passes")
+                continue
+            columns, rows, count = grid_size(cell)
+            print(f"clean: {name} {columns} x {rows} slots, {dummies[name][1]} of {count} dummies found")
+            self.assertEqual(dummies[name], (count, count))
+            self.assertEqual(devices[name], (sum(cell["ratio"]), sum(cell["ratio"])))
+        self.assertEqual(MISSING.findall(run.stdout), [])
+
+
+class PastTheLimit(unittest.TestCase):
+    case = CASES / "dummies_pair.toml"
+    name = "hbt_pair_4x4"
+
+    @classmethod
+    def setUpClass(cls):
+        cell = read_cells(cls.case)[cls.name]
+        cls.leaf = cell["leaf"]
+        cls.columns, cls.rows, _ = grid_size(cell)
+
+    def setUp(self):
+        require_built(self, [self.name])
+
+    def assertMissing(self, run, slots, label):
+        found = missing_slots(run)
+        print(f"limit: {label} gives missing {found.get(self.name, [])}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(found, {self.name: slots})
+        self.assertEqual(verdicts(run)[self.name], "FAIL")
+        self.assertIn(f"{self.name} (1 missing dummy)", run.stderr)
+
+    def test_row_end_dummy_removed(self):
+        slot = (1, 0)
+        out = remove_leaves(self.name, self.leaf, [slot], "row_end")
+        self.assertMissing(check(self.case, gds=out), [slot], f"dummy {slot} removed")
+
+    def test_other_row_end_dummy_removed(self):
+        slot = (1, self.columns - 1)
+        out = remove_leaves(self.name, self.leaf, [slot], "other_row_end")
+        self.assertMissing(check(self.case, gds=out), [slot], f"dummy {slot} removed")
+
+    def test_dummy_row_dummy_removed(self):
+        slot = (0, 2)
+        out = remove_leaves(self.name, self.leaf, [slot], "dummy_row")
+        self.assertMissing(check(self.case, gds=out), [slot], f"dummy {slot} of the bottom row removed")
+
+    def test_device_removed(self):
+        slot = (1, 1)
+        out = remove_leaves(self.name, self.leaf, [slot], "device")
+        run = check(self.case, gds=out)
+        found = DEVICES.findall(run.stdout)
+        print(f"limit: device {slot} removed gives device slots {found}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(found, [(self.name, "7", "8")])
+        self.assertEqual(EMPTY.findall(run.stdout), [(self.name, "1", "1")])
+        self.assertEqual(MISSING.findall(run.stdout), [])
+
+    def test_device_outside_the_grid(self):
+        slot = (1, self.columns + 1)
+        out = add_leaf(self.name, self.leaf, *slot, "outside")
+        run = check(self.case, gds=out)
+        found = OUTSIDE.findall(run.stdout)
+        print(f"limit: a leaf added in slot {slot} gives {found}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(found, [(self.name, str(slot[0]), str(slot[1]))])
+        self.assertEqual(MISSING.findall(run.stdout), [])
+
+
+class SingleRow(unittest.TestCase):
+    case = CASES / "dummies_row.toml"
+    name = "hbt_mirror_1x1"
+
+    def test_row_end_dummy_removed(self):
+        require_built(self, [self.name])
+        cell = read_cells(self.case)[self.name]
+        columns, rows, _ = grid_size(cell)
+        for slot in ((0, 0), (0, columns - 1)):
+            out = remove_leaves(self.name, cell["leaf"], [slot], f"single_row_{slot[1]}")
+            run = check(self.case, gds=out)
+            found = missing_slots(run)
+            print(f"single row: {self.name} {columns} x {rows}, dummy {slot} removed gives {found}, exit {run.returncode}")
+            self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+            self.assertEqual(found, {self.name: [slot]})
+
+
+class BothOrders(unittest.TestCase):
+    removed = {"hbt_pair_4x4": [(1, 5)], "hbt_pair_1x8": [(2, 0), (4, 3)]}
+
+    def test_each_cell_reports_its_own_slots(self):
+        require_built(self, self.removed)
+        cells = read_cells(CASES / "dummies_orders.toml")
+        for name, slots in self.removed.items():
+            out = remove_leaves(name, cells[name]["leaf"], slots, "orders")
+        for case in ("dummies_orders.toml", "dummies_orders_swapped.toml"):
+            run = check(CASES / case, gds=out)
+            found = missing_slots(run)
+            print(f"orders: {case} gives {found}, exit {run.returncode}")
+            self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+            self.assertEqual(found, self.removed)
+            self.assertIn("hbt_pair_4x4 (1 missing dummy)", run.stderr)
+            self.assertIn("hbt_pair_1x8 (2 missing dummies)", run.stderr)
+
+
+class NotChecked(unittest.TestCase):
+    def test_unknown_primitive_fails(self):
+        require_built(self, ["hbt_pair_4x4"])
+        run = check(CASES / "dummies_unknown.toml")
+        results = verdicts(run)
+        print(f"not checked: {results}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(results["hbt_pair_4x4"], "pass")
+        self.assertTrue(results["mos_mirror_n2"].startswith("not checked"))
+        self.assertIn("mos_mirror_n2 (not checked)", run.stderr)
+
+
+class Refused(unittest.TestCase):
+    def assertRefused(self, run, *words):
+        lines = run.stderr.strip().splitlines()
+        print(f"refused: {lines[-1] if lines else 'nothing on stderr'}")
+        self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+        self.assertEqual(len(lines), 1, f"expected one line on stderr, got {run.stderr!r}")
+        for word in words:
+            self.assertIn(word, lines[0])
+        self.assertEqual(verdicts(run), {}, "a refused input gave a verdict")
+
+    def test_missing_description(self):
+        self.assertRefused(check(WORK / "absent.toml"), "absent.toml", "cannot read the description")
+
+    def test_garbled_description(self):
+        self.assertRefused(check(CASES / "dummies_garbled.toml"), "dummies_garbled.toml", "does not parse")
+
+    def test_description_without_rows(self):
+        self.assertRefused(check(CASES / "dummies_no_rows.toml"), "hbt_pair_4x4", "needs rows")
+
+    def test_missing_gds(self):
+        empty = WORK / "empty"
+        empty.mkdir(parents=True, exist_ok=True)
+        self.assertRefused(check(CASES / "dummies_pair.toml", gds=empty), "hbt_pair_4x4.gds", "no such file")
+
+    def test_garbled_gds(self):
+        folder = WORK / "garbled"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "hbt_pair_4x4.gds").write_bytes(random.Random(1).randbytes(24))
+        self.assertRefused(check(CASES / "dummies_pair.toml", gds=folder), "hbt_pair_4x4.gds", "not a readable GDS")
+
+    def test_missing_leaf_table(self):
+        empty = WORK / "empty"
+        empty.mkdir(parents=True, exist_ok=True)
+        self.assertRefused(check(CASES / "dummies_pair.toml", leaf=empty), "npn13G2_nx1.pins.json", "cannot read the leaf pin table")
+
+    def test_garbled_leaf_table(self):
+        folder = WORK / "garbled_leaf"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "npn13G2_nx1.pins.json").write_text('{"boundary": [0, 0,')
+        self.assertRefused(check(CASES / "dummies_pair.toml", leaf=folder), "npn13G2_nx1.pins.json", "does not parse")
+
+
+def main():
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    suite = unittest.TestSuite()
+    loader = unittest.TestLoader()
+    for case in (CasesMatchTheMatrix, Clean, PastTheLimit, SingleRow, BothOrders, NotChecked, Refused):
+        suite.addTests(loader.loadTestsFromTestCase(case))
+    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
+    result = runner.run(suite)
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    return 0 if result.wasSuccessful() else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
