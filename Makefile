@@ -1,6 +1,6 @@
 # latisk: leaves, primitives and tests
 
-LEAVES = npn13G2_nx1
+LEAVES = npn13G2_nx1 nmos_w20u_l1u_ng10 nmos_w24u_l1u_ng12 pmos_w20u_l1u_ng10 pmos_w24u_l1u_ng12 pmos_w68u_l1u_ng34
 include leaf/leaf.mk
 
 CARGO ?= cargo
@@ -10,10 +10,13 @@ LATISK = target/release/latisk
 MATRIX = tests/cases/primitives.toml
 RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8
+CELLS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(MATRIX))
 
-.PHONY: all cells test clean
+.PHONY: all leaves cells test check-rings check-dummies check-latchup clean
 
 all: cells
+
+leaves: $(LEAF_FILES)
 
 $(LATISK): $(RUST_SOURCES)
 	$(CARGO) build --release --locked
@@ -32,6 +35,20 @@ test: all
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
 	$(PYTHON_EXE) tests/test_sizes.py
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_EXE) tests/rules/test_dummies.py
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_rings.py
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_latchup.py
+	$(MAKE) check-rings check-dummies check-latchup
+
+# Run the own ring and dummy checks on the built matrix
+check-rings: cells
+	$(PYTHON_EXE) rules/rings.py $(MATRIX)
+
+check-dummies: cells
+	$(PYTHON_EXE) rules/dummies.py $(MATRIX)
+
+check-latchup: cells
+	$(PYTHON_EXE) rules/latchup.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 clean:
 	rm -rf build target

@@ -38,8 +38,54 @@ Eout_1x8 drive_1x8 0 in_1x8 0 1
 Vout_1x8 drive_1x8 out_1x8 0
 Xm1x8 in_1x8 out_1x8 0 0 hbt_mirror_1x8
 
+* MOS mirrors fed with 10 uA per reference unit, each output held at its input's voltage
+Vdd vdd 0 {vdd}
+Iin_n1x1 vdd in_n1x1 20u
+Eout_n1x1 drive_n1x1 0 in_n1x1 0 1
+Vout_n1x1 drive_n1x1 out_n1x1 0
+Xn1x1 in_n1x1 out_n1x1 0 mos_mirror_n1x1
+
+Iin_n4x1 vdd in_n4x1 10u
+Eout_n4x1 drive_n4x1 0 in_n4x1 0 1
+Vout_n4x1 drive_n4x1 out_n4x1 0
+Xn4x1 in_n4x1 out_n4x1 0 mos_mirror_n4x1
+
+Iin_p1x1 in_p1x1 0 20u
+Eout_p1x1 drive_p1x1 0 in_p1x1 0 1
+Vout_p1x1 out_p1x1 drive_p1x1 0
+Xp1x1 in_p1x1 out_p1x1 vdd vdd 0 mos_mirror_p1x1
+
+Iin_p4x1 in_p4x1 0 10u
+Eout_p4x1 drive_p4x1 0 in_p4x1 0 1
+Vout_p4x1 out_p4x1 drive_p4x1 0
+Xp4x1 in_p4x1 out_p4x1 vdd vdd 0 mos_mirror_p4x1
+
+Iin_p15x1 in_p15x1 0 10u
+Eout_p15x1 drive_p15x1 0 in_p15x1 0 1
+Vout_p15x1 out_p15x1 drive_p15x1 0
+Xp15x1 in_p15x1 out_p15x1 vdd vdd 0 mos_mirror_p15x1
+
 .control
 op
+
+* Compare each MOS mirror's output with its drawn multiple of the input
+let mos_n1x1 = abs(i(Vout_n1x1) / 20u / (2 / 2) - 1) * 100
+let mos_n4x1 = abs(i(Vout_n4x1) / 10u / (4 / 1) - 1) * 100
+let mos_p1x1 = abs(i(Vout_p1x1) / 20u / (2 / 2) - 1) * 100
+let mos_p4x1 = abs(i(Vout_p4x1) / 10u / (4 / 1) - 1) * 100
+let mos_p15x1 = abs(i(Vout_p15x1) / 10u / (15 / 1) - 1) * 100
+let gate_p15x1 = v(vdd) - v(in_p15x1)
+echo "mos_mirror_n1x1_ratio_error = $&mos_n1x1"
+echo "mos_mirror_ratio_error = $&mos_n1x1"
+echo "mos_mirror_n4x1_ratio_error = $&mos_n4x1"
+echo "mos_mirror_ratio_error = $&mos_n4x1"
+echo "mos_mirror_p1x1_ratio_error = $&mos_p1x1"
+echo "mos_mirror_ratio_error = $&mos_p1x1"
+echo "mos_mirror_p4x1_ratio_error = $&mos_p4x1"
+echo "mos_mirror_ratio_error = $&mos_p4x1"
+echo "mos_mirror_p15x1_source_gate = $&gate_p15x1"
+echo "mos_mirror_p15x1_ratio_error = $&mos_p15x1"
+echo "mos_mirror_ratio_error = $&mos_p15x1"
 
 * Compare each mirror's output with its drawn share of the input
 let mirror_1x1 = abs(i(Vout_1x1) / 20u / (2 / 2) - 1) * 100

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import sys
+from fractions import Fraction
 from typing import Callable, NamedTuple
 
 import pya
@@ -22,10 +23,12 @@ GRID = 5
 
 TEXT = (63, 0)
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+NWELL = (31, 0)
 CUT_LAYERS = [CONT, (19, 0), (29, 0), (49, 0), (66, 0)]
 
 PARAMETER_TYPES = {
@@ -38,12 +41,46 @@ class LeafError(Exception):
     pass
 
 
+# MOS limits in nm, the kit's Wmin and Lmin
+MOS_MIN_WIDTH = 150
+MOS_MIN_LENGTH = 130
+
+# Finger width under which the MOS PCells pad each Cont column
+MOS_PAD_WIDTH = 300
+
+
+class NameField(NamedTuple):
+    parameter: str
+    pattern: str
+    placeholder: str
+    value: Callable
+
+
+def length_value(text):
+    # Turn the name's 0u5 into the PCell's 0.5u
+    whole, fraction = text.split("u")
+    return f"{whole}.{fraction}u" if fraction else f"{whole}u"
+
+
+def nanometres(value):
+    return Fraction(value[:-1]) * 1000
+
+
+def count_field(parameter, value):
+    return NameField(parameter, "[1-9][0-9]*", "N", value)
+
+
+def length_field(parameter):
+    return NameField(parameter, "0u[0-9]*[1-9]|[1-9][0-9]*u(?:[0-9]*[1-9])?", "XuY", length_value)
+
+
 class Device(NamedTuple):
     model: str
     terminals: tuple
-    name_parameters: tuple
+    name_fields: tuple
     fixed_parameters: dict
     terminal_rule: Callable
+    size_rule: Callable = None
 
 
 def layer_region(layout, cell, layer):
@@ -88,7 +125,17 @@ def ring_rectangles(polygon):
     return rectangles
 
 
-def npn13G2_terminals(layout, cell, leaf):
+def rectangles(region, layer, leaf):
+    # Merge first, since the pmos PCell draws each pin shape twice
+    found = []
+    for polygon in region.each_merged():
+        if not polygon.is_box():
+            raise LeafError(f"leaf {leaf}: {layer[0]}/{layer[1]} shape {polygon} is not a rectangle")
+        found.append(polygon.bbox())
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def npn13G2_terminals(layout, cell, leaf, parameters):
     terminals = {}
 
     # Take the metal under each terminal text
@@ -115,33 +162,127 @@ def npn13G2_terminals(layout, cell, leaf):
     return terminals
 
 
+def mos_terminals(layout, cell, leaf, parameters):
+    fingers = int(parameters["ng"])
+
+    # Take the Metal1 over each Cont column of the Activ, sources and drains in turn
+    contacts = layer_region(layout, cell, CONT).inside(layer_region(layout, cell, ACTIV))
+    metal = layer_region(layout, cell, METAL1).interacting(contacts)
+    strips = rectangles(metal, METAL1, leaf)
+    if len(strips) != fingers + 1:
+        raise LeafError(
+            f"leaf {leaf}: {len(strips)} source and drain strips for ng = {fingers}, "
+            f"expected ng + 1 = {fingers + 1}"
+        )
+
+    # Take one GatPoly rectangle per finger
+    gates = rectangles(layer_region(layout, cell, GATPOLY), GATPOLY, leaf)
+    if len(gates) != fingers:
+        raise LeafError(
+            f"leaf {leaf}: terminal g counts {len(gates)} GatPoly fingers for ng = {fingers}, "
+            "expected one per finger"
+        )
+    return {
+        "d": [(METAL1, box) for box in strips[1::2]],
+        "g": [(GATPOLY, box) for box in gates],
+        "s": [(METAL1, box) for box in strips[0::2]],
+    }
+
+
+def nmos_terminals(layout, cell, leaf, parameters):
+    terminals = mos_terminals(layout, cell, leaf, parameters)
+
+    # Take the Activ box that the gates cross, leaving out the pads of a narrow finger
+    gates = layer_region(layout, cell, GATPOLY)
+    bodies = {}
+    for box in layer_boxes(layout, cell, ACTIV):
+        if not pya.Region(box).overlapping(gates).is_empty():
+            bodies[(box.left, box.bottom, box.right, box.top)] = box
+    terminals["b"] = [(ACTIV, bodies[key]) for key in sorted(bodies)]
+    return terminals
+
+
+def pmos_terminals(layout, cell, leaf, parameters):
+    terminals = mos_terminals(layout, cell, leaf, parameters)
+    wells = rectangles(layer_region(layout, cell, NWELL), NWELL, leaf)
+    terminals["b"] = [(NWELL, box) for box in wells]
+    return terminals
+
+
+def mos_size(leaf, parameters):
+    fingers = int(parameters["ng"])
+    finger = nanometres(parameters["w"]) / fingers
+    length = nanometres(parameters["l"])
+
+    # Refuse what the PCell would floor to its grid or draw below the kit's minimum
+    for quantity, value in (("finger width w/ng", finger), ("length l", length)):
+        if value % GRID:
+            raise LeafError(
+                f"leaf {leaf}: {quantity} = {float(value):.6g} nm is off the {GRID} nm grid, "
+                "the PCell would draw it shorter"
+            )
+    if finger < MOS_MIN_WIDTH:
+        raise LeafError(f"leaf {leaf}: finger width w/ng = {finger} nm is under Wmin = {MOS_MIN_WIDTH} nm")
+    if length < MOS_MIN_LENGTH:
+        raise LeafError(f"leaf {leaf}: length l = {length} nm is under Lmin = {MOS_MIN_LENGTH} nm")
+
+    # Refuse a narrow finger off the 10 nm grid, since the PCell floors the two margins
+    # of its 300 nm pad to 5 nm and leaves no room for a row of Cont
+    if finger < MOS_PAD_WIDTH and finger % (2 * GRID):
+        raise LeafError(
+            f"leaf {leaf}: finger width w/ng = {finger} nm is under {MOS_PAD_WIDTH} nm and "
+            f"no multiple of {2 * GRID} nm, the PCell would draw it without contacts"
+        )
+
+
+# The MOS PCells take w, l and ng as the sg13_lv models do, w being the total of all fingers
 DEVICES = {
     "npn13G2": Device(
         model="npn13G2",
         terminals=("c", "b", "e", "bn"),
-        name_parameters=("Nx",),
+        name_fields=(count_field("Nx", int),),
         fixed_parameters={"le": "0.9u", "we": "0.07u"},
         terminal_rule=npn13G2_terminals,
+    ),
+    "nmos": Device(
+        model="sg13_lv_nmos",
+        terminals=("d", "g", "s", "b"),
+        name_fields=(length_field("w"), length_field("l"), count_field("ng", str)),
+        fixed_parameters={},
+        terminal_rule=nmos_terminals,
+        size_rule=mos_size,
+    ),
+    "pmos": Device(
+        model="sg13_lv_pmos",
+        terminals=("d", "g", "s", "b"),
+        name_fields=(length_field("w"), length_field("l"), count_field("ng", str)),
+        fixed_parameters={},
+        terminal_rule=pmos_terminals,
+        size_rule=mos_size,
     ),
 }
 
 
 def parse_leaf(leaf):
-    # Read the PCell name, then one integer per name parameter
+    # Read the PCell name, then one value per name field
     pcell = leaf.split("_")[0]
     if pcell not in DEVICES:
         known = ", ".join(sorted(DEVICES))
         raise LeafError(f"leaf {leaf}: unknown PCell {pcell}, known are {known}")
     device = DEVICES[pcell]
     pattern = re.escape(pcell) + "".join(
-        f"_{parameter.lower()}([1-9][0-9]*)" for parameter in device.name_parameters
+        f"_{field.parameter.lower()}({field.pattern})" for field in device.name_fields
     )
     match = re.fullmatch(pattern, leaf)
     if match is None:
-        form = pcell + "".join(f"_{parameter.lower()}N" for parameter in device.name_parameters)
+        form = pcell + "".join(
+            f"_{field.parameter.lower()}{field.placeholder}" for field in device.name_fields
+        )
+        if "XuY" in form:
+            form += ", where XuY is X.Y um (w0u5 is w = 0.5u)"
         raise LeafError(f"leaf {leaf}: name does not parse, expected {form}")
     parameters = {
-        parameter: int(value) for parameter, value in zip(device.name_parameters, match.groups())
+        field.parameter: field.value(text) for field, text in zip(device.name_fields, match.groups())
     }
     parameters.update(device.fixed_parameters)
     return pcell, device, parameters
@@ -322,6 +463,8 @@ def pin_table(leaf, pcell, device, parameters, boundary, terminals):
 def build(leaf, out, edit):
     pcell, device, parameters = parse_leaf(leaf)
     check_declaration(leaf, pcell, parameters)
+    if device.size_rule:
+        device.size_rule(leaf, parameters)
     layout, cell = make_flat_cell(leaf, pcell, parameters)
     if edit:
         run_edit(edit, layout, cell)
@@ -329,7 +472,7 @@ def build(leaf, out, edit):
     boundary = cell.bbox()
 
     # Read the terminals in model order
-    terminals = device.terminal_rule(layout, cell, leaf)
+    terminals = device.terminal_rule(layout, cell, leaf, parameters)
     for terminal in device.terminals:
         if not terminals.get(terminal):
             raise LeafError(f"leaf {leaf}: terminal {terminal} of {device.model} has no shape")

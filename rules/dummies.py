@@ -1,4 +1,4 @@
-# Dummy check of the hbt_pair and hbt_mirror cells
+# Dummy check of the hbt_pair, hbt_mirror and mos_mirror cells
 
 import argparse
 import json
@@ -16,7 +16,9 @@ DATABASE_UNIT = 0.001
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
 ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
+FINGER_PRIMITIVES = ("mos_mirror",)
 LEAF_PRIMITIVE = "leaf"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICE_MODEL = "npn13G2"
 
 # Layers that the kit's LVS deck reads for npn13G2 (lvs/rule_decks/layers_definitions.lvs)
@@ -107,6 +109,16 @@ def dummy_grid(cell, m, n, rows):
     return Grid(columns, rows + 2, frozenset(dummies), m + n)
 
 
+def finger_dummies(cell, m, n):
+    """Dummy rule of mos_mirror (header of src/primitives/mos_mirror.rs)
+
+    Each unit is two fingers, and the row has one dummy finger at each end, so a mirror of
+    m + n units has 2 (m + n) + 2 fingers and its dummies are the first and the last.
+    """
+    fingers = 2 * (m + n) + 2
+    return fingers, (0, fingers - 1)
+
+
 def read_description(path):
     try:
         text = path.read_text()
@@ -131,7 +143,7 @@ def read_description(path):
         names.add(name)
         if not isinstance(cell.get("primitive"), str):
             raise CheckError(f"{path}: {name} names no primitive")
-        if cell["primitive"] not in ARRAY_PRIMITIVES + (LEAF_PRIMITIVE,):
+        if cell["primitive"] not in ARRAY_PRIMITIVES + FINGER_PRIMITIVES + (LEAF_PRIMITIVE,):
             continue
         if not isinstance(cell.get("leaf"), str) or not NAME.match(cell["leaf"]):
             raise CheckError(f"{path}: {name} names no leaf")
@@ -142,22 +154,91 @@ def read_description(path):
             if type(rows) is not int or rows < 1:
                 raise CheckError(f"{path}: {name} needs rows of at least 1")
             cell["grid"] = dummy_grid(name, ratio[0], ratio[1], rows)
+        if cell["primitive"] in FINGER_PRIMITIVES:
+            ratio = cell.get("ratio")
+            if not (isinstance(ratio, list) and len(ratio) == 2 and all(type(part) is int and part > 0 for part in ratio)):
+                raise CheckError(f"{path}: {name} needs ratio = [m, n] with m and n above zero")
+            cell["fingers"] = finger_dummies(name, ratio[0], ratio[1])
     return cells
+
+
+def read_finger_leaf(folder, name):
+    """The gate centres of a MOS leaf, left to right, in the leaf's own coordinates"""
+    path = folder / f"{name}.pins.json"
+    try:
+        pins = json.loads(path.read_text())
+        model = pins["model"]
+        gates = sorted((box[0] + box[2]) // 2 for box in (shape["box"] for shape in pins["terminals"]["g"]))
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the leaf pin table ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: the leaf pin table does not parse ({error})")
+    except (KeyError, TypeError, IndexError):
+        raise CheckError(f"{path}: the leaf pin table needs a model and the gate shapes of terminal g")
+    if model not in MOS_MODELS:
+        raise CheckError(f"{path}: leaf {name} is a {model}, not one of {', '.join(MOS_MODELS)}")
+    return gates
+
+
+def find_channels(layout, top):
+    """MOS channels, GatPoly over Activ, as x centres left to right"""
+    gatpoly = db.Region()
+    activ = db.Region()
+    for layers, region in ((GATPOLY, gatpoly), (ACTIV, activ)):
+        for layer in layers:
+            index = layout.find_layer(*layer)
+            if index is not None:
+                region += db.Region(top.begin_shapes_rec(index))
+    return sorted(polygon.bbox().center().x for polygon in (gatpoly & activ).each_merged())
+
+
+def check_fingers(cell, arguments):
+    """Find a channel at each dummy finger that the mos_mirror rule calls for"""
+    name = cell["name"]
+    fingers, dummies = cell["fingers"]
+    gates = read_finger_leaf(arguments.leaf, cell["leaf"])
+    report(name, f"{fingers} fingers, dummy fingers {dummies[0]} and {dummies[1]}, the leaf {cell['leaf']} at the origin")
+    if len(gates) != fingers:
+        report(name, f"the leaf {cell['leaf']} has {len(gates)} fingers, the rule calls for {fingers}")
+        return [f"{len(gates)} of {fingers} fingers in the leaf"]
+
+    # Match the channels found with the leaf's finger places
+    progress(f"reading {arguments.gds / (name + '.gds')}")
+    layout, top = read_layout(arguments.gds, name)
+    channels = find_channels(layout, top)
+    found = set(channels)
+    missing = [finger for finger in dummies if gates[finger] not in found]
+    report(name, f"channels found {len(channels)}, dummies expected 2, found {2 - len(missing)}")
+    for finger in missing:
+        report(name, f"missing dummy in finger {finger} at x = {gates[finger]} nm")
+    faults = []
+    if missing:
+        faults.append(f"{len(missing)} missing {'dummy' if len(missing) == 1 else 'dummies'}")
+    if len(channels) != fingers or set(gates) != found:
+        faults.append(f"{len(channels)} channels where the rule places {fingers}")
+    return faults
 
 
 def read_leaf(folder, name):
     path = folder / f"{name}.pins.json"
     try:
         pins = json.loads(path.read_text())
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the leaf pin table ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: the leaf pin table does not parse ({error})")
+
+    # Take the slot size and the emitter count
+    try:
         x0, y0, x1, y1 = pins["boundary"]
         model = pins["model"]
         emitters = int(pins["params"]["Nx"])
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read the leaf pin table ({error.strerror})")
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CheckError(f"{path}: the leaf pin table does not parse ({error!r})")
+    except KeyError as error:
+        raise CheckError(f"{path}: the leaf pin table has no {error.args[0]}")
+    except (TypeError, ValueError):
+        raise CheckError(f"{path}: the leaf pin table needs a boundary [x0, y0, x1, y1], a model and params.Nx")
     if not all(type(value) is int for value in (x0, y0, x1, y1)) or x1 <= x0 or y1 <= y0 or emitters < 1:
-        raise CheckError(f"{path}: boundary {pins['boundary']} or Nx = {emitters} is not a leaf size")
+        raise CheckError(f"{path}: boundary {pins['boundary']} with Nx = {emitters} is not a leaf size")
     return Leaf(name, model, emitters, x1 - x0, y1 - y0)
 
 
@@ -271,6 +352,10 @@ def check_leaf(cell, leaf, emitters):
 
 def check_cell(cell, arguments, leaves):
     name, primitive = cell["name"], cell["primitive"]
+    if primitive in FINGER_PRIMITIVES:
+        faults = check_fingers(cell, arguments)
+        report(name, "FAIL" if faults else "pass")
+        return Result(name, not faults, ", ".join(faults))
     if primitive not in ARRAY_PRIMITIVES + (LEAF_PRIMITIVE,):
         report(name, f"not checked, no dummy rule for primitive {primitive}")
         return Result(name, False, "not checked")
@@ -286,7 +371,7 @@ def check_cell(cell, arguments, leaves):
     progress(f"reading {arguments.gds / (name + '.gds')}")
     layout, top = read_layout(arguments.gds, name)
     emitters = find_emitters(layout, top)
-    progress(f"{name}: {len(emitters)} {DEVICE_MODEL} emitters recognised")
+    progress(f"{name}: {DEVICE_MODEL} emitters recognised {len(emitters)}")
     if primitive == LEAF_PRIMITIVE:
         faults = check_leaf(cell, leaf, emitters)
     else:
@@ -307,7 +392,7 @@ def main():
 
     try:
         cells = read_description(arguments.description)
-        progress(f"{arguments.description}: {len(cells)} cells")
+        progress(f"{arguments.description}: cells described {len(cells)}")
         leaves = {}
         results = [check_cell(cell, arguments, leaves) for cell in cells]
     except CheckError as error:
@@ -320,7 +405,7 @@ def main():
         listing = "; ".join(f"{result.cell} ({result.summary})" for result in failed)
         print(f"{PROGRAM}: {len(failed)} of {len(results)} cells fail: {listing}", file=sys.stderr)
         return 1
-    progress(f"{len(results)} cells pass")
+    progress(f"all {len(results)} cells pass")
     return 0
 
 

@@ -7,7 +7,10 @@ use serde::Deserialize;
 pub struct Layer(pub i16, pub i16);
 
 pub const ACTIV: Layer = Layer(1, 0);
+pub const GATPOLY: Layer = Layer(5, 0);
 pub const CONT: Layer = Layer(6, 0);
+pub const PSD: Layer = Layer(14, 0);
+pub const NWELL: Layer = Layer(31, 0);
 pub const METAL1: Layer = Layer(8, 0);
 pub const VIA1: Layer = Layer(19, 0);
 pub const METAL2: Layer = Layer(10, 0);

@@ -80,6 +80,7 @@ pub fn mend_zero_dates(bytes: &mut [u8]) -> Result<(), String> {
 fn model_terminals(model: &str) -> Option<&'static [&'static str]> {
     match model {
         "npn13G2" => Some(&["c", "b", "e", "bn"]),
+        "sg13_lv_nmos" | "sg13_lv_pmos" => Some(&["d", "g", "s", "b"]),
         _ => None,
     }
 }

@@ -3,15 +3,29 @@
 use crate::leaf::Leaf;
 use crate::plan::{Plan, Role};
 
-/// Write a plan as a subcircuit, one instance per slot in row-major order
+/// Write a plan as a subcircuit, one instance of the leaf's model per slot in row-major order
 pub fn subckt(name: &str, ports: &[String], source: &str, plan: &Plan, leaf: &Leaf, nets: impl Fn(Role) -> Vec<String>) -> String {
-    let params: Vec<String> = leaf.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
+    let device = Device { prefix: "XQ", model: &leaf.model, params: &leaf.params, terminals: leaf.terminals.len() };
+    subckt_of(name, ports, source, plan, &device, nets)
+}
+
+/// The device that each slot of a plan holds
+pub struct Device<'a> {
+    pub prefix: &'a str,
+    pub model: &'a str,
+    pub params: &'a [(String, String)],
+    pub terminals: usize,
+}
+
+/// Write a plan as a subcircuit of one device per slot
+pub fn subckt_of(name: &str, ports: &[String], source: &str, plan: &Plan, device: &Device, nets: impl Fn(Role) -> Vec<String>) -> String {
+    let params: Vec<String> = device.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
     let mut text = format!("* {name}, written by latisk from {source}\n");
     text.push_str(&format!(".subckt {name} {}\n", ports.join(" ")));
     for (index, (_, _, slot)) in plan.iter().enumerate() {
         let terminals = nets(slot.role);
-        assert_eq!(terminals.len(), leaf.terminals.len(), "one net for each terminal of {}", leaf.model);
-        text.push_str(&format!("XQ{} {} {} {}\n", index + 1, terminals.join(" "), leaf.model, params.join(" ")));
+        assert_eq!(terminals.len(), device.terminals, "one net for each terminal of {}", device.model);
+        text.push_str(&format!("{}{} {} {} {}\n", device.prefix, index + 1, terminals.join(" "), device.model, params.join(" ")));
     }
     text.push_str(&format!(".ends {name}\n"));
     text

@@ -1,10 +1,8 @@
 //! Closed substrate guard ring
 
-use crate::geom::{ACTIV, CONT, Layer, METAL1, Rect};
+use crate::geom::{ACTIV, CONT, METAL1, PSD, Rect};
 use crate::layout::{Cell, CutGrid, Library};
 use crate::rules::{CNT_A, CNT_B, CNT_C, GRID};
-
-pub const PSD: Layer = Layer(14, 0);
 
 /// Activ and Metal1 width of the ring
 const RING_WIDTH: i32 = 500;

@@ -5,6 +5,7 @@ pub mod hbt_mirror;
 pub mod hbt_pair;
 pub mod hbt_unit;
 pub mod leaf_cell;
+pub mod mos_mirror;
 
 use crate::describe::CellDescription;
 use crate::geom::Rect;
@@ -25,6 +26,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         "leaf" => leaf_cell::build(cell, leaf, source),
         "hbt_pair" => hbt_pair::build(cell, leaf, source),
         "hbt_mirror" => hbt_mirror::build(cell, leaf, source),
+        "mos_mirror" => mos_mirror::build(cell, leaf, source),
         other => Err(format!("cell {}: unknown primitive {other}", cell.name)),
     }
 }

@@ -63,3 +63,45 @@ ratio = [1, 8]
 rows = 3
 ports = ["IN", "OUT", "E", "VSS"]
 rings = ["guard_ring"]
+
+# MOS mirrors name their ratio as output to reference, m:n, in units of two fingers
+[[cell]]
+name = "mos_mirror_n1x1"
+primitive = "mos_mirror"
+leaf = "nmos_w20u_l1u_ng10"
+ratio = [2, 2]
+ports = ["IN", "OUT", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_n4x1"
+primitive = "mos_mirror"
+leaf = "nmos_w24u_l1u_ng12"
+ratio = [4, 1]
+ports = ["IN", "OUT", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_p1x1"
+primitive = "mos_mirror"
+leaf = "pmos_w20u_l1u_ng10"
+ratio = [2, 2]
+ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_p4x1"
+primitive = "mos_mirror"
+leaf = "pmos_w24u_l1u_ng12"
+ratio = [4, 1]
+ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]
+
+# The CSA's PMOS load, 150 uA from the 10 uA reference
+[[cell]]
+name = "mos_mirror_p15x1"
+primitive = "mos_mirror"
+leaf = "pmos_w68u_l1u_ng34"
+ratio = [15, 1]
+ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]

@@ -42,6 +42,15 @@ EXPECTED_PINS = {
 }
 
 
+# MOS leaves, with the PCell parameters as the PCell declares them (all strings)
+MOS_LEAVES = {
+    "nmos_w2u_l0u5_ng2": {"w": "2u", "l": "0.5u", "ng": "2"},
+    "pmos_w4u_l0u5_ng4": {"w": "4u", "l": "0.5u", "ng": "4"},
+}
+NMOS_LEAF = "nmos_w2u_l0u5_ng2"
+PMOS_LEAF = "pmos_w4u_l0u5_ng4"
+
+
 def klayout(script, variables, kit=KIT_KLAYOUT):
     command = [KLAYOUT, "-zz", "-r", str(script)]
     for key, value in variables.items():
@@ -60,6 +69,18 @@ def build_leaf(case, leaf=LEAF, kit=KIT_KLAYOUT, **variables):
     return out, klayout(ROOT / "leaf" / "pcell.py", arguments, kit)
 
 
+def inspect_leaf(out, leaf, pcell, parameters):
+    # Describe the GDS against the PCell placed directly
+    report = out / "inspect.json"
+    run = klayout(
+        CASES / "inspect_gds.py",
+        {"gds": out / f"{leaf}.gds", "report": report, "pcell": pcell, "params": json.dumps(parameters)},
+    )
+    if run.returncode != 0:
+        raise AssertionError(f"inspect_gds.py failed on {leaf}: {run.stderr.strip()}")
+    return json.loads(report.read_text())
+
+
 class CleanBuild(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -69,16 +90,7 @@ class CleanBuild(unittest.TestCase):
         cls.gds = cls.out / f"{LEAF}.gds"
         cls.pins_path = cls.out / f"{LEAF}.pins.json"
         cls.pins_text = cls.pins_path.read_text()
-
-        # Describe the GDS against the PCell placed directly
-        report = cls.out / "inspect.json"
-        inspect = klayout(
-            CASES / "inspect_gds.py",
-            {"gds": cls.gds, "report": report, "pcell": "npn13G2", "params": json.dumps(PARAMETERS)},
-        )
-        if inspect.returncode != 0:
-            raise AssertionError(f"inspect_gds.py failed: {inspect.stderr.strip()}")
-        cls.report = json.loads(report.read_text())
+        cls.report = inspect_leaf(cls.out, LEAF, "npn13G2", PARAMETERS)
 
     def test_pin_table_figures(self):
         self.assertEqual(json.loads(self.pins_text), EXPECTED_PINS)
@@ -124,6 +136,83 @@ class CleanBuild(unittest.TestCase):
             )
 
 
+class MosBuild(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.pins = {}
+        cls.texts = {}
+        cls.reports = {}
+        for leaf, parameters in MOS_LEAVES.items():
+            out, build = build_leaf(f"clean_{leaf}", leaf=leaf)
+            if build.returncode != 0:
+                raise AssertionError(f"build of {leaf} failed: {build.stderr.strip()}")
+            cls.texts[leaf] = (out / f"{leaf}.pins.json").read_text()
+            cls.pins[leaf] = json.loads(cls.texts[leaf])
+            cls.reports[leaf] = inspect_leaf(out, leaf, leaf.split("_")[0], parameters)
+
+    def strips(self, leaf):
+        # Label every Metal1 strip with its terminal and sort them from the left
+        terminals = self.pins[leaf]["terminals"]
+        found = [(shape["box"], name) for name in ("s", "d") for shape in terminals[name]]
+        for box, name in found:
+            self.assertEqual(box[2] - box[0], 160, f"{leaf} strip {box} of {name}")
+        return [name for box, name in sorted(found)], sorted(box for box, name in found)
+
+    def test_head(self):
+        for leaf, parameters in MOS_LEAVES.items():
+            pins = self.pins[leaf]
+            pcell = leaf.split("_")[0]
+            self.assertEqual(list(pins), ["leaf", "pcell", "model", "params", "boundary", "terminals"])
+            self.assertEqual(pins["leaf"], leaf)
+            self.assertEqual(pins["pcell"], pcell)
+            self.assertEqual(pins["model"], f"sg13_lv_{pcell}")
+            self.assertEqual(list(pins["params"].items()), list(parameters.items()))
+            self.assertEqual(list(pins["terminals"]), ["d", "g", "s", "b"])
+
+    def test_source_drain_order(self):
+        expected = {NMOS_LEAF: ["s", "d", "s"], PMOS_LEAF: ["s", "d", "s", "d", "s"]}
+        for leaf, order in expected.items():
+            names, boxes = self.strips(leaf)
+            self.assertEqual(names, order, leaf)
+            lefts = [box[0] for box in boxes]
+            self.assertEqual({b - a for a, b in zip(lefts, lefts[1:])}, {880}, f"{leaf} strip pitch")
+
+    def test_gates(self):
+        for leaf, parameters in MOS_LEAVES.items():
+            gates = self.pins[leaf]["terminals"]["g"]
+            self.assertEqual(len(gates), int(parameters["ng"]), leaf)
+            self.assertEqual({tuple(gate["layer"]) for gate in gates}, {(5, 0)})
+
+            # Check that each gate lies between two neighbouring strips
+            names, boxes = self.strips(leaf)
+            for gate, left, right in zip(gates, boxes, boxes[1:]):
+                self.assertGreaterEqual(gate["box"][0], left[2], leaf)
+                self.assertLessEqual(gate["box"][2], right[0], leaf)
+
+    def test_bulk(self):
+        nmos = self.pins[NMOS_LEAF]["terminals"]["b"]
+        self.assertEqual(nmos, [{"layer": [1, 0], "box": [0, 0, 2060, 1000]}])
+        pmos = self.pins[PMOS_LEAF]["terminals"]["b"]
+        self.assertEqual(pmos, [{"layer": [31, 0], "box": [-310, -310, 4130, 1310]}])
+
+    def test_case_table_is_current(self):
+        # Keep the table that the Rust tests read equal to a fresh build
+        self.assertEqual((CASES / f"{NMOS_LEAF}.pins.json").read_text(), self.texts[NMOS_LEAF])
+
+    def test_contact_array(self):
+        for leaf, parameters in MOS_LEAVES.items():
+            report = self.reports[leaf]
+            self.assertEqual(report["top_cells"], [leaf])
+            self.assertEqual(report["cells"], ["cut_6_0_160x160", leaf])
+            self.assertEqual(len(report["instances"]), 1, leaf)
+            array = report["instances"][0]
+            steps = sorted([(array["a"], array["na"]), (array["b"], array["nb"])])
+            self.assertEqual(steps, [([0, 350], 3), ([880, 0], int(parameters["ng"]) + 1)], leaf)
+            self.assertEqual(report["differing_layers"], [], leaf)
+            for layer, (built, reference) in report["cuts"].items():
+                self.assertEqual(built, reference, f"{leaf} cuts on {layer}")
+
+
 class RefusedBuild(unittest.TestCase):
     def assertRefused(self, out, run, *words):
         lines = run.stderr.strip().splitlines()
@@ -144,6 +233,26 @@ class RefusedBuild(unittest.TestCase):
     def test_unknown_pcell(self):
         out, run = build_leaf("unknown_pcell", leaf="nokit_dev_nx1")
         self.assertRefused(out, run, "nokit_dev_nx1", "unknown PCell nokit")
+
+    def test_deleted_source_strip(self):
+        out, run = build_leaf("delete_source_strip", leaf=NMOS_LEAF, edit=CASES / "delete_source_strip.py")
+        self.assertRefused(out, run, NMOS_LEAF, "2 source and drain strips", "ng + 1 = 3")
+
+    def test_deleted_gate(self):
+        out, run = build_leaf("delete_gate_poly", leaf=NMOS_LEAF, edit=CASES / "delete_gate_poly.py")
+        self.assertRefused(out, run, NMOS_LEAF, "terminal g ")
+
+    def test_garbled_mos_name(self):
+        out, run = build_leaf("garbled_mos_name", leaf="nmos_wXu_l0u5_ng2")
+        self.assertRefused(out, run, "nmos_wXu_l0u5_ng2", "does not parse", "nmos_wXuY_lXuY_ngN")
+
+    def test_finger_without_contacts(self):
+        out, run = build_leaf("finger_without_contacts", leaf="nmos_w0u31_l0u13_ng2")
+        self.assertRefused(out, run, "nmos_w0u31_l0u13_ng2", "155 nm", "without contacts")
+
+    def test_finger_off_grid(self):
+        out, run = build_leaf("finger_off_grid", leaf="nmos_w1u_l0u13_ng3")
+        self.assertRefused(out, run, "nmos_w1u_l0u13_ng3", "off the 5 nm grid")
 
     def test_missing_name(self):
         out, run = build_leaf("missing_name", leaf=None)
@@ -193,7 +302,7 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     suite = unittest.TestSuite()
     loader = unittest.TestLoader()
-    for case in (CleanBuild, RefusedBuild, PinTableCases, MakeFragment):
+    for case in (CleanBuild, MosBuild, RefusedBuild, PinTableCases, MakeFragment):
         suite.addTests(loader.loadTestsFromTestCase(case))
     runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
     result = runner.run(suite)

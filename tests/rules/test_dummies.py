@@ -257,6 +257,45 @@ class BothOrders(unittest.TestCase):
             self.assertIn("hbt_pair_1x8 (2 missing dummies)", run.stderr)
 
 
+FINGER = re.compile(r"^(\S+): missing dummy in finger (\d+) at x = (-?\d+) nm$", re.M)
+
+
+def remove_gate(name, leaf, which, folder):
+    """Copy a built MOS cell with one GatPoly finger of its leaf removed, the first or the last"""
+    layout, _ = open_built(name)
+    cell = layout.cell(leaf)
+    index = layout.find_layer(5, 0)
+    shapes = sorted(cell.shapes(index).each(), key=lambda shape: shape.bbox().left)
+    target = (shapes[0] if which == "first" else shapes[-1]).bbox()
+    for shape in [shape for shape in shapes if shape.bbox() == target]:
+        # Erase every copy, since the pmos PCell draws its gates twice
+        cell.shapes(index).erase(shape)
+    return write(layout, name, folder)
+
+
+class FingerDummies(unittest.TestCase):
+    cases = {"mos_mirror_n4x1": ("nmos_w24u_l1u_ng12", 11), "mos_mirror_p15x1": ("pmos_w68u_l1u_ng34", 33)}
+
+    def setUp(self):
+        require_built(self, self.cases)
+
+    def test_end_dummy_fingers_removed(self):
+        for name, (leaf, last) in self.cases.items():
+            for which, finger in (("first", 0), ("last", last)):
+                folder = remove_gate(name, leaf, which, Path("fingers") / f"{name}_{which}")
+                description = folder / "case.toml"
+                cell = read_cells(MATRIX)[name]
+                description.write_text(
+                    'kit = "ihp-sg13g2"\n[[cell]]\n'
+                    f'name = "{name}"\nprimitive = "mos_mirror"\nleaf = "{leaf}"\nratio = {cell["ratio"]}\n'
+                )
+                run = check(description, gds=folder)
+                found = [int(f) for cell_name, f, _ in FINGER.findall(run.stdout) if cell_name == name]
+                print(f"fingers: {name} {which} gate removed, exit {run.returncode}, missing fingers {found}")
+                self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+                self.assertEqual(found, [finger])
+
+
 class NotChecked(unittest.TestCase):
     def test_unknown_primitive_fails(self):
         require_built(self, ["hbt_pair_4x4"])
@@ -265,8 +304,8 @@ class NotChecked(unittest.TestCase):
         print(f"not checked: {results}, exit {run.returncode}")
         self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
         self.assertEqual(results["hbt_pair_4x4"], "pass")
-        self.assertTrue(results["mos_mirror_n2"].startswith("not checked"))
-        self.assertIn("mos_mirror_n2 (not checked)", run.stderr)
+        self.assertTrue(results["cap_array_4"].startswith("not checked"))
+        self.assertIn("cap_array_4 (not checked)", run.stderr)
 
 
 class Refused(unittest.TestCase):
@@ -316,7 +355,7 @@ def main():
     WORK.mkdir(parents=True)
     suite = unittest.TestSuite()
     loader = unittest.TestLoader()
-    for case in (CasesMatchTheMatrix, Clean, PastTheLimit, SingleRow, BothOrders, NotChecked, Refused):
+    for case in (CasesMatchTheMatrix, Clean, PastTheLimit, SingleRow, BothOrders, FingerDummies, NotChecked, Refused):
         suite.addTests(loader.loadTestsFromTestCase(case))
     runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
     result = runner.run(suite)

@@ -12,9 +12,8 @@ ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
 rings = ["guard_ring"]
 
 [[cell]]
-name = "mos_mirror_n2"
-primitive = "mos_mirror"
-leaf = "nmos_w2u_l0u5_ng2"
-ratio = [1, 2]
-ports = ["IN", "OUT", "VSS"]
+name = "cap_array_4"
+primitive = "cap_array"
+leaf = "cmim_w5u_l5u"
+ports = ["A", "B", "VSS"]
 rings = ["guard_ring"]
