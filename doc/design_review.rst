@@ -31,13 +31,13 @@ Findings
      - high
      - Each device has a terminal rule taken from the geometry its PCell draws. The leaf script fails when a model terminal has no shape, or when a MOS has fewer than ng + 1 source and drain strips.
      - A leaf test for each PCell, with a deleted terminal and a garbled case that must both fail. Each leaf is also a case of the primitive matrix, so LVS confirms its rule.
-     - Covered for npn13G2. ``tests/leaf/test_pcell.py`` passes its 16 cases, among them a deleted base metal, a garbled leaf name and an unknown PCell, which fail as they must. The Rust tests refuse a garbled and an incomplete pin table. signoff's LVS matches ``leaf_npn13G2_nx1`` with 1 device and 4 ports in the CI run of issue 2. The nmos, pmos, rppd and cmim leaves are open (``plan:leaf-cells``).
+     - Covered for npn13G2, nmos and pmos. ``tests/leaf/test_pcell.py`` passes its 27 cases, among them a deleted base metal, a deleted source strip, a deleted gate finger, a garbled name and an unknown PCell, which fail as they must. The Rust tests refuse a garbled and an incomplete pin table. signoff's LVS matches every leaf of the matrix in the CI run of issue 4. The rppd and cmim leaves are open (``plan:leaf-cells``).
    * - 3
      - The pmos PCell draws NWell and p+ Activ but no n+ tap, and the plan's only tie was the ptap ring. Every PMOS bulk extracted as a floating well, so LVS would fail for the load, the reference and the trim switches.
      - high
      - Every primitive that holds PMOS draws its own n+ tap in the NWell, at least 1 µm wide (NBL.a), and ties it to a well port.
      - A PMOS ``mos_mirror`` case in the matrix whose LVS shows the bulk on its well port, and the ``well_tap_removed`` patch, which must fail LVS.
-     - Open. Comes with the PMOS well tap of ``mos_mirror`` (``plan:primitive:mos_mirror``) and its fault (``plan:fault:well_tap_removed``).
+     - Covered. The three PMOS ``mos_mirror`` cases match in LVS with their bulk on WELL, and ``well_tap_removed`` fails LVS with WELL lacking the PMOS bodies, in the CI run of issue 4.
    * - 4
      - With the filtered load, tripling the input current moved ENC in the review's decks from 527 to 537 e- (tt), 486 to 528 e- (slow_cold) and 583 to 538 e- (fast_hot), because the optimum of ENC against current is flat. An escaped fault fails ``signoff run``, and the plan had no legal place to list it.
      - high
@@ -61,7 +61,7 @@ Findings
      - medium
      - ``rules/dummies.py`` takes the expected dummies from the cell's description and the primitive's documented dummy rule, and finds the devices in the GDS by their layers.
      - The ``dummy_dropped`` patch, a deliberate test bug that removes one end dummy in the planner and must be caught, and a case just past the check's limit.
-     - Open. Comes with the dummy check (``plan:check:dummies``) and its fault (``plan:fault:dummy_dropped``).
+     - Covered. ``rules/dummies.py`` finds every dummy of the 12 matrix cells, its tests remove one end dummy or dummy finger at either end and fail, and ``dummy_dropped`` is caught, in the CI run of issue 4.
    * - 8
      - The INL fit began at 10 fC while the row is defined from 0 to 200 fC, so the small-signal end went unjudged.
      - low
@@ -73,7 +73,7 @@ Findings
      - high
      - Every regular row or grid of cuts, in the tiler and in the leaves, is written as an array reference of a one-cut cell.
      - The size test on every file in ``build/gds``, ``build/spice`` and ``build/lef``, the complete CSA included.
-     - Covered for the primitive matrix. Ring contacts, strap vias and the leaf's Via1 grid are array references of one-cut cells, which the Rust test ``cut_rows_are_array_references`` and the leaf tests confirm. ``tests/sizes.py`` passes every file in ``build/gds`` and ``build/spice`` in the CI run of issue 2, the largest being ``hbt_pair_q1.gds``. No LEF is written yet (``plan:writer:lef``), and the complete CSA comes with the CSA layout (``plan:csa:layout``).
+     - Covered for the primitive matrix. Ring contacts, strap vias and the leaves' cut grids are array references of one-cut cells, which the Rust test ``cut_rows_are_array_references`` and the leaf tests confirm. ``tests/sizes.py`` passes every file in ``build/gds`` and ``build/spice`` in the CI run of issue 4, the largest being ``mos_mirror_p15x1.gds`` at 19,154 bytes. No LEF is written yet (``plan:writer:lef``), and the complete CSA comes with the CSA layout (``plan:csa:layout``).
    * - 10
      - The plan did not name the trim switch device. An NMOS pass switch at A (0.68 to 0.85 V) measured 190 kΩ at tt and 400 MΩ at slow_cold, so the trim would do nothing. A small PMOS alone reached 15 kΩ at the bottom of the swing.
      - medium
@@ -85,7 +85,7 @@ Findings
      - low
      - The area budget was recomputed from PCell sizes.
      - signoff's ``CELL.area_um2`` from LVS, as ``hbt_pair_q1.area_um2`` of the Q1 case now and as ``csa.area_um2`` of the whole CSA later.
-     - Q1 covered. signoff's LVS gives ``hbt_pair_q1.area_um2`` = 2,108 µm² in the CI run of issue 2, inside the plan's 2,200 µm², before the guard ring of ``plan:primitive:guard_ring`` is added. The CSA figure comes with the CSA layout (``plan:csa:layout``).
+     - Q1 covered. signoff's LVS gives ``hbt_pair_q1.area_um2`` = 2,375 µm² with its guard ring in the CI run of issue 4, 8 % over the plan's 2,200 µm². The CSA total keeps its margin to the limit. The CSA figure comes with the CSA layout (``plan:csa:layout``).
 
 Second review
 -------------
@@ -142,3 +142,8 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - medium
      - None in ``hbt_mirror``, which is the plain two-transistor mirror. Its matrix cases 1:1, 1:4 and 1:8 run the larger group as the reference, as their ratio m:n gives. A mirror that must multiply by 8 needs base-current compensation, which no primitive offers yet.
      - The match testbench, whose 1:1, 1:4 and 1:8 figures agree with (m + n) / (n β) at every corner.
+   * - B4
+     - The kit's own LU.b check in its KLayout deck flags only N+ shapes that lie wholly beyond about 20 µm from a tie. A drawn case whose farthest N+ point is 20.005 µm from a tie passed it.
+     - low
+     - ``rules/latchup.py`` measures the farthest point of every N+ region, as the rule's text says, and fails over 20 µm. The kit's deck is not ours to change.
+     - ``tests/rules/test_latchup.py``, with cases at 19.9 µm and 20.005 µm and a distance worked out by hand.

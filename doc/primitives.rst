@@ -1,0 +1,201 @@
+Primitives
+==========
+
+latisk builds each primitive from one placement plan, which both the tiler and the netlister read, so the netlist lists the devices in the plan's row-major order with the leaf's model and sizes. Every primitive that holds devices sits inside a closed ptap guard ring tied to VSS. This guide describes the primitives that exist now and the primitive matrix that checks them.
+
+Leaf cells
+----------
+
+``leaf/pcell.py`` instantiates an SG13_dev PCell from string parameters, flattens it, writes cut grids as array references of one-cut cells, and writes a pin table beside the GDS. The leaf name encodes the parameters, and ``u`` stands for the decimal point between digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - PCell and parameters
+     - Terminal rule
+   * - ``npn13G2_nx1``
+     - npn13G2, Nx = 1, le = 0.9u, we = 0.07u
+     - c, b and e are the metal under the C, B and E texts, bn is the PCell's own Activ ring
+   * - ``nmos_w20u_l1u_ng10`` and similar
+     - nmos, total w, l, ng
+     - s and d are the Metal1 strips over the Cont columns, alternating from the left, g is the GatPoly, b is the Activ
+   * - ``pmos_w68u_l1u_ng34`` and similar
+     - pmos, total w, l, ng
+     - as nmos, and b is the NWell
+
+The script stops with one line when a model terminal has no shape or a MOS does not give ng + 1 strips.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Ports
+     - Pattern and dummies
+   * - ``leaf``
+     - C B E VSS
+     - one npn13G2 with its substrate tie
+   * - ``hbt_pair``, pair mode
+     - CA BA CB BB E VSS
+     - ABBA rows mirrored, or the smaller group in the middle. One dummy at each row end, and a dummy row above and below when rows > 1
+   * - ``hbt_pair``, parallel mode
+     - C B E VSS
+     - as pair mode, with both groups joined at the ports (the CSA's Q1)
+   * - ``hbt_mirror``
+     - IN OUT E VSS
+     - as ``hbt_pair``. Group B is the diode-connected reference, group A the output
+   * - ``mos_mirror``, NMOS
+     - IN OUT VSS
+     - two fingers per unit on one shared diffusion, ABBA or the smaller group in the middle, one dummy finger at each end
+   * - ``mos_mirror``, PMOS
+     - IN OUT VDD WELL VSS
+     - as NMOS, with an n+ well tap 1 µm wide on WELL
+
+A ratio ``[m, n]`` gives m units to group A and n to group B. The drawn current ratio of a mirror, OUT to IN, is m:n.
+
+You describe cells in a TOML file, such as ``tests/cases/primitives.toml``, and list the guard ring in each with ``rings = ["guard_ring"]``.
+
+Own checks
+----------
+
+``make test`` runs these checks on every built cell, and each has its own tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Measures
+     - Fails when
+   * - ``rules/rings.py``
+     - closure of each listed ptap ring and its Metal1, and contacts on every side
+     - any gap, a missing ring, or unreadable input
+   * - ``rules/dummies.py``
+     - a device at every dummy position of the primitive's dummy rule, found by its layers
+     - a missing dummy, a wrong device count, or unreadable input
+   * - ``rules/latchup.py``
+     - the largest distance from N+ Activ outside NWell to a contacted substrate tie (LU.b)
+     - over 20 µm, or unreadable input
+   * - ``rules/strap_resistance.py``
+     - the emitter strap and Via2 resistance of each ``hbt_pair`` and its effect on the ratio, with 10 µA per unit at -20 °C
+     - over the 1 % ratio limit, or unreadable input
+   * - ``tests/sizes.py``
+     - the size and the top cells of every file in ``build/gds`` and ``build/spice``
+     - 50,000 bytes or more, or not one top cell
+
+Magic extracts no wire resistance from cells of npn13G2 units, so the matrix runs with ``parasitics = "c"`` and ``rules/strap_resistance.py`` stands in for strap resistance. The pending row ``plan:pex:npn-resistance`` keeps this open.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``metal_spacing``
+     - Metal2 tracks of ``hbt_pair`` 150 nm apart
+     - drc, M2.b
+   * - ``ring_gap``
+     - the right side of every guard ring 1 µm short
+     - ``rules/rings.py``
+   * - ``dummy_dropped``
+     - the planner leaves out the right end dummy of every row
+     - ``rules/dummies.py``
+   * - ``well_tap_removed``
+     - no n+ Activ or contacts in the PMOS well tap
+     - lvs, WELL lacks the PMOS bodies
+
+Results
+-------
+
+The figures below come from the CI run of commit bafc439 on a clean clone, two cores, ``.ci/run``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. Every cell is clean in drc and lvs, every guard ring is closed with no gap, and every dummy was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (µm²)
+     - tt
+     - slow_cold
+     - fast_hot
+     - LU.b distance (µm)
+   * - ``leaf_npn13G2_nx1``
+     - 90
+     - none
+     - none
+     - none
+     - 2.10
+   * - ``hbt_pair_4x4``
+     - 1,495
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 2.10
+   * - ``hbt_pair_q1``
+     - 2,375
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 2.10
+   * - ``hbt_pair_1x8``
+     - 1,551
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 2.10
+   * - ``hbt_mirror_1x1``
+     - 524
+     - 0.265
+     - 0.317
+     - 0.198
+     - 2.10
+   * - ``hbt_mirror_1x4``
+     - 1,715
+     - 0.166
+     - 0.198
+     - 0.124
+     - 2.10
+   * - ``hbt_mirror_1x8``
+     - 1,551
+     - 0.149
+     - 0.178
+     - 0.111
+     - 2.10
+   * - ``mos_mirror_n1x1``
+     - 112
+     - 0.00004
+     - 0.00002
+     - 0.00014
+     - 2.54
+   * - ``mos_mirror_n4x1``
+     - 130
+     - 0.00011
+     - 0.00004
+     - 0.00034
+     - 2.54
+   * - ``mos_mirror_p1x1``
+     - 156
+     - 0.00017
+     - 0.00007
+     - 0.00045
+     - no N+ outside NWell
+   * - ``mos_mirror_p4x1``
+     - 180
+     - 0.00042
+     - 0.00017
+     - 0.00113
+     - no N+ outside NWell
+   * - ``mos_mirror_p15x1``
+     - 441
+     - 0.0013
+     - 0.0005
+     - 0.0036
+     - no N+ outside NWell
+
+The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold no wire resistance and identical units. ``rules/strap_resistance.py`` puts the strap share at 0.14 % for ``hbt_pair_q1`` and under 0.004 % for the pairs. No mismatch was simulated, since the matrix's rows have no samples.
+
+You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --corner CORNER --at vdd=V --at temp=T``. It was run once at slow_cold, at fast_hot with 1.14 V, and at both corners with 1.2 V and 27 °C. Since the matrix holds no rppd or cap_cmim, these stand for the four crossings. Every row held, the largest being 0.468 % for ``hbt_mirror_1x1`` at slow_cold with 1.2 V and 27 °C. The crossing with MOS ss and HBT bcs mixes corners that signoff's corners do not split, so it waits for the CSA (``plan:csa:crossings``).

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, the tests of the leaf script, of the strap resistance check and of the view size check, then runs the strap resistance check and the size check on the built cells.
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests and the tests of the leaf script and of each own check, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
 
 You need these tools on the machine.
 
@@ -42,26 +42,27 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | Key | Meaning |
 |---|---|
 | `name` | cell name, also the GDS top cell and the subcircuit |
-| `primitive` | `leaf` (one leaf with its substrate tie) or `hbt_pair` |
-| `leaf` | leaf name, which encodes its parameters, such as `npn13G2_nx1` |
+| `primitive` | `leaf`, `hbt_pair`, `hbt_mirror` or `mos_mirror` |
+| `leaf` | leaf name, which encodes its parameters, such as `npn13G2_nx1` or `pmos_w68u_l1u_ng34` |
 | `ports` | port order of the subcircuit |
-| `ratio` | units of groups A and B, for `hbt_pair` |
-| `rows` | rows of devices, for `hbt_pair` |
-| `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS) |
+| `ratio` | units of groups A and B |
+| `rows` | rows of devices, for `hbt_pair` and `hbt_mirror` |
+| `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS), for `hbt_pair` |
+| `rings` | the rings drawn around the cell, `["guard_ring"]` for every primitive that holds devices |
 
-You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
+The primitives, their ports, the own checks and the planted faults are described in `doc/primitives.rst`. You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
 
 ## CI time
 
-CI must end within 60 minutes on 2 cores. These step times come from `.ci/run` on a clean clone of commit a4b1bca with an empty HOME, held to two cores with `taskset -c 0,1`. The step times are in seconds, as the script prints them.
+CI must end within 60 minutes on 2 cores. These step times come from `.ci/run` on a clean clone of commit bafc439 with an empty HOME, held to two cores with `taskset -c 0,1`, in seconds as the script prints them.
 
 | Step | Seconds |
 |---|---|
 | install (all tools present) | 1 |
-| leaf cells | 2 |
-| Cargo build, crates fetched | 31 |
-| `make`, the matrix cells | 0 |
-| `make test` | 29 |
-| `signoff run signoff/primitives.toml`, with one fault | 19 |
+| leaf cells, six PCells | 15 |
+| Cargo build, crates fetched | 33 |
+| `make`, the 12 matrix cells | 0 |
+| `make test`, with the own checks | 76 |
+| `signoff run signoff/primitives.toml`, with four faults | 43 |
 | `signoff run signoff/csa.toml`, nothing drawn yet | 0 |
-| Whole run | 82 |
+| Whole run | 168 |
