@@ -29,6 +29,8 @@ ZERO_CELSIUS = 273.15
 
 PAIR_PORTS = ["CA", "BA", "CB", "BB", "E", "VSS"]
 PARALLEL_PORTS = ["C", "B", "E", "VSS"]
+# An hbt_mirror compares its groups at one base voltage, as a pair does
+MIRROR_PORTS = ["IN", "OUT", "E", "VSS"]
 RATIO_SPEC = "hbt_pair_ratio"
 
 EXTRACT_TECH = Path("ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech")
@@ -306,13 +308,13 @@ def read_mode(spice_dir, cell):
     if len(headers) != 1:
         raise CheckError(f"{path}: expected one .subckt {cell} line, found {len(headers)}")
     ports = headers[0][2:]
-    if ports == PAIR_PORTS:
+    if ports in (PAIR_PORTS, MIRROR_PORTS):
         return "pair", ports
     if ports == PARALLEL_PORTS:
         return "parallel", ports
     raise CheckError(
-        f"{path}: ports '{' '.join(ports)}' are neither the pair ports '{' '.join(PAIR_PORTS)}' "
-        f"nor the parallel ports '{' '.join(PARALLEL_PORTS)}'"
+        f"{path}: ports '{' '.join(ports)}' are neither the pair ports '{' '.join(PAIR_PORTS)}', "
+        f"the mirror ports '{' '.join(MIRROR_PORTS)}' nor the parallel ports '{' '.join(PARALLEL_PORTS)}'"
     )
 
 

@@ -20,7 +20,7 @@ WORK = ROOT / "build" / "test" / "rules"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
-BUILT_CELLS = ["hbt_pair_4x4", "hbt_pair_q1", "hbt_pair_1x8"]
+BUILT_CELLS = ["hbt_pair_4x4", "hbt_pair_q1", "hbt_pair_1x8", "hbt_mirror_1x1", "hbt_mirror_1x4", "hbt_mirror_1x8"]
 BUILD_COMMAND = "cargo build && ./target/debug/latisk build tests/cases/primitives.toml"
 LEAF = "npn13G2_nx1"
 PLATE = [-925, -785, 925, 770]
