@@ -199,3 +199,12 @@ The figures below come from the CI run of commit bafc439 on a clean clone, two c
 The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold no wire resistance and identical units. ``rules/strap_resistance.py`` puts the strap share at 0.14 % for ``hbt_pair_q1`` and under 0.007 % for the other pairs and the mirrors. No mismatch was simulated, since the matrix's rows have no samples.
 
 You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --corner CORNER --at vdd=V --at temp=T``. It was run once at slow_cold, at fast_hot with 1.14 V, and at both corners with 1.2 V and 27 °C. Since the matrix holds no rppd or cap_cmim, these stand for the four crossings. Every row held, the largest being 0.468 % for ``hbt_mirror_1x1`` at slow_cold with 1.2 V and 27 °C. The crossing with MOS ss and HBT bcs mixes corners that signoff's corners do not split, so it waits for the CSA (``plan:csa:crossings``).
+
+Departures from the plan
+------------------------
+
+The primitives keep to the plan's array compiler, with three small departures that you should know of.
+
+* The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, so this primitive has no Metal3.
+* ``hbt_pair`` and ``hbt_mirror`` join their Metal3 verticals with Metal3 bars above and below the array.
+* The primitive matrix extracts with ``parasitics = "c"``, for the reason given under Own checks.
