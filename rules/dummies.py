@@ -10,6 +10,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from gds_input import CheckError, read_gds
+
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "dummies.py"
 DATABASE_UNIT = 0.001
@@ -51,9 +53,6 @@ EMITTER_WIDTH = 70
 EMITTER_LENGTH = 900
 EMITTER_AREA = EMITTER_WIDTH * EMITTER_LENGTH
 
-
-class CheckError(Exception):
-    pass
 
 
 class Leaf(NamedTuple):
@@ -244,14 +243,7 @@ def read_leaf(folder, name):
 
 def read_layout(folder, cell):
     path = folder / f"{cell}.gds"
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(f": {path}", "").removesuffix(" in Layout.read") or "unknown reason"
-        raise CheckError(f"{path}: not a readable GDS ({reason})")
+    layout = read_gds(path)
     if abs(layout.dbu - DATABASE_UNIT) > 1e-9:
         raise CheckError(f"{path}: database unit {layout.dbu} um, expected {DATABASE_UNIT} um")
     top = layout.cell(cell)

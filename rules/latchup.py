@@ -10,6 +10,8 @@ from typing import NamedTuple
 import klayout.db as db
 import numpy
 
+from gds_input import CheckError, read_gds
+
 PROGRAM = "latchup.py"
 RULE = "LU.b"
 RULE_KEY = "LU_b"
@@ -32,9 +34,6 @@ BLOCK = 1 << 22
 
 USAGE = f"usage: $PYTHON_EXE rules/{PROGRAM} CELL.gds [CELL.gds ...]"
 
-
-class CheckError(Exception):
-    pass
 
 
 class Worst(NamedTuple):
@@ -66,14 +65,7 @@ def read_limit():
 
 
 def read_layout(path):
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(f": {path}", "").removesuffix(" in Layout.read") or "unknown reason"
-        raise CheckError(f"{path}: not a readable GDS ({reason})")
+    layout = read_gds(path)
     tops = layout.top_cells()
     if not tops:
         raise CheckError(f"{path}: holds no top cell")

@@ -8,6 +8,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from gds_input import CheckError, read_gds
+
 PROGRAM = "rings.py"
 
 ACTIV = (1, 0)
@@ -24,9 +26,6 @@ SCALE = 2
 UP = db.ICplxTrans(float(SCALE), 0.0, False, 0, 0)
 DOWN = UP.inverted()
 
-
-class CheckError(Exception):
-    pass
 
 
 class Gap(NamedTuple):
@@ -83,14 +82,7 @@ def read_description(path):
 
 
 def read_layout(path, name):
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(f": {path}", "").removesuffix(" in Layout.read") or "unknown reason"
-        raise CheckError(f"{path}: not a readable GDS ({reason})")
+    layout = read_gds(path, "no such GDS")
     top = layout.cell(name)
     if top is None or not top.is_top():
         tops = ", ".join(cell.name for cell in layout.top_cells()) or "none"

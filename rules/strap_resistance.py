@@ -11,6 +11,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
+
+from gds_input import CheckError, read_gds
 import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,9 +39,6 @@ EXTRACT_TECH = Path("ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech
 # Magic extraction variant of each resistance corner of the limits
 RESISTANCE_VARIANTS = {"typ": "", "wcs": "hrhc", "bcs": "lrhc"}
 
-
-class CheckError(Exception):
-    pass
 
 
 class Limits(NamedTuple):
@@ -136,14 +135,7 @@ def read_kit(res):
 
 
 def read_layout(path):
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(f": {path}", "").removesuffix(" in Layout.read") or "unknown reason"
-        raise CheckError(f"{path}: not a readable GDS ({reason})")
+    layout = read_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
