@@ -11,9 +11,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
+import numpy
 
 from gds_input import CheckError, read_gds
-import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "strap_resistance.py"
