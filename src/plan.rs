@@ -77,6 +77,25 @@ impl Plan {
     }
 }
 
+/// Group of the index-th unit along an ABBA row, with every other row swapped
+pub fn abba(index: usize, swapped: bool) -> Role {
+    let outer = matches!(index % 4, 0 | 3);
+    Role::Group(if outer != swapped { 0 } else { 1 })
+}
+
+/// Give the smaller of groups A (m) and B (n) the first places of an order, the larger the rest
+///
+/// The caller orders its places from the middle out, so the smaller group sits in the
+/// middle of the larger one.
+pub fn middle_out(order: &[usize], m: usize, n: usize) -> Vec<Role> {
+    let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
+    let mut roles = vec![Role::Dummy; order.len()];
+    for (rank, &place) in order.iter().enumerate() {
+        roles[place] = Role::Group(if rank < count { inner } else { outer });
+    }
+    roles
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -110,6 +129,19 @@ mod tests {
     #[test]
     fn empty_group_is_no_centroid() {
         assert!(!plan_of(1, 3, "BBB").common_centroid(2));
+    }
+
+    #[test]
+    fn middle_out_gives_the_smaller_group_the_first_places() {
+        assert_eq!(middle_out(&[1, 0, 2], 1, 2), [Role::Group(1), Role::Group(0), Role::Group(1)]);
+        assert_eq!(middle_out(&[1, 0, 2], 2, 1), [Role::Group(0), Role::Group(1), Role::Group(0)]);
+    }
+
+    #[test]
+    fn abba_swaps_on_odd_rows() {
+        let row: Vec<Role> = (0..4).map(|i| abba(i, false)).collect();
+        assert_eq!(row, [Role::Group(0), Role::Group(1), Role::Group(1), Role::Group(0)]);
+        assert_eq!(abba(0, true), Role::Group(1));
     }
 
     #[test]

@@ -4,8 +4,8 @@
 //! a ratio m:n. Group B is diode-connected and forms the reference: its collectors and the
 //! bases of both groups are the input IN, and group A's collectors are the output OUT. So the
 //! mirror's drawn current ratio OUT:IN is m:n. Base current costs the output (m + n) / (n beta),
-//! so a mirror whose reference is its smaller group loses the most. The Metal3 bar below the array joins both base
-//! verticals, and group B's collector vertical runs down to that bar.
+//! so a mirror whose reference is its smaller group loses the most. The Metal3 bar below the
+//! array joins both base verticals, and group B's collector vertical runs down to that bar.
 
 use super::hbt_pair::{finish, tile};
 use super::{Built, check_ports};

@@ -30,7 +30,7 @@ use crate::describe::{CellDescription, Mode};
 use crate::geom::{METAL1, METAL2, METAL3, Rect, VIA1, VIA2};
 use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
-use crate::plan::{Orientation, Plan, Role, Slot};
+use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
 use crate::rules::{GRID, MN_B, MN_C, MN_E, MN_E_W, V1_A, V1_C, V1_C1, VN_A, VN_B, VN_B1, VN_B1_NR, VN_C1};
 
 /// Metal2 track width, kept below the wide-metal width of Mn.e
@@ -59,27 +59,18 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
     let cols = total / rows;
 
     // Assign the device grid
-    let mut roles = vec![Role::Dummy; total];
-    if m == n {
-        for r in 0..rows {
-            for c in 0..cols {
-                let outer = matches!(c % 4, 0 | 3);
-                roles[r * cols + c] = Role::Group(if outer != (r % 2 == 1) { 0 } else { 1 });
-            }
-        }
+    let roles = if m == n {
+        (0..total).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect()
     } else {
-        let mut order: Vec<usize> = (0..total).collect();
         let distance = |i: usize| {
             let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
             let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
             dr * dr + dc * dc
         };
+        let mut order: Vec<usize> = (0..total).collect();
         order.sort_by_key(|&i| (distance(i), i));
-        let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
-        for (rank, &i) in order.iter().enumerate() {
-            roles[i] = Role::Group(if rank < count { inner } else { outer });
-        }
-    }
+        middle_out(&order, m, n)
+    };
 
     // Surround with dummies
     let ring = if rows > 1 { 1 } else { 0 };
@@ -390,7 +381,6 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     }
     finish(array, cell, leaf, source, |role| terminal_nets(role, cell.mode))
 }
-
 
 #[cfg(test)]
 mod tests {

@@ -26,7 +26,7 @@ use crate::geom::{ACTIV, CONT, GATPOLY, Layer, METAL1, METAL2, NWELL, Rect, VIA1
 use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
 use crate::netlist::{Device, subckt_of};
-use crate::plan::{Orientation, Plan, Role, Slot};
+use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
 use crate::rules::{CNT_A, CNT_B, CNT_C, GRID, M1_B, MN_B, V1_A};
 
 /// Metal2 track width, below the wide-metal width of Mn.e
@@ -68,19 +68,13 @@ pub fn plan(m: usize, n: usize) -> Result<Plan, String> {
         return Err(format!("mos_mirror: {m}:{n} needs units in both groups"));
     }
     let units = m + n;
-    let mut roles = vec![Role::Group(1); units];
-    if m == n {
-        for (u, role) in roles.iter_mut().enumerate() {
-            *role = Role::Group(if matches!(u % 4, 0 | 3) { 0 } else { 1 });
-        }
+    let roles = if m == n {
+        (0..units).map(|u| abba(u, false)).collect()
     } else {
-        let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
         let mut order: Vec<usize> = (0..units).collect();
         order.sort_by_key(|&u| ((2 * u as i64 - (units as i64 - 1)).abs(), u));
-        for (rank, &u) in order.iter().enumerate() {
-            roles[u] = Role::Group(if rank < count { inner } else { outer });
-        }
-    }
+        middle_out(&order, m, n)
+    };
 
     // Give each unit two fingers around its drain
     let mut slots = vec![Slot { role: Role::Dummy, orientation: Orientation::R0 }];
@@ -109,11 +103,10 @@ fn micrometres(value: i64) -> String {
     format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
 }
 
-/// Distinct rectangles of a terminal on a layer, left to right
+/// Rectangles of a terminal on a layer, left to right
 fn shapes(leaf: &Leaf, terminal: &str, layer: Layer) -> Vec<Rect> {
     let mut found: Vec<Rect> = leaf.terminal(terminal).shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
     found.sort_by_key(|r| (r.x0, r.y0));
-    found.dedup();
     found
 }
 
@@ -191,19 +184,19 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
 
     // Join the device gates above the diffusion
     let bar = Rect::new(gates[1].x0, top_edge + BAR_OFFSET, gates[fingers - 2].x1, top_edge + BAR_OFFSET + BAR_HEIGHT);
-    top.rect(GATPOLY, bar);
     let gate_metal = Rect::centred(bar.centre_x(), bar.centre_y(), bar.width(), GATE_METAL_HEIGHT);
-    let gate_metal = Rect::new(bar.x0, gate_metal.y0, bar.x1, gate_metal.y1);
-    top.rect(METAL1, gate_metal);
-    let contacts = CutGrid::fill(Rect::new(bar.x0, gate_metal.y0 - CNT_C, bar.x1, gate_metal.y1 + CNT_C), CNT_A, CNT_B, CNT_C, GRID)
-        .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
-    top.cuts(&mut library, CONT, &contacts);
     if gate_metal.y0 - top_edge < M1_B {
         return Err(format!("cell {}: the gate metal is too close to the strips", cell.name));
     }
+    top.rect(GATPOLY, bar);
+    top.rect(METAL1, gate_metal);
+    let contact_area = Rect::new(gate_metal.x0, gate_metal.y0 - CNT_C, gate_metal.x1, gate_metal.y1 + CNT_C);
+    let contacts = CutGrid::fill(contact_area, CNT_A, CNT_B, CNT_C, GRID)
+        .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
+    top.cuts(&mut library, CONT, &contacts);
 
     // Rise from the IN track to the gate metal
-    let riser_x = strips[fingers / 2 + 1].centre_x() - (strips[1].x0 - strips[0].x0) / 2;
+    let riser_x = gates[fingers / 2].centre_x();
     top.rect(METAL2, Rect::new(riser_x - TRACK_WIDTH / 2, in_track.0, riser_x + TRACK_WIDTH / 2, gate_metal.y1));
     top.rect(VIA1, Rect::centred(riser_x, gate_metal.centre_y(), V1_A, V1_A));
 
