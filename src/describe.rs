@@ -43,14 +43,43 @@ pub struct CellDescription {
     pub rings: Vec<String>,
 }
 
+/// True for a name that GDS, SPICE and a file name all take as it is
+pub fn plain_identifier(name: &str) -> bool {
+    let mut chars = name.chars();
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// The parser's place and reason on one line
+///
+/// toml prints the place first, then the offending line with a caret, then the reason.
+fn parse_error(error: &toml::de::Error) -> String {
+    let text = error.to_string();
+    let mut lines = text.lines().map(str::trim).filter(|l| !l.is_empty());
+    let place = lines.next().unwrap_or("no message");
+    let reason = text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('|') && !l.contains(" | ")).last();
+    match reason {
+        Some(reason) if reason != place => format!("{place}: {}", reason.replace("expected u32", "expected an unsigned integer")),
+        _ => place.to_string(),
+    }
+}
+
 impl Description {
     pub fn parse(text: &str) -> Result<Description, String> {
-        let description: Description = toml::from_str(text).map_err(|e| {
-            let first = e.to_string().lines().next().unwrap_or("").to_string();
-            format!("garbled description: {first}")
-        })?;
+        let description: Description =
+            toml::from_str(text).map_err(|e| format!("garbled description: {}", parse_error(&e)))?;
         if description.kit != KIT {
             return Err(format!("unknown kit {}: latisk draws only for {KIT}", description.kit));
+        }
+        if description.cells.is_empty() {
+            return Err("the description has no [[cell]]".to_string());
+        }
+        for cell in &description.cells {
+            if !plain_identifier(&cell.name) {
+                return Err(format!("cell name {:?} is not a plain identifier of letters, digits and _", cell.name));
+            }
+            if !plain_identifier(&cell.leaf) {
+                return Err(format!("cell {}: leaf name {:?} is not a plain identifier of letters, digits and _", cell.name, cell.leaf));
+            }
         }
         let mut names: Vec<&str> = description.cells.iter().map(|c| c.name.as_str()).collect();
         names.sort();
@@ -77,6 +106,37 @@ mod tests {
         assert!(description.cells.iter().any(|c| c.name == "hbt_pair_q1" && c.mode == Mode::Parallel));
     }
 
+    fn one_cell(name: &str, extra: &str) -> String {
+        format!("kit = \"ihp-sg13g2\"\n[[cell]]\nname = \"{name}\"\nprimitive = \"leaf\"\nleaf = \"npn13G2_nx1\"\nports = []\n{extra}")
+    }
+
+    #[test]
+    fn names_must_be_plain_identifiers() {
+        for name in ["../../escaped", "a/b", "1cell", "", "cell name", "cell.gds"] {
+            let err = Description::parse(&one_cell(name, "")).unwrap_err();
+            assert!(err.contains("not a plain identifier"), "{name}: {err}");
+        }
+        for name in ["hbt_pair_q1", "_cell", "A9"] {
+            assert!(Description::parse(&one_cell(name, "")).is_ok(), "{name}");
+        }
+        let err = Description::parse(&one_cell("a", "").replace("npn13G2_nx1", "../npn13G2_nx1")).unwrap_err();
+        assert!(err.contains("leaf name"), "{err}");
+    }
+
+    #[test]
+    fn no_cells_fails() {
+        let err = Description::parse("kit = \"ihp-sg13g2\"\n").unwrap_err();
+        assert_eq!(err, "the description has no [[cell]]");
+    }
+
+    #[test]
+    fn garbled_value_gives_its_reason() {
+        let err = Description::parse(&one_cell("a", "ratio = [-1, 2]\n")).unwrap_err();
+        assert!(err.starts_with("garbled description: TOML parse error at line 7"), "{err}");
+        assert!(err.ends_with("invalid value: integer `-1`, expected an unsigned integer"), "{err}");
+        assert_eq!(err.lines().count(), 1, "{err}");
+    }
+
     #[test]
     fn wrong_kit_fails() {
         let err = Description::parse("kit = \"nokit\"\n").unwrap_err();
@@ -85,7 +145,7 @@ mod tests {
 
     #[test]
     fn unknown_key_fails() {
-        let err = Description::parse("kit = \"ihp-sg13g2\"\n[[cell]]\nname = \"a\"\ncolour = 1\n").unwrap_err();
+        let err = Description::parse(&one_cell("a", "colour = 1\n")).unwrap_err();
         assert!(err.starts_with("garbled description"), "{err}");
     }
 

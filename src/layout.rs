@@ -6,7 +6,6 @@ use gds21::{
     GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
     GdsTextElem, GdsUnits,
 };
-use std::path::Path;
 
 /// Fixed GDS time stamps, so that a rebuild gives the same bytes
 fn dates() -> GdsDateTimes {
@@ -164,12 +163,15 @@ impl Library {
         self.structs.push(cell);
     }
 
-    pub fn write(self, path: &Path) -> Result<(), String> {
+    /// The GDS stream of the library
+    pub fn encode(self) -> Result<Vec<u8>, String> {
         let mut library = GdsLibrary::new("latisk");
         library.dates = dates();
         library.units = GdsUnits::new(1e-3, 1e-9);
         library.structs = self.structs;
-        library.save(path).map_err(|e| format!("cannot write {}: {e:?}", path.display()))
+        let mut bytes = Vec::new();
+        library.write(&mut bytes).map_err(|e| format!("cannot encode GDS: {e:?}"))?;
+        Ok(bytes)
     }
 }
 

@@ -1,17 +1,30 @@
 //! The latisk command on bad input
 
-use std::process::Command;
+use std::path::Path;
+use std::process::{Command, Output};
+
+/// Leaves that `make` builds, for the cases that draw a real cell
+const BUILT_LEAVES: &str = "build/leaf";
+
+fn run_latisk(args: &[&str], leaves: &str, out: &str) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_latisk"))
+        .args(args)
+        .args(["--leaves", leaves, "--out", out])
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .expect("latisk runs")
+}
 
 /// Run latisk on a case and return its exit success and stderr
 fn latisk(args: &[&str]) -> (bool, String) {
-    let out_dir = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli");
-    let output = Command::new(env!("CARGO_BIN_EXE_latisk"))
-        .args(args)
-        .args(["--leaves", "tests/cases/leaf", "--out", out_dir])
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .expect("latisk runs");
+    let output = run_latisk(args, "tests/cases/leaf", concat!(env!("CARGO_TARGET_TMPDIR"), "/cli"));
     (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+/// Fail at once when the leaves of `make` are missing, rather than pass without drawing
+fn require_built_leaves() {
+    let pins = Path::new(env!("CARGO_MANIFEST_DIR")).join(BUILT_LEAVES).join("npn13G2_nx1.pins.json");
+    assert!(pins.exists(), "{} is missing: run make before cargo test", pins.display());
 }
 
 fn assert_one_line_failure(args: &[&str], expected: &str) {
@@ -25,6 +38,62 @@ fn assert_one_line_failure(args: &[&str], expected: &str) {
 #[test]
 fn garbled_description_fails() {
     assert_one_line_failure(&["build", "tests/cases/bad/garbled.toml"], "garbled description");
+}
+
+#[test]
+fn negative_ratio_gives_the_reason() {
+    assert_one_line_failure(
+        &["build", "tests/cases/bad/negative_ratio.toml"],
+        "line 8, column 10: invalid value: integer `-1`, expected an unsigned integer",
+    );
+}
+
+#[test]
+fn description_without_cells_fails() {
+    assert_one_line_failure(&["build", "tests/cases/bad/no_cells.toml"], "the description has no [[cell]]");
+}
+
+#[test]
+fn escaping_cell_name_fails_and_writes_nothing() {
+    let out = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli_escape/a/b");
+    let escaped = Path::new(out).join("../../escaped.gds");
+    let _ = std::fs::remove_file(&escaped);
+    assert_one_line_failure(&["build", "tests/cases/bad/escaped_name.toml"], "is not a plain identifier");
+    let output = run_latisk(&["build", "tests/cases/bad/escaped_name.toml"], "tests/cases/leaf", out);
+    assert!(!output.status.success());
+    assert!(!escaped.exists(), "{} was written", escaped.display());
+}
+
+#[test]
+fn oversized_view_is_refused() {
+    require_built_leaves();
+    let out = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli_oversized");
+    let output = run_latisk(&["build", "tests/cases/bad/oversized.toml"], BUILT_LEAVES, out);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("cli: oversized -> {}", stderr.trim_end());
+    assert!(!output.status.success());
+    assert_eq!(stderr.lines().count(), 1, "one line: {stderr}");
+    assert!(stderr.contains("cell hbt_pair_2000x2000: the ") && stderr.contains("at or over the limit of 50000 bytes"), "{stderr}");
+    for view in ["gds/hbt_pair_2000x2000.gds", "spice/hbt_pair_2000x2000.spice"] {
+        assert!(!Path::new(out).join(view).exists(), "{view} was written");
+    }
+}
+
+#[test]
+fn one_cell_needs_only_its_own_leaf() {
+    require_built_leaves();
+    let out = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli_one_cell");
+    let case = "tests/cases/cli/one_leaf_missing.toml";
+    let output = run_latisk(&["build", case, "--cell", "leaf_npn13G2_nx1"], BUILT_LEAVES, out);
+    println!("cli: --cell leaf_npn13G2_nx1 -> {}", String::from_utf8_lossy(&output.stdout).trim_end());
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(Path::new(out).join("gds/leaf_npn13G2_nx1.gds").exists());
+
+    // Without --cell the missing leaf still fails
+    let output = run_latisk(&["build", case], BUILT_LEAVES, out);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains("leaf nmos_w30u_l7u_ng10 does not exist"), "{stderr}");
 }
 
 #[test]

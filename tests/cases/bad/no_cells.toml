@@ -1,0 +1,2 @@
+# Bad input: a description without cells
+kit = "ihp-sg13g2"
