@@ -35,6 +35,7 @@ test: all
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
 	$(PYTHON_EXE) tests/test_sizes.py
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice
+	$(PYTHON_EXE) -m pytest -v -s tests/bench/test_mismatch.py
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_EXE) tests/rules/test_dummies.py
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_rings.py
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_latchup.py

@@ -87,6 +87,10 @@ echo "mos_mirror_p15x1_source_gate = $&gate_p15x1"
 echo "mos_mirror_p15x1_ratio_error = $&mos_p15x1"
 echo "mos_mirror_ratio_error = $&mos_p15x1"
 
+* Give the signed deviation of the reference case, which the mismatch row samples
+let deviation_n1x1 = (i(Vout_n1x1) / 20u / (2 / 2) - 1) * 100
+echo "mos_mirror_deviation = $&deviation_n1x1"
+
 * Compare each mirror's output with its drawn share of the input
 let mirror_1x1 = abs(i(Vout_1x1) / 20u / (2 / 2) - 1) * 100
 let mirror_1x4 = abs(i(Vout_1x4) / 80u / (2 / 8) - 1) * 100
@@ -99,6 +103,8 @@ echo "hbt_mirror_1x4_ratio_error = $&mirror_1x4"
 echo "hbt_mirror_ratio_error = $&mirror_1x4"
 echo "hbt_mirror_1x8_ratio_error = $&mirror_1x8"
 echo "hbt_mirror_ratio_error = $&mirror_1x8"
+let deviation_1x1 = (i(Vout_1x1) / 20u / (2 / 2) - 1) * 100
+echo "hbt_mirror_deviation = $&deviation_1x1"
 
 dc Vb 0.55 0.95 0.0005
 
@@ -127,6 +133,8 @@ let error_q1 = abs(a_q1 / 10u - 1) * 100
 echo "hbt_pair_4x4_vbe = $&vbe_4x4"
 echo "hbt_pair_4x4_ratio_error = $&error_4x4"
 echo "hbt_pair_ratio_error = $&error_4x4"
+let deviation_4x4 = (a_4x4 / 10u - 1) * 100
+echo "hbt_pair_deviation = $&deviation_4x4"
 echo "hbt_pair_1x8_vbe = $&vbe_1x8"
 echo "hbt_pair_1x8_ratio_error = $&error_1x8"
 echo "hbt_pair_ratio_error = $&error_1x8"
