@@ -4,8 +4,9 @@ LEAVES = npn13G2_nx1 nmos_w20u_l1u_ng10 nmos_w24u_l1u_ng12 pmos_w20u_l1u_ng10 pm
 include leaf/leaf.mk
 
 CARGO ?= cargo
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+# Name each test, show the figures it prints and keep the cache folder out of the tree
+PYTEST = PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_EXE) -m pytest -v -s -p no:cacheprovider
 LATISK = target/release/latisk
 MATRIX = tests/cases/primitives.toml
 RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
@@ -30,14 +31,9 @@ build/cells.stamp: $(LATISK) $(LEAF_FILES) $(MATRIX)
 
 test: all
 	$(CARGO) test --release --locked
-	$(PYTHON) tests/leaf/test_pcell.py
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_strap_resistance.py
+	$(PYTEST) tests
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
-	$(PYTHON_EXE) tests/test_sizes.py
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_EXE) tests/rules/test_dummies.py
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_rings.py
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tests/rules/test_latchup.py
 	$(MAKE) check-rings check-dummies check-latchup
 
 # Run the own ring and dummy checks on the built matrix

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Tests of the view size check."""
 
 import shutil
@@ -68,8 +67,3 @@ class SizeCheck(unittest.TestCase):
     def test_missing_and_empty_folders_fail(self):
         self.assertEqual(run(WORK / "missing").returncode, 1)
         self.assertEqual(run(WORK).returncode, 1)
-
-
-if __name__ == "__main__":
-    result = unittest.main(exit=False, verbosity=2).result
-    sys.exit(0 if result.wasSuccessful() else 1)

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tests of the leaf cell generator leaf/pcell.py
 
 import filecmp
@@ -6,7 +5,6 @@ import json
 import os
 import shutil
 import subprocess
-import sys
 import unittest
 from pathlib import Path
 
@@ -79,6 +77,10 @@ def inspect_leaf(out, leaf, pcell, parameters):
     if run.returncode != 0:
         raise AssertionError(f"inspect_gds.py failed on {leaf}: {run.stderr.strip()}")
     return json.loads(report.read_text())
+
+
+def setUpModule():
+    WORK.mkdir(parents=True, exist_ok=True)
 
 
 class CleanBuild(unittest.TestCase):
@@ -296,20 +298,3 @@ class MakeFragment(unittest.TestCase):
         self.assertEqual(len(commands), 1, run.stdout)
         self.assertIn("-rd name=npn13G2_nx2 -rd out=build/leaf", commands[0])
         self.assertIn(f"KLAYOUT_PATH={KIT_KLAYOUT}", commands[0])
-
-
-def main():
-    WORK.mkdir(parents=True, exist_ok=True)
-    suite = unittest.TestSuite()
-    loader = unittest.TestLoader()
-    for case in (CleanBuild, MosBuild, RefusedBuild, PinTableCases, MakeFragment):
-        suite.addTests(loader.loadTestsFromTestCase(case))
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
-    result = runner.run(suite)
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    return 0 if result.wasSuccessful() else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tests of the dummy check rules/dummies.py
 
 import json
@@ -7,7 +6,6 @@ import random
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
@@ -129,6 +127,12 @@ def missing_slots(run):
 
 def verdicts(run):
     return dict(VERDICT.findall(run.stdout))
+
+
+def setUpModule():
+    # Start from an empty work folder
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
 
 
 class CasesMatchTheMatrix(unittest.TestCase):
@@ -348,21 +352,3 @@ class Refused(unittest.TestCase):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "npn13G2_nx1.pins.json").write_text('{"boundary": [0, 0,')
         self.assertRefused(check(CASES / "dummies_pair.toml", leaf=folder), "npn13G2_nx1.pins.json", "does not parse")
-
-
-def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    suite = unittest.TestSuite()
-    loader = unittest.TestLoader()
-    for case in (CasesMatchTheMatrix, Clean, PastTheLimit, SingleRow, BothOrders, FingerDummies, NotChecked, Refused):
-        suite.addTests(loader.loadTestsFromTestCase(case))
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
-    result = runner.run(suite)
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    return 0 if result.wasSuccessful() else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

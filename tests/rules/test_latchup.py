@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tests of the LU.b latch-up check rules/latchup.py
 
 import json
@@ -8,7 +7,6 @@ import random
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
@@ -84,7 +82,7 @@ def draw_cases():
     cases.write_text(json.dumps({"cases": CASES}, indent=2) + "\n")
     run = subprocess.run([PYTHON_EXE, str(DRAW), str(cases), str(WORK)], cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
-        raise SystemExit(f"latchup_draw.py failed: {run.stderr.strip()}")
+        raise AssertionError(f"latchup_draw.py failed: {run.stderr.strip()}")
     print(run.stdout.strip())
 
 
@@ -106,6 +104,12 @@ def results(run):
 
 def worst(run):
     return [(cell, float(distance)) for cell, distance in WORST.findall(run.stdout)]
+
+
+def setUpModule():
+    # Draw every case into an empty work folder
+    shutil.rmtree(WORK, ignore_errors=True)
+    draw_cases()
 
 
 class Limit(unittest.TestCase):
@@ -272,20 +276,3 @@ class BuiltCells(unittest.TestCase):
         self.assertTrue(figures, "no built cell has N+ Activ outside NWell")
         for distance, _, _ in figures.values():
             self.assertLessEqual(distance, LIMIT)
-
-def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    draw_cases()
-    suite = unittest.TestSuite()
-    loader = unittest.TestLoader()
-    for case in (Limit, BothOrders, HandWorked, Derivation, Refused, BuiltCells):
-        suite.addTests(loader.loadTestsFromTestCase(case))
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
-    result = runner.run(suite)
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    return 0 if result.wasSuccessful() else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tests of the guard ring check rules/rings.py
 
 import json
@@ -7,7 +6,6 @@ import random
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
@@ -85,6 +83,12 @@ def summary_of(run):
     if match is None:
         raise AssertionError(f"no summary line in {run.stdout!r}")
     return int(match.group(2)), int(match.group(1)), EXTREMES.search(match.group(4)).groups()
+
+
+def setUpModule():
+    # Start from an empty work folder
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
 
 
 class BuiltMatrix(unittest.TestCase):
@@ -270,21 +274,3 @@ class Refused(unittest.TestCase):
         draw("stranger", file="renamed")
         run = check(describe("no_top", [("renamed", ["guard_ring"])]))
         self.assertRefused(run, "renamed.gds", "no top cell renamed", "stranger")
-
-
-def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    suite = unittest.TestSuite()
-    loader = unittest.TestLoader()
-    for case in (BuiltMatrix, DrawnRings, BothOrders, Missing, Refused):
-        suite.addTests(loader.loadTestsFromTestCase(case))
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
-    result = runner.run(suite)
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    return 0 if result.wasSuccessful() else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tests of the emitter strap check rules/strap_resistance.py
 
 import json
@@ -8,7 +7,6 @@ import random
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
@@ -153,6 +151,12 @@ class Drawn:
             cls.kit = (float(match.group(1)), float(match.group(2)))
             cls.kit_source = (Path(match.group(3)), match.group(4))
         return cls.kit
+
+
+def setUpModule():
+    # Start from an empty work folder
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
 
 
 class CleanCells(unittest.TestCase):
@@ -322,21 +326,3 @@ class Refused(unittest.TestCase):
     def test_unknown_ports(self):
         row = Row("odd_ports", far="b", gap_via=3350, gap_far=6700, width=300, columns=2, rows=1)
         self.assertRefused(check_drawn(draw(row.case, ports="C B E")), "odd_ports", "neither the pair ports")
-
-
-def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    suite = unittest.TestSuite()
-    loader = unittest.TestLoader()
-    for case in (CleanCells, HandCalculation, PastTheLimit, BothOrders, Refused):
-        suite.addTests(loader.loadTestsFromTestCase(case))
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2)
-    result = runner.run(suite)
-    failed = len(result.failures) + len(result.errors)
-    print(f"{result.testsRun - failed} passed, {failed} failed")
-    return 0 if result.wasSuccessful() else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests and the tests of the leaf script and of each own check, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
 
 You need these tools on the machine.
 
@@ -19,7 +19,7 @@ You need these tools on the machine.
 |---|---|
 | KLayout with the SG13G2 PDK under `$PDK_ROOT` | leaf cells, own checks |
 | Rust (Cargo) | the `latisk` command |
-| Python 3, and `$PYTHON_EXE` with the `klayout` and `numpy` modules | tests and own checks |
+| Python 3 as `$PYTHON_EXE`, with the `klayout`, `numpy` and `pytest` modules | tests and own checks |
 | `signoff` | the project's sign-off, with ngspice, Magic and Netgen |
 
 `.ci/run` installs what is missing, runs both commands, then `signoff run` on `signoff/primitives.toml` and `signoff/csa.toml`, and prints `signoff/pending`.
