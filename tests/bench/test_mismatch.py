@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Mismatch of the HBT reference cases against the hand figure
 
 import math
