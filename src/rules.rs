@@ -6,6 +6,9 @@ pub const GRID: i32 = 5;
 pub const CNT_A: i32 = 160;
 pub const CNT_B: i32 = 180;
 pub const CNT_C: i32 = 70;
+pub const CNT_D: i32 = 70;
+
+pub const GAT_B: i32 = 180;
 
 pub const M1_A: i32 = 160;
 pub const M1_B: i32 = 180;

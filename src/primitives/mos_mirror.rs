@@ -27,7 +27,7 @@ use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
 use crate::netlist::{Device, subckt_of};
 use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
-use crate::rules::{CNT_A, CNT_B, CNT_C, GRID, M1_B, MN_B, V1_A};
+use crate::rules::{CNT_A, CNT_B, CNT_C, CNT_D, GAT_B, GRID, M1_B, MN_B, V1_A, snap_down, snap_up};
 
 /// Metal2 track width, below the wide-metal width of Mn.e
 const TRACK_WIDTH: i32 = 300;
@@ -40,9 +40,10 @@ const BAR_OFFSET: i32 = 100;
 const BAR_HEIGHT: i32 = 400;
 /// Metal1 over the gate bar's contacts
 const GATE_METAL_HEIGHT: i32 = 240;
-/// Dummy gate pad below the diffusion
+/// Dummy gate pad below the diffusion, at least as wide as Cnt.d asks around its contact
 const PAD_OFFSET: i32 = 100;
 const DUMMY_PAD_HEIGHT: i32 = 480;
+const DUMMY_PAD_WIDTH: i32 = CNT_A + 2 * CNT_D;
 /// n+ well tap, at least 1 um wide (NBL.a), and its place below the fingers
 const TAP_WIDTH: i32 = 1000;
 const TAP_OFFSET: i32 = 900;
@@ -150,6 +151,15 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let diffusion = strips.iter().fold(gates[0], |acc, r| acc.union(r));
     let (bottom, top_edge) = (strips[0].y0, strips[0].y1);
 
+    // Widen the dummy gate pads to enclose a contact, keeping Gat.b to the next gate
+    let pads = [gates[0], gates[fingers - 1]].map(|gate| {
+        let grow = snap_up(((DUMMY_PAD_WIDTH - gate.width()).max(0) + 1) / 2);
+        (gate.x0 - grow, gate.x1 + grow)
+    });
+    if gates[1].x0 - pads[0].1 < GAT_B || pads[1].0 - gates[fingers - 2].x1 < GAT_B {
+        return Err(format!("cell {}: the dummy gate pads come closer than Gat.b to the next gate", cell.name));
+    }
+
     // Lay out the three tracks over the diffusion
     let height = top_edge - bottom;
     let span = 3 * TRACK_WIDTH + 2 * TRACK_SPACE;
@@ -201,10 +211,11 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     top.rect(VIA1, Rect::centred(riser_x, gate_metal.centre_y(), V1_A, V1_A));
 
     // Tie each dummy gate to its outer source strips below the diffusion
-    for (gate, outer, inner) in [(gates[0], strips[0], strips[1]), (gates[fingers - 1], strips[fingers - 1], strips[fingers])] {
-        let pad = Rect::new(gate.x0, bottom - PAD_OFFSET - DUMMY_PAD_HEIGHT, gate.x1, bottom - PAD_OFFSET);
+    for ((x0, x1), outer, inner) in [(pads[0], strips[0], strips[1]), (pads[1], strips[fingers - 1], strips[fingers])] {
+        let pad = Rect::new(x0, bottom - PAD_OFFSET - DUMMY_PAD_HEIGHT, x1, bottom - PAD_OFFSET);
         top.rect(GATPOLY, pad);
-        let cut = Rect::centred(pad.centre_x(), pad.centre_y(), CNT_A, CNT_A);
+        let cut_x0 = snap_down(pad.centre_x() - CNT_A / 2);
+        let cut = Rect::new(cut_x0, pad.centre_y() - CNT_A / 2, cut_x0 + CNT_A, pad.centre_y() + CNT_A / 2);
         top.rect(CONT, cut);
         top.rect(METAL1, Rect::new(outer.x0.min(inner.x0), cut.y0 - CNT_C, outer.x1.max(inner.x1), bottom));
     }
