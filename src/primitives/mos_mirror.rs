@@ -9,11 +9,18 @@
 //! Dummy rule: one dummy finger at each end of the row, so ng = 2 (m + n) + 2. A dummy
 //! finger has its gate, source and drain on the source rail, so it is off.
 //!
-//! Wiring: three Metal2 tracks cross the fingers over the diffusion, the source rail at the
-//! bottom, OUT in the middle and IN at the top, each strip reaching its own track through a
-//! Via1 on a Metal1 pad. A GatPoly bar above the diffusion joins the gates of all device
-//! fingers and meets IN through Metal1, Via1 and a Metal2 riser. The dummies' gates are
-//! contacted below the diffusion and tied to their outer source strips.
+//! Wiring: on fingers of 1.71 um and wider, three Metal2 tracks cross the fingers over the
+//! diffusion, the source rail at the bottom, OUT in the middle and IN at the top, each strip
+//! reaching its own track through a Via1 on a Metal1 pad. A GatPoly bar above the diffusion
+//! joins the gates of all device fingers and meets IN through Metal1, Via1 and a Metal2 riser.
+//! The dummies' gates are contacted on pads below the diffusion and tied to their outer
+//! source strips.
+//!
+//! Narrower fingers take the tracks beside the diffusion. The source strips drop to a Metal1
+//! rail under the source track below the fingers, which also contacts the dummy gate pads.
+//! The OUT drains rise to the OUT track just above the diffusion, and the IN drains rise on
+//! Metal1 past it to the gate metal, whose bar the device gates reach through longer poly.
+//! The IN track runs over the gate metal, with a Via1 above each IN drain.
 //!
 //! An NMOS mirror has its sources and bulk on VSS, and its source track drops onto the
 //! Metal1 frame of its guard ring. A PMOS mirror has its sources on VDD and its bulk on the
@@ -27,11 +34,12 @@ use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
 use crate::netlist::{Device, subckt_of};
 use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
-use crate::rules::{CNT_A, CNT_B, CNT_C, CNT_D, GAT_B, GRID, M1_B, MN_B, V1_A, snap_down, snap_up};
+use crate::rules::{CNT_A, CNT_B, CNT_C, CNT_D, GAT_B, GRID, M1_B, MN_B, V1_A, V1_C1, snap_down, snap_up};
 
 /// Metal2 track width, below the wide-metal width of Mn.e
 const TRACK_WIDTH: i32 = 300;
 const TRACK_SPACE: i32 = MN_B + 20;
+const TRACK_SPAN: i32 = 3 * TRACK_WIDTH + 2 * TRACK_SPACE;
 /// Metal1 pad under each Via1 on a strip, with V1.c beside and V1.c1 along the strip
 const PAD_WIDTH: i32 = V1_A + 20;
 const PAD_HEIGHT: i32 = V1_A + 100;
@@ -44,6 +52,10 @@ const GATE_METAL_HEIGHT: i32 = 240;
 const PAD_OFFSET: i32 = 100;
 const DUMMY_PAD_HEIGHT: i32 = 480;
 const DUMMY_PAD_WIDTH: i32 = CNT_A + 2 * CNT_D;
+/// Source rail below narrow fingers, M1.b clear of the drain strips' ends
+const RAIL_OFFSET: i32 = M1_B;
+/// Metal1 of that rail past its outer Via1, the endcap of V1.c1
+const RAIL_ENDCAP: i32 = V1_A / 2 + V1_C1;
 /// n+ well tap, at least 1 um wide (NBL.a), and its place below the fingers
 const TAP_WIDTH: i32 = 1000;
 const TAP_OFFSET: i32 = 900;
@@ -86,6 +98,11 @@ pub fn plan(m: usize, n: usize) -> Result<Plan, String> {
     slots.push(Slot { role: Role::Dummy, orientation: Orientation::MirrorY });
     let fingers = slots.len();
     Ok(Plan::new(1, fingers, slots))
+}
+
+/// True when the three tracks fit over fingers of this height, with M1.b from the rail pads to the dummy ties below
+fn tracks_fit_over(height: i32) -> bool {
+    snap_down((height - TRACK_SPAN) / 2) + (TRACK_WIDTH - PAD_HEIGHT) / 2 >= M1_B
 }
 
 /// Parse a length such as '2u' or '0.5u' into nm
@@ -151,6 +168,13 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let diffusion = strips.iter().fold(gates[0], |acc, r| acc.union(r));
     let (bottom, top_edge) = (strips[0].y0, strips[0].y1);
 
+    // Keep M1.b between a Via1 pad and the next strip
+    let overhang = (PAD_WIDTH - strips[0].width()).max(0) / 2;
+    let gap = strips.windows(2).map(|pair| pair[1].x0 - pair[0].x1).min().unwrap_or(0);
+    if gap - 2 * overhang < M1_B {
+        return Err(format!("cell {}: strips {gap} nm apart leave less than M1.b between their Via1 pads", cell.name));
+    }
+
     // Widen the dummy gate pads to enclose a contact, keeping Gat.b to the next gate
     let pads = [gates[0], gates[fingers - 1]].map(|gate| {
         let grow = snap_up(((DUMMY_PAD_WIDTH - gate.width()).max(0) + 1) / 2);
@@ -160,31 +184,59 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         return Err(format!("cell {}: the dummy gate pads come closer than Gat.b to the next gate", cell.name));
     }
 
-    // Lay out the three tracks over the diffusion
+    // Lay out the tracks over the diffusion where they fit, else beside it
     let height = top_edge - bottom;
-    let span = 3 * TRACK_WIDTH + 2 * TRACK_SPACE;
-    if height < span + PAD_HEIGHT - TRACK_WIDTH {
-        return Err(format!("cell {}: fingers of {height} nm are too narrow for three tracks", cell.name));
-    }
-    let first = bottom + ((height - span) / 2).div_euclid(GRID) * GRID;
-    let track = |k: i32| (first + k * (TRACK_WIDTH + TRACK_SPACE), first + k * (TRACK_WIDTH + TRACK_SPACE) + TRACK_WIDTH);
-    let (rail_track, out_track, in_track) = (track(0), track(1), track(2));
+    let over = tracks_fit_over(height);
+    let track_at = |y0: i32| (y0, y0 + TRACK_WIDTH);
+    let centre = |(t0, t1): (i32, i32)| (t0 + t1) / 2;
+    let (rail_track, out_track, in_track) = if over {
+        let first = bottom + snap_down((height - TRACK_SPAN) / 2);
+        let pitch = TRACK_WIDTH + TRACK_SPACE;
+        (track_at(first), track_at(first + pitch), track_at(first + 2 * pitch))
+    } else {
+        let out_track = track_at(top_edge);
+        let out_pad_top = centre(out_track) + PAD_HEIGHT - PAD_HEIGHT / 2;
+        let in_centre = (out_track.1 + TRACK_SPACE + TRACK_WIDTH / 2).max(out_pad_top + M1_B + GATE_METAL_HEIGHT / 2);
+        (track_at(bottom - RAIL_OFFSET - TRACK_WIDTH), out_track, track_at(in_centre - TRACK_WIDTH / 2))
+    };
 
     let mut library = Library::new();
     add_leaf(&mut library, leaf);
     let mut top = Cell::new(&cell.name);
     top.place(&leaf.name, 0, 0, Orientation::R0);
 
-    // Drop each strip onto its track
+    // Join the device gates above the diffusion, under the IN track when the tracks run beside it
+    let bar_y0 = if over { top_edge + BAR_OFFSET } else { centre(in_track) - BAR_HEIGHT / 2 };
+    let bar = Rect::new(gates[1].x0, bar_y0, gates[fingers - 2].x1, bar_y0 + BAR_HEIGHT);
+    let gate_metal = Rect::centred(bar.centre_x(), bar.centre_y(), bar.width(), GATE_METAL_HEIGHT);
+    if gate_metal.y0 - top_edge < M1_B {
+        return Err(format!("cell {}: the gate metal is too close to the strips", cell.name));
+    }
+    top.rect(GATPOLY, bar);
+    for gate in gates.iter().take(fingers - 1).skip(1).filter(|gate| gate.y1 < bar.y0) {
+        top.rect(GATPOLY, Rect::new(gate.x0, top_edge, gate.x1, bar.y0));
+    }
+    top.rect(METAL1, gate_metal);
+    let contact_area = Rect::new(gate_metal.x0, gate_metal.y0 - CNT_C, gate_metal.x1, gate_metal.y1 + CNT_C);
+    let contacts = CutGrid::fill(contact_area, CNT_A, CNT_B, CNT_C, GRID)
+        .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
+    top.cuts(&mut library, CONT, &contacts);
+
+    // Join each strip to its track, through a Metal1 extension when the track is beside the diffusion
     for (k, strip) in strips.iter().enumerate() {
         let drain_of = if k % 2 == 0 && k > 0 && k < fingers { Some(plan.slot(0, k).role) } else { None };
-        let (t0, t1) = match drain_of {
+        let track = match drain_of {
             Some(Role::Group(0)) => out_track,
             Some(_) => in_track,
             None => rail_track,
         };
-        let (x, y) = (strip.centre_x(), (t0 + t1) / 2);
-        top.rect(METAL1, Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT));
+        let (x, y) = (strip.centre_x(), centre(track));
+        if !over {
+            top.rect(METAL1, Rect::new(strip.x0, y, strip.x1, if y < bottom { bottom } else { top_edge }));
+        }
+        if over || track == out_track {
+            top.rect(METAL1, Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT));
+        }
         top.rect(VIA1, Rect::centred(x, y, V1_A, V1_A));
     }
     let (left, right) = (diffusion.x0 - TRACK_OVERHANG, diffusion.x1 + TRACK_OVERHANG);
@@ -192,34 +244,30 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         top.rect(METAL2, Rect::new(left, t0, right, t1));
     }
 
-    // Join the device gates above the diffusion
-    let bar = Rect::new(gates[1].x0, top_edge + BAR_OFFSET, gates[fingers - 2].x1, top_edge + BAR_OFFSET + BAR_HEIGHT);
-    let gate_metal = Rect::centred(bar.centre_x(), bar.centre_y(), bar.width(), GATE_METAL_HEIGHT);
-    if gate_metal.y0 - top_edge < M1_B {
-        return Err(format!("cell {}: the gate metal is too close to the strips", cell.name));
+    // Rise from the IN track to the gate metal, or run the Metal1 rail under the source track
+    if over {
+        let riser_x = gates[fingers / 2].centre_x();
+        top.rect(METAL2, Rect::new(riser_x - TRACK_WIDTH / 2, in_track.0, riser_x + TRACK_WIDTH / 2, gate_metal.y1));
+        top.rect(VIA1, Rect::centred(riser_x, gate_metal.centre_y(), V1_A, V1_A));
+    } else {
+        let (x0, x1) = (strips[0].centre_x() - RAIL_ENDCAP, strips[fingers].centre_x() + RAIL_ENDCAP);
+        top.rect(METAL1, Rect::new(x0, rail_track.0, x1, rail_track.1));
     }
-    top.rect(GATPOLY, bar);
-    top.rect(METAL1, gate_metal);
-    let contact_area = Rect::new(gate_metal.x0, gate_metal.y0 - CNT_C, gate_metal.x1, gate_metal.y1 + CNT_C);
-    let contacts = CutGrid::fill(contact_area, CNT_A, CNT_B, CNT_C, GRID)
-        .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
-    top.cuts(&mut library, CONT, &contacts);
 
-    // Rise from the IN track to the gate metal
-    let riser_x = gates[fingers / 2].centre_x();
-    top.rect(METAL2, Rect::new(riser_x - TRACK_WIDTH / 2, in_track.0, riser_x + TRACK_WIDTH / 2, gate_metal.y1));
-    top.rect(VIA1, Rect::centred(riser_x, gate_metal.centre_y(), V1_A, V1_A));
-
-    // Tie each dummy gate to its outer source strips below the diffusion
+    // Tie each dummy gate to the source strips below the diffusion, or to the Metal1 rail
+    let floor = if over { bottom - PAD_OFFSET - DUMMY_PAD_HEIGHT } else { rail_track.0 };
     for ((x0, x1), outer, inner) in [(pads[0], strips[0], strips[1]), (pads[1], strips[fingers - 1], strips[fingers])] {
-        let pad = Rect::new(x0, bottom - PAD_OFFSET - DUMMY_PAD_HEIGHT, x1, bottom - PAD_OFFSET);
+        let pad = Rect::new(x0, floor, x1, bottom - PAD_OFFSET);
         top.rect(GATPOLY, pad);
+        let y = if over { pad.centre_y() } else { centre(rail_track) };
         let cut_x0 = snap_down(pad.centre_x() - CNT_A / 2);
-        let cut = Rect::new(cut_x0, pad.centre_y() - CNT_A / 2, cut_x0 + CNT_A, pad.centre_y() + CNT_A / 2);
+        let cut = Rect::new(cut_x0, y - CNT_A / 2, cut_x0 + CNT_A, y + CNT_A / 2);
         top.rect(CONT, cut);
-        top.rect(METAL1, Rect::new(outer.x0.min(inner.x0), cut.y0 - CNT_C, outer.x1.max(inner.x1), bottom));
+        if over {
+            top.rect(METAL1, Rect::new(outer.x0.min(inner.x0), cut.y0 - CNT_C, outer.x1.max(inner.x1), bottom));
+        }
     }
-    let mut body = diffusion.union(&bar).union(&Rect::new(diffusion.x0, bottom - PAD_OFFSET - DUMMY_PAD_HEIGHT, diffusion.x1, bottom));
+    let mut body = diffusion.union(&bar).union(&Rect::new(diffusion.x0, floor, diffusion.x1, bottom));
 
     // Tap the well of a PMOS mirror
     if kind == Kind::Pmos {
@@ -316,7 +364,75 @@ mod tests {
     }
 
     #[test]
+    fn tracks_go_over_fingers_of_1710_nm_and_wider() {
+        assert!(tracks_fit_over(2000));
+        assert!(tracks_fit_over(1710));
+        assert!(!tracks_fit_over(1705));
+        assert!(!tracks_fit_over(1500));
+        assert!(!tracks_fit_over(500));
+    }
+
+    #[test]
     fn empty_group_fails() {
         assert!(plan(0, 3).is_err());
+    }
+
+    /// An nmos leaf of six fingers 0.5 um wide, its strips gap nm apart and its gates length nm long
+    fn narrow_leaf(gap: i32, length: i32) -> Leaf {
+        let pitch = 160 + gap;
+        let strip = |k: i32| format!(r#"{{"layer": [8, 0], "box": [{}, 0, {}, 500]}}"#, 70 + k * pitch, 230 + k * pitch);
+        let gate = |k: i32| {
+            let x0 = 230 + k * pitch + (gap - length) / 2;
+            format!(r#"{{"layer": [5, 0], "box": [{x0}, -180, {}, 680]}}"#, x0 + length)
+        };
+        let list = |ks: &[i32], shape: &dyn Fn(i32) -> String| ks.iter().map(|&k| shape(k)).collect::<Vec<_>>().join(", ");
+        let width = 300 + 6 * pitch;
+        let text = format!(
+            r#"{{"leaf": "nmos_test", "pcell": "nmos", "model": "sg13_lv_nmos",
+               "params": {{"w": "3u", "l": "0.13u", "ng": "6"}}, "boundary": [0, -180, {width}, 680],
+               "terminals": {{"d": [{}], "g": [{}], "s": [{}], "b": [{{"layer": [1, 0], "box": [0, 0, {width}, 500]}}]}}}}"#,
+            list(&[1, 3, 5], &strip),
+            list(&[0, 1, 2, 3, 4, 5], &gate),
+            list(&[0, 2, 4, 6], &strip)
+        );
+        Leaf::from_pin_table(&text).unwrap()
+    }
+
+    fn build_on(leaf: &Leaf) -> Result<Built, String> {
+        let cell = CellDescription {
+            name: "t".to_string(),
+            primitive: "mos_mirror".to_string(),
+            leaf: leaf.name.clone(),
+            ports: ["IN", "OUT", "VSS"].map(String::from).to_vec(),
+            ratio: Some([1, 1]),
+            rows: None,
+            mode: Default::default(),
+            rings: vec!["guard_ring".to_string()],
+        };
+        build(&cell, leaf, "test")
+    }
+
+    #[test]
+    fn narrow_fingers_keep_one_device_per_finger() {
+        let built = build_on(&narrow_leaf(235, 130)).unwrap();
+        let devices: Vec<&str> = built.netlist.lines().filter(|line| line.starts_with("XM")).collect();
+        assert_eq!(devices.len(), 6);
+        assert_eq!(devices[0], "XM1 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1");
+        assert_eq!(devices[1], "XM2 OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1");
+        assert_eq!(devices[3], "XM4 IN IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1");
+    }
+
+    #[test]
+    fn strips_closer_than_m1b_beside_a_pad_are_refused() {
+        assert!(build_on(&narrow_leaf(230, 100)).is_ok());
+        let error = build_on(&narrow_leaf(225, 100)).err().unwrap();
+        assert!(error.contains("225 nm apart") && error.contains("M1.b"), "{error}");
+    }
+
+    #[test]
+    fn dummy_pads_closer_than_gatb_are_refused() {
+        assert!(build_on(&narrow_leaf(235, 130)).is_ok());
+        let error = build_on(&narrow_leaf(230, 130)).err().unwrap();
+        assert!(error.contains("Gat.b"), "{error}");
     }
 }
