@@ -65,6 +65,26 @@ Eout_p15x1 drive_p15x1 0 in_p15x1 0 1
 Vout_p15x1 out_p15x1 drive_p15x1 0
 Xp15x1 in_p15x1 out_p15x1 vdd vdd 0 mos_mirror_p15x1
 
+Iin_n1x3 vdd in_n1x3 30u
+Eout_n1x3 drive_n1x3 0 in_n1x3 0 1
+Vout_n1x3 drive_n1x3 out_n1x3 0
+Xn1x3 in_n1x3 out_n1x3 0 mos_mirror_n1x3
+
+Iin_p3x2 in_p3x2 0 20u
+Eout_p3x2 drive_p3x2 0 in_p3x2 0 1
+Vout_p3x2 out_p3x2 drive_p3x2 0
+Xp3x2 in_p3x2 out_p3x2 vdd vdd 0 mos_mirror_p3x2
+
+Iin_n2x1 vdd in_n2x1 10u
+Eout_n2x1 drive_n2x1 0 in_n2x1 0 1
+Vout_n2x1 drive_n2x1 out_n2x1 0
+Xn2x1 in_n2x1 out_n2x1 0 mos_mirror_n2x1
+
+Iin_p1x2 in_p1x2 0 20u
+Eout_p1x2 drive_p1x2 0 in_p1x2 0 1
+Vout_p1x2 out_p1x2 drive_p1x2 0
+Xp1x2 in_p1x2 out_p1x2 vdd vdd 0 mos_mirror_p1x2
+
 .control
 op
 
@@ -74,6 +94,10 @@ let mos_n4x1 = abs(i(Vout_n4x1) / 10u / (4 / 1) - 1) * 100
 let mos_p1x1 = abs(i(Vout_p1x1) / 20u / (2 / 2) - 1) * 100
 let mos_p4x1 = abs(i(Vout_p4x1) / 10u / (4 / 1) - 1) * 100
 let mos_p15x1 = abs(i(Vout_p15x1) / 10u / (15 / 1) - 1) * 100
+let mos_n1x3 = abs(i(Vout_n1x3) / 30u / (1 / 3) - 1) * 100
+let mos_p3x2 = abs(i(Vout_p3x2) / 20u / (3 / 2) - 1) * 100
+let mos_n2x1 = abs(i(Vout_n2x1) / 10u / (2 / 1) - 1) * 100
+let mos_p1x2 = abs(i(Vout_p1x2) / 20u / (1 / 2) - 1) * 100
 let gate_p15x1 = v(vdd) - v(in_p15x1)
 echo "mos_mirror_n1x1_ratio_error = $&mos_n1x1"
 echo "mos_mirror_ratio_error = $&mos_n1x1"
@@ -86,6 +110,14 @@ echo "mos_mirror_ratio_error = $&mos_p4x1"
 echo "mos_mirror_p15x1_source_gate = $&gate_p15x1"
 echo "mos_mirror_p15x1_ratio_error = $&mos_p15x1"
 echo "mos_mirror_ratio_error = $&mos_p15x1"
+echo "mos_mirror_n1x3_ratio_error = $&mos_n1x3"
+echo "mos_mirror_ratio_error = $&mos_n1x3"
+echo "mos_mirror_p3x2_ratio_error = $&mos_p3x2"
+echo "mos_mirror_ratio_error = $&mos_p3x2"
+echo "mos_mirror_n2x1_ratio_error = $&mos_n2x1"
+echo "mos_mirror_ratio_error = $&mos_n2x1"
+echo "mos_mirror_p1x2_ratio_error = $&mos_p1x2"
+echo "mos_mirror_ratio_error = $&mos_p1x2"
 
 * Compare each mirror's output with its drawn share of the input
 let mirror_1x1 = abs(i(Vout_1x1) / 20u / (2 / 2) - 1) * 100

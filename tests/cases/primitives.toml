@@ -105,3 +105,37 @@ leaf = "pmos_w68u_l1u_ng34"
 ratio = [15, 1]
 ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
 rings = ["guard_ring"]
+
+# An NMOS at the kit's minimum length, 5 um fingers
+[[cell]]
+name = "mos_mirror_n1x3"
+primitive = "mos_mirror"
+leaf = "nmos_w50u_l0u13_ng10"
+ratio = [1, 3]
+ports = ["IN", "OUT", "VSS"]
+rings = ["guard_ring"]
+
+# Fingers of 1.5 um, 1 um and 0.5 um, which take the tracks beside the diffusion
+[[cell]]
+name = "mos_mirror_p3x2"
+primitive = "mos_mirror"
+leaf = "pmos_w18u_l0u5_ng12"
+ratio = [3, 2]
+ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_n2x1"
+primitive = "mos_mirror"
+leaf = "nmos_w8u_l1u_ng8"
+ratio = [2, 1]
+ports = ["IN", "OUT", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_p1x2"
+primitive = "mos_mirror"
+leaf = "pmos_w4u_l1u_ng8"
+ratio = [1, 2]
+ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]

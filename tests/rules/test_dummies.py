@@ -274,7 +274,11 @@ def remove_gate(name, leaf, which, folder):
 
 
 class FingerDummies(unittest.TestCase):
-    cases = {"mos_mirror_n4x1": ("nmos_w24u_l1u_ng12", 11), "mos_mirror_p15x1": ("pmos_w68u_l1u_ng34", 33)}
+    cases = {
+        "mos_mirror_n4x1": ("nmos_w24u_l1u_ng12", 11),
+        "mos_mirror_p15x1": ("pmos_w68u_l1u_ng34", 33),
+        "mos_mirror_p1x2": ("pmos_w4u_l1u_ng8", 7),
+    }
 
     def setUp(self):
         require_built(self, self.cases)
