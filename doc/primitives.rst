@@ -49,7 +49,7 @@ Primitives
      - as ``hbt_pair``. Group B is the diode-connected reference, group A the output
    * - ``mos_mirror``, NMOS
      - IN OUT VSS
-     - two fingers per unit on one shared diffusion, ABBA or the smaller group in the middle, one dummy finger at each end
+     - two fingers per unit on one shared diffusion, ABBA or the smaller group in the middle, one dummy finger at each end. Fingers of 1.71 µm and wider carry the three Metal2 tracks over the diffusion. Narrower fingers have the source rail below the diffusion, OUT just above it and IN over the gate bar
    * - ``mos_mirror``, PMOS
      - IN OUT VDD WELL VSS
      - as NMOS, with an n+ well tap 1 µm wide on WELL
@@ -205,6 +205,6 @@ Departures from the plan
 
 The primitives keep to the plan's array compiler, with three small departures that you should know of.
 
-* The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, so this primitive has no Metal3.
+* The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, or through the Via1 under the IN track on narrow fingers, so this primitive has no Metal3.
 * ``hbt_pair`` and ``hbt_mirror`` join their Metal3 verticals with Metal3 bars above and below the array.
 * The primitive matrix extracts with ``parasitics = "c"``, for the reason given under Own checks.
