@@ -26,8 +26,16 @@ pub enum Mode {
     Parallel,
 }
 
+/// How the units of one group of a resistor array are joined
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Connection {
+    Series,
+    Parallel,
+}
+
 /// One cell to build
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellDescription {
     pub name: String,
@@ -38,6 +46,11 @@ pub struct CellDescription {
     pub rows: Option<u32>,
     #[serde(default)]
     pub mode: Mode,
+    /// Units of each group of a cap_array or res_array, in port order
+    pub groups: Option<Vec<u32>>,
+    /// How each group of a res_array joins its units, in the order of groups
+    #[serde(default)]
+    pub connection: Vec<Connection>,
     /// Rings drawn around the cell, which the ring check looks for
     #[serde(default)]
     pub rings: Vec<String>,

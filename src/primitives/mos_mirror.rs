@@ -405,9 +405,8 @@ mod tests {
             leaf: leaf.name.clone(),
             ports: ["IN", "OUT", "VSS"].map(String::from).to_vec(),
             ratio: Some([1, 1]),
-            rows: None,
-            mode: Default::default(),
             rings: vec!["guard_ring".to_string()],
+            ..Default::default()
         };
         build(&cell, leaf, "test")
     }
