@@ -1,10 +1,13 @@
 //! Common-centroid npn13G2 pair
 //!
 //! Two groups A and B of npn13G2 emitter units at a ratio m:n share one emitter net E.
-//! Equal groups are placed ABBA along each row with the next row mirrored (BAAB).
-//! Unequal groups put the smaller group on the slots nearest the array's centre, in the
-//! middle of the larger one. The planner refuses a size whose groups do
-//! not share one centroid.
+//! Equal groups are placed ABBA along each row with the next row mirrored (BAAB). When the
+//! rows are odd in length, the upper half of the array is the point image of the lower half.
+//! Unequal groups are placed by pairs of slots that are point-symmetric about the array's
+//! centre, the smaller group's pairs nearest the centre, in the middle of the larger one.
+//! An odd number of units leaves a centre slot, which goes to the odd group. When both
+//! groups are odd, the array's centre lies between slots and no common centroid exists,
+//! so the planner refuses the size.
 //!
 //! Dummy rule: one dummy unit at each end of every row, and, when there is more than
 //! one row of devices, a full row of dummies above and below. So r rows of c devices
@@ -30,7 +33,7 @@ use crate::describe::{CellDescription, Mode};
 use crate::geom::{METAL1, METAL2, METAL3, Rect, VIA1, VIA2};
 use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
-use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
+use crate::plan::{Orientation, Plan, Role, Slot, abba};
 use crate::rules::{GRID, MN_B, MN_C, MN_E, MN_E_W, V1_A, V1_C, V1_C1, VN_A, VN_B, VN_B1, VN_B1_NR, VN_C1};
 
 /// Metal2 track width, kept below the wide-metal width of Mn.e
@@ -56,21 +59,16 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
     if m == 0 || n == 0 || rows == 0 || total % rows != 0 {
         return Err(format!("hbt_pair: {m} + {n} units do not fill {rows} rows"));
     }
+    if m % 2 == 1 && n % 2 == 1 {
+        return Err(format!(
+            "hbt_pair: no common-centroid placement of {m}:{n} in {rows} rows, \
+             because both groups are odd and the array's centre lies between slots"
+        ));
+    }
     let cols = total / rows;
 
     // Assign the device grid
-    let roles = if m == n {
-        (0..total).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect()
-    } else {
-        let distance = |i: usize| {
-            let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
-            let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
-            dr * dr + dc * dc
-        };
-        let mut order: Vec<usize> = (0..total).collect();
-        order.sort_by_key(|&i| (distance(i), i));
-        middle_out(&order, m, n)
-    };
+    let roles = if m == n { interleave(rows, cols) } else { nest(m, n, rows, cols) };
 
     // Surround with dummies
     let ring = if rows > 1 { 1 } else { 0 };
@@ -86,9 +84,52 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
     }
     let plan = Plan::new(all_rows, all_cols, slots);
     if plan.count(Role::Group(0)) != m || plan.count(Role::Group(1)) != n || !plan.common_centroid(2) {
-        return Err(format!("hbt_pair: no common-centroid placement of {m}:{n} in {rows} rows"));
+        return Err(format!("hbt_pair: the plan of {m}:{n} in {rows} rows lost its common centroid"));
     }
     Ok(plan)
+}
+
+/// Equal groups ABBA along each row, with every other row swapped
+///
+/// A row of odd length leaves its swapped neighbour unbalanced, so then only the lower half
+/// takes the pattern and the upper half is its point image.
+fn interleave(rows: usize, cols: usize) -> Vec<Role> {
+    let total = rows * cols;
+    let mut roles: Vec<Role> = (0..total).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect();
+    if cols % 2 == 1 {
+        for i in 0..total / 2 {
+            roles[total - 1 - i] = roles[i];
+        }
+    }
+    roles
+}
+
+/// Unequal groups by point-symmetric pairs of slots, the smaller group's nearest the centre
+///
+/// Slot i of the row-major device grid and slot total - 1 - i are point images about the
+/// array's centre, so each pair adds its group's centroid at the centre. An odd total has a
+/// centre slot of its own, which goes to the odd group.
+fn nest(m: usize, n: usize, rows: usize, cols: usize) -> Vec<Role> {
+    let total = rows * cols;
+    let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
+    let mut roles = vec![Role::Group(outer); total];
+    if total % 2 == 1 && count % 2 == 1 {
+        roles[total / 2] = Role::Group(inner);
+    }
+
+    // Order the lower slot of each pair from the centre out
+    let distance = |i: usize| {
+        let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
+        let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
+        dr * dr + dc * dc
+    };
+    let mut lower: Vec<usize> = (0..total / 2).collect();
+    lower.sort_by_key(|&i| (distance(i), i));
+    for &i in &lower[..count / 2] {
+        roles[i] = Role::Group(inner);
+        roles[total - 1 - i] = Role::Group(inner);
+    }
+    roles
 }
 
 /// Metal2 track k of the collectors, in leaf coordinates
@@ -449,6 +490,102 @@ mod tests {
         assert!(plan(1, 3, 1).is_err());
         assert!(plan(3, 4, 2).is_err());
         assert!(plan(0, 4, 1).is_err());
+        assert!(plan(4, 0, 1).is_err());
+    }
+
+    #[test]
+    fn odd_groups_are_refused_with_the_reason() {
+        for (m, n) in [(3, 3), (7, 3)] {
+            let error = plan(m, n, 2).unwrap_err();
+            assert!(error.contains("both groups are odd and the array's centre lies between slots"), "{error}");
+        }
+        assert!(plan(2, 2, 3).unwrap_err().contains("do not fill 3 rows"));
+    }
+
+    #[test]
+    fn odd_group_takes_the_centre_slot() {
+        assert_eq!(roles(&plan(4, 9, 1).unwrap()), ".BBBBAABAABBBB.");
+        assert_eq!(roles(&plan(9, 8, 1).unwrap()), ".AAAABBBBABBBBAAAA.");
+    }
+
+    #[test]
+    fn pairs_split_a_ring_point_symmetrically() {
+        let plan = plan(6, 10, 2).unwrap();
+        assert_eq!(roles(&plan), "........../.BBBAAABB./.BBAAABBB./..........");
+    }
+
+    #[test]
+    fn odd_rows_of_equal_groups_take_the_point_image() {
+        assert_eq!(roles(&plan(2, 2, 4).unwrap()), ".../.A./.B./.B./.A./...");
+        assert_eq!(roles(&plan(6, 6, 4).unwrap()), "...../.BBA./.AAB./.BAA./.ABB./.....");
+    }
+
+    /// Rows of devices that every m and n from 1 to 12 can fill
+    fn sizes() -> impl Iterator<Item = (usize, usize, usize)> {
+        (1..=12).flat_map(|m| (1..=12).flat_map(move |n| (1..=m + n).filter(move |r| (m + n) % r == 0).map(move |r| (m, n, r))))
+    }
+
+    #[test]
+    fn every_size_with_a_centre_slot_or_even_groups_builds() {
+        let (mut built, mut refused) = (0, 0);
+        for (m, n, rows) in sizes() {
+            let result = plan(m, n, rows);
+            if m % 2 == 1 && n % 2 == 1 {
+                assert!(result.is_err(), "{m}:{n} in {rows} rows has no common centroid");
+                refused += 1;
+                continue;
+            }
+            let plan = result.unwrap_or_else(|e| panic!("{m}:{n} in {rows} rows: {e}"));
+            assert!(plan.common_centroid(2), "{m}:{n} in {rows} rows");
+            assert_eq!((plan.count(Role::Group(0)), plan.count(Role::Group(1))), (m, n));
+
+            // Check the dummy rule
+            let ring = if rows > 1 { 1 } else { 0 };
+            assert_eq!((plan.rows, plan.cols), (rows + 2 * ring, (m + n) / rows + 2));
+            for (r, c, slot) in plan.iter() {
+                let edge = c == 0 || c == plan.cols - 1 || (ring == 1 && (r == 0 || r == plan.rows - 1));
+                assert_eq!(slot.role == Role::Dummy, edge, "{m}:{n} in {rows} rows, slot ({r}, {c})");
+            }
+            built += 1;
+        }
+        println!("hbt_pair: {built} sizes built, {refused} refused");
+    }
+
+    #[test]
+    fn sizes_that_built_before_keep_their_plans() {
+        // Compare with the planner before point-symmetric pairs
+        let before = |m: usize, n: usize, rows: usize| -> Vec<Role> {
+            let cols = (m + n) / rows;
+            if m == n {
+                return (0..m + n).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect();
+            }
+            let distance = |i: usize| {
+                let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
+                let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
+                dr * dr + dc * dc
+            };
+            let mut order: Vec<usize> = (0..m + n).collect();
+            order.sort_by_key(|&i| (distance(i), i));
+            crate::plan::middle_out(&order, m, n)
+        };
+        let mut kept = 0;
+        for (m, n, rows) in sizes() {
+            let old = before(m, n, rows);
+            let old_plan = Plan::new(
+                rows,
+                (m + n) / rows,
+                old.iter().map(|&role| Slot { role, orientation: Orientation::R0 }).collect(),
+            );
+            if !old_plan.common_centroid(2) {
+                continue;
+            }
+            let new = plan(m, n, rows).unwrap();
+            let ring = if rows > 1 { 1 } else { 0 };
+            let inside: Vec<Role> = (ring..ring + rows).flat_map(|r| (1..=(m + n) / rows).map(move |c| (r, c))).map(|(r, c)| new.slot(r, c).role).collect();
+            assert_eq!(inside, old, "{m}:{n} in {rows} rows");
+            kept += 1;
+        }
+        println!("hbt_pair: {kept} sizes that built before keep their plans");
     }
 
     #[test]
