@@ -58,6 +58,27 @@ impl Cell {
         }));
     }
 
+    /// Place a cell cols x rows times at steps of (step_x, step_y), one reference for all
+    ///
+    /// The GDS array's corner points are in this cell's coordinates, so a mirrored array
+    /// keeps its steps along +x and +y.
+    pub fn place_array(&mut self, name: &str, (x, y): (i32, i32), (cols, rows): (i32, i32), (step_x, step_y): (i32, i32), orientation: Orientation) {
+        if cols == 1 && rows == 1 {
+            self.place(name, x, y, orientation);
+            return;
+        }
+        self.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
+            name: name.to_string(),
+            xy: [GdsPoint::new(x, y), GdsPoint::new(x + cols * step_x, y), GdsPoint::new(x, y + rows * step_y)],
+            cols: cols as i16,
+            rows: rows as i16,
+            strans: strans(orientation),
+            elflags: None,
+            plex: None,
+            properties: Vec::new(),
+        }));
+    }
+
     pub fn label(&mut self, text: &str, layer: Layer, x: i32, y: i32) {
         self.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: text.to_string(),
@@ -80,18 +101,7 @@ impl Cell {
             cut.rect(layer, Rect::new(0, 0, grid.size, grid.size));
             library.add(cut.finish());
         }
-        let end_x = grid.x + grid.cols * grid.pitch_x;
-        let end_y = grid.y + grid.rows * grid.pitch_y;
-        self.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
-            name,
-            xy: [GdsPoint::new(grid.x, grid.y), GdsPoint::new(end_x, grid.y), GdsPoint::new(grid.x, end_y)],
-            cols: grid.cols as i16,
-            rows: grid.rows as i16,
-            strans: None,
-            elflags: None,
-            plex: None,
-            properties: Vec::new(),
-        }));
+        self.place_array(&name, (grid.x, grid.y), (grid.cols, grid.rows), (grid.pitch_x, grid.pitch_y), Orientation::R0);
     }
 
     pub fn finish(self) -> GdsStruct {

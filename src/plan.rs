@@ -75,6 +75,68 @@ impl Plan {
     pub fn active_cols(&self) -> Vec<usize> {
         (0..self.cols).filter(|&c| (0..self.rows).any(|r| self.slot(r, c).role != Role::Dummy)).collect()
     }
+
+    /// Cover the slots with lattices of equal slots, each slot once
+    ///
+    /// From the first slot not yet covered, in row-major order, every step of up to
+    /// COL_STEPS columns and ROW_STEPS rows is tried, and the lattice of the most slots kept.
+    pub fn lattices(&self) -> Vec<Lattice> {
+        let mut covered = vec![false; self.slots.len()];
+        let mut lattices = Vec::new();
+        for start in 0..self.slots.len() {
+            if covered[start] {
+                continue;
+            }
+            let (row, col, slot) = (start / self.cols, start % self.cols, self.slots[start]);
+            let free = |r: usize, c: usize| r < self.rows && c < self.cols && !covered[r * self.cols + c] && self.slot(r, c) == slot;
+            let mut best = Lattice { row, col, rows: 1, cols: 1, row_step: 1, col_step: 1, slot };
+
+            // Run along the row, then repeat the run up the rows
+            for col_step in 1..=COL_STEPS {
+                let cols = (0..).take_while(|&k| free(row, col + k * col_step)).count();
+                for row_step in 1..=ROW_STEPS {
+                    let rows = (0..)
+                        .take_while(|&k| (0..cols).all(|j| free(row + k * row_step, col + j * col_step)))
+                        .count();
+                    if rows * cols > best.rows * best.cols {
+                        best = Lattice { row, col, rows, cols, row_step, col_step, slot };
+                    }
+                }
+            }
+
+            // Mark its slots
+            for k in 0..best.rows {
+                for j in 0..best.cols {
+                    covered[(row + k * best.row_step) * self.cols + col + j * best.col_step] = true;
+                }
+            }
+            lattices.push(best);
+        }
+        lattices
+    }
+}
+
+/// Steps tried by `Plan::lattices`, the periods of ABBA rows and of their swapped neighbours
+const COL_STEPS: usize = 4;
+const ROW_STEPS: usize = 2;
+
+/// Equal slots at regular steps, from the slot at (row, col)
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Lattice {
+    pub row: usize,
+    pub col: usize,
+    pub rows: usize,
+    pub cols: usize,
+    pub row_step: usize,
+    pub col_step: usize,
+    pub slot: Slot,
+}
+
+impl Lattice {
+    /// Row and column of every slot of the lattice
+    pub fn places(&self) -> impl Iterator<Item = (usize, usize)> + '_ {
+        (0..self.rows).flat_map(move |k| (0..self.cols).map(move |j| (self.row + k * self.row_step, self.col + j * self.col_step)))
+    }
 }
 
 /// Group of the index-th unit along an ABBA row, with every other row swapped
@@ -142,6 +204,46 @@ mod tests {
         let row: Vec<Role> = (0..4).map(|i| abba(i, false)).collect();
         assert_eq!(row, [Role::Group(0), Role::Group(1), Role::Group(1), Role::Group(0)]);
         assert_eq!(abba(0, true), Role::Group(1));
+    }
+
+    fn covers_each_slot_once(plan: &Plan) -> bool {
+        let mut seen = vec![0; plan.slots.len()];
+        for lattice in plan.lattices() {
+            for (r, c) in lattice.places() {
+                if plan.slot(r, c) != lattice.slot {
+                    return false;
+                }
+                seen[r * plan.cols + c] += 1;
+            }
+        }
+        seen.iter().all(|&k| k == 1)
+    }
+
+    #[test]
+    fn lattices_cover_abba_rows_with_strides() {
+        let plan = plan_of(4, 8, "ABBAABBABAABBAABABBAABBABAABBAAB");
+        assert!(covers_each_slot_once(&plan));
+        let lattices = plan.lattices();
+        assert_eq!(lattices.len(), 8);
+        assert_eq!((lattices[0].cols, lattices[0].rows, lattices[0].col_step, lattices[0].row_step), (2, 2, 3, 2));
+    }
+
+    #[test]
+    fn lattices_join_runs_and_split_at_a_change() {
+        let plan = plan_of(2, 5, "DDDDDDDADD");
+        assert!(covers_each_slot_once(&plan));
+        let runs: Vec<(usize, usize, usize)> = plan.lattices().iter().map(|l| (l.row, l.col, l.cols)).collect();
+        assert_eq!(runs, [(0, 0, 5), (1, 0, 2), (1, 2, 1), (1, 3, 2)]);
+    }
+
+    #[test]
+    fn lattices_keep_orientations_apart() {
+        let slot = |orientation| Slot { role: Role::Dummy, orientation };
+        let plan = Plan::new(1, 4, vec![slot(Orientation::R0), slot(Orientation::R0), slot(Orientation::MirrorY), slot(Orientation::MirrorY)]);
+        let lattices = plan.lattices();
+        assert_eq!(lattices.len(), 2);
+        assert_eq!(lattices[1].slot.orientation, Orientation::MirrorY);
+        assert!(covers_each_slot_once(&plan));
     }
 
     #[test]

@@ -26,6 +26,7 @@
 //! In parallel mode Metal3 bars above and below the array join the two groups' collectors
 //! and bases at the ports C and B, which is the form of the CSA's input transistor.
 //! A closed ptap guard ring, tied to the VSS mesh through a Metal1 frame, surrounds it all.
+//! Equal slots at regular steps are written as one GDS array reference.
 
 use super::hbt_unit::HbtUnit;
 use super::{Built, add_leaf, check_ports, wrap};
@@ -260,17 +261,21 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         role_cell(&mut library, &unit, &tie, &role_name(role), role)?;
     }
 
-    // Place the slots
+    // Place the slots, equal slots at regular steps as one array reference
     let (pitch_x, pitch_y) = (unit.boundary.width(), unit.boundary.height());
     let width = plan.cols as i32 * pitch_x;
     let height = plan.rows as i32 * pitch_y;
     let mut top = Cell::new(&cell.name);
-    for (r, c, slot) in plan.iter() {
+    for lattice in plan.lattices() {
+        let (c, r, slot) = (lattice.col as i32, lattice.row as i32, lattice.slot);
         let x = match slot.orientation {
-            Orientation::R0 => c as i32 * pitch_x - unit.boundary.x0,
-            Orientation::MirrorY => c as i32 * pitch_x + unit.boundary.x1,
+            Orientation::R0 => c * pitch_x - unit.boundary.x0,
+            Orientation::MirrorY => c * pitch_x + unit.boundary.x1,
         };
-        top.place(&role_name(slot.role), x, r as i32 * pitch_y - unit.boundary.y0, slot.orientation);
+        let origin = (x, r * pitch_y - unit.boundary.y0);
+        let count = (lattice.cols as i32, lattice.rows as i32);
+        let step = (lattice.col_step as i32 * pitch_x, lattice.row_step as i32 * pitch_y);
+        top.place_array(&role_name(slot.role), origin, count, step, slot.orientation);
     }
     let row_y = |r: usize, (y0, y1): (i32, i32)| {
         let dy = r as i32 * pitch_y - unit.boundary.y0;
@@ -607,6 +612,103 @@ mod tests {
         assert_eq!(arrays_of("npn13G2_nx1_tie", "cut_6_0_160x160"), 2);
         assert_eq!(boundaries_on("hbt_pair_q1", 29), 0);
         assert_eq!(arrays_of("hbt_pair_q1", "cut_29_0_190x190"), 4 + 7 * 2);
+    }
+
+    fn described(ratio: [u32; 2], rows: u32, mode: Mode) -> CellDescription {
+        let ports: &[&str] = match mode {
+            Mode::Pair => &["CA", "BA", "CB", "BB", "E", "VSS"],
+            Mode::Parallel => &["C", "B", "E", "VSS"],
+        };
+        CellDescription {
+            name: format!("pair_{}x{}", ratio[0], ratio[1]),
+            primitive: "hbt_pair".to_string(),
+            leaf: "npn13G2_nx1".to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ratio: Some(ratio),
+            rows: Some(rows),
+            mode,
+            rings: vec!["guard_ring".to_string()],
+        }
+    }
+
+    /// Role cell, origin and mirroring of every slot that the top cell places, arrays expanded
+    fn placements(built: &Built, top: &str) -> (usize, Vec<(String, i32, i32, bool)>) {
+        let structs = built.library.structs();
+        let top = structs.iter().find(|s| s.name == top).unwrap();
+        let is_role = |name: &str| name.ends_with("_unit_a") || name.ends_with("_unit_b") || name.ends_with("_dummy");
+        let (mut references, mut slots) = (0, Vec::new());
+        for element in &top.elems {
+            match element {
+                gds21::GdsElement::GdsStructRef(r) if is_role(&r.name) => {
+                    references += 1;
+                    slots.push((r.name.clone(), r.xy.x, r.xy.y, r.strans.is_some()));
+                }
+                gds21::GdsElement::GdsArrayRef(a) if is_role(&a.name) => {
+                    references += 1;
+                    let (cols, rows) = (a.cols as i32, a.rows as i32);
+                    let step = ((a.xy[1].x - a.xy[0].x) / cols, (a.xy[2].y - a.xy[0].y) / rows);
+                    assert_eq!((a.xy[1].y, a.xy[2].x), (a.xy[0].y, a.xy[0].x), "an array of {} along x and y", a.name);
+                    for k in 0..rows {
+                        for j in 0..cols {
+                            slots.push((a.name.clone(), a.xy[0].x + j * step.0, a.xy[0].y + k * step.1, a.strans.is_some()));
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+        slots.sort();
+        (references, slots)
+    }
+
+    /// One placement per slot, as the plan gives it
+    fn slot_placements(cell: &CellDescription, unit: &HbtUnit) -> Vec<(String, i32, i32, bool)> {
+        let [m, n] = cell.ratio.unwrap();
+        let plan = plan(m as usize, n as usize, cell.rows.unwrap() as usize).unwrap();
+        let (pitch_x, pitch_y) = (unit.boundary.width(), unit.boundary.height());
+        let mut slots: Vec<_> = plan
+            .iter()
+            .map(|(r, c, slot)| {
+                let name = match slot.role {
+                    Role::Group(0) => format!("{}_unit_a", cell.name),
+                    Role::Group(_) => format!("{}_unit_b", cell.name),
+                    Role::Dummy => format!("{}_dummy", cell.name),
+                };
+                let (x, mirrored) = match slot.orientation {
+                    Orientation::R0 => (c as i32 * pitch_x - unit.boundary.x0, false),
+                    Orientation::MirrorY => (c as i32 * pitch_x + unit.boundary.x1, true),
+                };
+                (name, x, r as i32 * pitch_y - unit.boundary.y0, mirrored)
+            })
+            .collect();
+        slots.sort();
+        slots
+    }
+
+    #[test]
+    fn array_references_place_every_slot_once() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        for (ratio, rows, mode) in [([4, 4], 2, Mode::Pair), ([1, 8], 3, Mode::Pair), ([4, 9], 1, Mode::Pair), ([6, 10], 2, Mode::Parallel)] {
+            let cell = described(ratio, rows, mode);
+            let built = build(&cell, &leaf, "test").unwrap();
+            let (references, slots) = placements(&built, &cell.name);
+            println!("hbt_pair: {} in {rows} rows, {} slots in {references} references", cell.name, slots.len());
+            assert_eq!(slots, slot_placements(&cell, &unit), "{}", cell.name);
+        }
+    }
+
+    #[test]
+    fn large_pair_places_rows_as_arrays() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        let cell = described([200, 200], 10, Mode::Pair);
+        let built = build(&cell, &leaf, "test").unwrap();
+        let (references, slots) = placements(&built, &cell.name);
+        println!("hbt_pair: 200:200 in 10 rows, {} slots in {references} references", slots.len());
+        assert_eq!(slots.len(), 42 * 12);
+        assert_eq!(slots, slot_placements(&cell, &unit));
+        assert!(references * 10 <= slots.len(), "{references} references for {} slots", slots.len());
     }
 
     #[test]

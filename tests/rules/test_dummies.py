@@ -79,6 +79,10 @@ def open_built(name):
 def remove_leaves(name, leaf, slots, folder):
     """Copy a built cell with the leaf instance of each slot deleted"""
     layout, top = open_built(name)
+
+    # Split the array references into one placement per slot
+    for instance in [instance for instance in top.each_inst() if instance.is_regular_array()]:
+        instance.explode()
     for row, column in slots:
         # Find the one placement in the slot that holds the leaf
         box = slot_box(leaf, row, column)
