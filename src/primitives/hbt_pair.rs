@@ -22,7 +22,8 @@
 //! with Via1 on its own collector and base strips, group B with Metal1 jogs to the outer
 //! tracks. Metal3 verticals gather group A's tracks on the left side and group B's on
 //! the right, and the emitter straps meet Metal3 verticals between the device columns,
-//! which Metal3 bars join at the array's top and bottom edges.
+//! which Metal3 bars join at the array's top and bottom edges. A single column of devices
+//! has one emitter vertical, over its emitter plates.
 //! In parallel mode Metal3 bars above and below the array join the two groups' collectors
 //! and bases at the ports C and B, which is the form of the CSA's input transistor.
 //! A closed ptap guard ring, tied to the VSS mesh through a Metal1 frame, surrounds it all.
@@ -244,9 +245,6 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
     let unit = HbtUnit::new(leaf)?;
     let plan = plan(m as usize, n as usize, rows as usize).map_err(|e| format!("cell {}: {e}", cell.name))?;
     let active_cols = plan.active_cols();
-    if active_cols.len() < 2 {
-        return Err(format!("cell {}: hbt_pair needs at least two columns of devices", cell.name));
-    }
 
     // Draw the role cells
     let mut library = Library::new();
@@ -337,7 +335,7 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         };
         local.shift(c as i32 * pitch_x, 0)
     };
-    let (first_col, last_col) = (active_cols[0], *active_cols.last().expect("two columns"));
+    let (first_col, last_col) = (active_cols[0], *active_cols.last().expect("a column of devices"));
     for &r in &active_rows {
         let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
         let x0 = plate(first_col, plan.slot(r, first_col).orientation).x0;
@@ -345,11 +343,14 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         top.rect(METAL2, Rect::new(x0, y0, x1, y1));
     }
 
-    // Gather the emitter straps on Metal3 between device columns
+    // Gather the emitter straps on Metal3 between device columns, or over a lone column
     debug_assert!(EMITTER_WIDTH > MN_E_W);
-    let mut emitter_label = None;
-    for pair in active_cols.windows(2) {
-        let x = pair[1] as i32 * pitch_x;
+    let verticals: Vec<i32> = if active_cols.len() == 1 {
+        vec![plate(first_col, plan.slot(first, first_col).orientation).centre_x()]
+    } else {
+        active_cols[1..].iter().map(|&c| c as i32 * pitch_x).collect()
+    };
+    for &x in &verticals {
         top.rect(METAL3, Rect::new(x - EMITTER_WIDTH / 2, 0, x + EMITTER_WIDTH / 2, height));
         for &r in &active_rows {
             let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
@@ -357,18 +358,15 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
             let grid = emitter_vias(area).ok_or_else(|| format!("cell {}: no room for Via2 on the emitter", cell.name))?;
             top.cuts(&mut library, VIA2, &grid);
         }
-        if pair[1] == active_cols[active_cols.len() / 2] {
-            emitter_label = Some(x);
-        }
     }
-    let emitter_x = emitter_label.expect("a middle emitter vertical");
-    top.label("E", METAL3.label(), emitter_x, height / 2);
+    top.label("E", METAL3.label(), verticals[(verticals.len() - 1) / 2], height / 2);
 
     // Join the emitter verticals at both ends, so that none reaches E through the straps alone
-    let left = active_cols[1] as i32 * pitch_x - EMITTER_WIDTH / 2;
-    let right = last_col as i32 * pitch_x + EMITTER_WIDTH / 2;
-    top.rect(METAL3, Rect::new(left, 0, right, EMITTER_WIDTH));
-    top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
+    if let [left, .., right] = verticals[..] {
+        let (left, right) = (left - EMITTER_WIDTH / 2, right + EMITTER_WIDTH / 2);
+        top.rect(METAL3, Rect::new(left, 0, right, EMITTER_WIDTH));
+        top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
+    }
     top.label("VSS", METAL1.label(), pitch_x / 2, (unit.ring_inner.y0 - unit.boundary.y0) / 2);
 
     let sides = Sides {
@@ -689,7 +687,7 @@ mod tests {
     fn array_references_place_every_slot_once() {
         let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
         let unit = HbtUnit::new(&leaf).unwrap();
-        for (ratio, rows, mode) in [([4, 4], 2, Mode::Pair), ([1, 8], 3, Mode::Pair), ([4, 9], 1, Mode::Pair), ([6, 10], 2, Mode::Parallel)] {
+        for (ratio, rows, mode) in [([4, 4], 2, Mode::Pair), ([1, 8], 3, Mode::Pair), ([4, 9], 1, Mode::Pair), ([6, 10], 2, Mode::Parallel), ([2, 2], 4, Mode::Pair)] {
             let cell = described(ratio, rows, mode);
             let built = build(&cell, &leaf, "test").unwrap();
             let (references, slots) = placements(&built, &cell.name);
@@ -709,6 +707,33 @@ mod tests {
         assert_eq!(slots.len(), 42 * 12);
         assert_eq!(slots, slot_placements(&cell, &unit));
         assert!(references * 10 <= slots.len(), "{references} references for {} slots", slots.len());
+    }
+
+    #[test]
+    fn single_column_takes_one_emitter_vertical() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        let cell = described([2, 2], 4, Mode::Pair);
+        let array = tile(&cell, &leaf).unwrap();
+        assert_eq!(array.plan.active_cols(), [1]);
+
+        // Find the Metal3 over the device column's emitter plates
+        let centre = unit.boundary.width() + unit.emitter_metal2.centre_x() - unit.boundary.x0;
+        let top = array.top.finish();
+        let over: Vec<Rect> = top
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsBoundary(b) if b.layer == METAL3.0 => {
+                    Some(Rect::new(b.xy[0].x, b.xy[0].y, b.xy[2].x, b.xy[2].y))
+                }
+                _ => None,
+            })
+            .filter(|r| r.x0 < centre && r.x1 > centre)
+            .collect();
+        assert_eq!(over.len(), 1, "{over:?}");
+        assert_eq!(over[0].width(), EMITTER_WIDTH);
+        assert_eq!(over[0].centre_x(), centre);
     }
 
     #[test]
