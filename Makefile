@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LATISK = target/release/latisk
 MATRIX = tests/cases/primitives.toml
 RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
-HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8 hbt_mirror_1x1 hbt_mirror_1x4 hbt_mirror_1x8
+HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8 hbt_pair_4x9 hbt_pair_6x10_parallel hbt_mirror_1x1 hbt_mirror_1x4 hbt_mirror_1x8
 CELLS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(MATRIX))
 
 .PHONY: all leaves cells test check-rings check-dummies check-latchup clean

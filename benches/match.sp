@@ -18,9 +18,18 @@ Vca_1x8 c ca_1x8 0
 Vcb_1x8 c cb_1x8 0
 Xp1x8 ca_1x8 b cb_1x8 b 0 0 hbt_pair_1x8
 
+* Pair 4:9 in one row, the centre slot to group B
+Vca_4x9 c ca_4x9 0
+Vcb_4x9 c cb_4x9 0
+Xp4x9 ca_4x9 b cb_4x9 b 0 0 hbt_pair_4x9
+
 * Input transistor, 16 units in parallel
 Vc_q1 c c_q1 0
 Xq1 c_q1 b 0 0 hbt_pair_q1
+
+* Parallel 6 + 10 units in two rows
+Vc_6x10 c c_6x10 0
+Xp6x10 c_6x10 b 0 0 hbt_pair_6x10_parallel
 
 * Mirrors fed with 10 uA per reference unit, each output held at its input's voltage
 Iin_1x1 0 in_1x1 20u
@@ -108,30 +117,43 @@ let unit_a_4x4 = i(Vca_4x4) / 4
 let unit_b_4x4 = i(Vcb_4x4) / 4
 let unit_a_1x8 = i(Vca_1x8) / 1
 let unit_b_1x8 = i(Vcb_1x8) / 8
+let unit_a_4x9 = i(Vca_4x9) / 4
+let unit_b_4x9 = i(Vcb_4x9) / 9
 let unit_q1 = i(Vc_q1) / 16
+let unit_6x10 = i(Vc_6x10) / 16
 
 * Find the base voltage of 10 uA per unit in group B, or in the lone leaf
 meas dc vbe_4x4 when unit_b_4x4 = 10u
 meas dc vbe_1x8 when unit_b_1x8 = 10u
+meas dc vbe_4x9 when unit_b_4x9 = 10u
 meas dc vbe_leaf when unit_leaf = 10u
 
 * Read the other group at that voltage
 meas dc a_4x4 find unit_a_4x4 at = vbe_4x4
 meas dc a_1x8 find unit_a_1x8 at = vbe_1x8
+meas dc a_4x9 find unit_a_4x9 at = vbe_4x9
 meas dc a_q1 find unit_q1 at = vbe_leaf
+meas dc a_6x10 find unit_6x10 at = vbe_leaf
 
 * Print each ratio error against its drawn ratio
 let error_4x4 = abs(a_4x4 / 10u - 1) * 100
 let error_1x8 = abs(a_1x8 / 10u - 1) * 100
+let error_4x9 = abs(a_4x9 / 10u - 1) * 100
 let error_q1 = abs(a_q1 / 10u - 1) * 100
+let error_6x10 = abs(a_6x10 / 10u - 1) * 100
 echo "hbt_pair_4x4_vbe = $&vbe_4x4"
 echo "hbt_pair_4x4_ratio_error = $&error_4x4"
 echo "hbt_pair_ratio_error = $&error_4x4"
 echo "hbt_pair_1x8_vbe = $&vbe_1x8"
 echo "hbt_pair_1x8_ratio_error = $&error_1x8"
 echo "hbt_pair_ratio_error = $&error_1x8"
+echo "hbt_pair_4x9_vbe = $&vbe_4x9"
+echo "hbt_pair_4x9_ratio_error = $&error_4x9"
+echo "hbt_pair_ratio_error = $&error_4x9"
 echo "hbt_pair_q1_vbe = $&vbe_leaf"
 echo "hbt_pair_q1_ratio_error = $&error_q1"
 echo "hbt_pair_ratio_error = $&error_q1"
+echo "hbt_pair_6x10_parallel_ratio_error = $&error_6x10"
+echo "hbt_pair_ratio_error = $&error_6x10"
 .endc
 .end

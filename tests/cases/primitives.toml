@@ -37,6 +37,26 @@ rows = 3
 ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
 rings = ["guard_ring"]
 
+# Sizes whose centre slot goes to the odd group
+[[cell]]
+name = "hbt_pair_4x9"
+primitive = "hbt_pair"
+leaf = "npn13G2_nx1"
+ratio = [4, 9]
+rows = 1
+ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "hbt_pair_6x10_parallel"
+primitive = "hbt_pair"
+leaf = "npn13G2_nx1"
+mode = "parallel"
+ratio = [6, 10]
+rows = 2
+ports = ["C", "B", "E", "VSS"]
+rings = ["guard_ring"]
+
 [[cell]]
 name = "hbt_mirror_1x1"
 primitive = "hbt_mirror"
