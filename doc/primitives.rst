@@ -40,7 +40,7 @@ Primitives
      - one npn13G2 with its substrate tie
    * - ``hbt_pair``, pair mode
      - CA BA CB BB E VSS
-     - ABBA rows mirrored, or the smaller group in the middle. One dummy at each row end, and a dummy row above and below when rows > 1
+     - ABBA rows mirrored for equal groups, otherwise point-symmetric pairs of slots with the smaller group in the middle. One dummy at each row end, and a dummy row above and below when rows > 1
    * - ``hbt_pair``, parallel mode
      - C B E VSS
      - as pair mode, with both groups joined at the ports (the CSA's Q1)
@@ -55,6 +55,8 @@ Primitives
      - as NMOS, with an n+ well tap 1 µm wide on WELL
 
 A ratio ``[m, n]`` gives m units to group A and n to group B. The drawn current ratio of a mirror, OUT to IN, is m:n.
+
+Every ``hbt_pair`` and ``hbt_mirror`` has its groups' centroids at the array's centre. When m + n is odd, the centre slot goes to the odd group. When both groups are odd, the centre lies between slots, so no common centroid exists and latisk refuses the size. Equal groups whose rows are odd in length, such as 2:2 in 4 rows, take ABBA in the lower half of the array and its point image in the upper half. A single column of devices has its emitter vertical over the units.
 
 You describe cells in a TOML file, such as ``tests/cases/primitives.toml``, and list the guard ring in each with ``rings = ["guard_ring"]``.
 
