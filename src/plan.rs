@@ -93,9 +93,9 @@ impl Plan {
 
             // Run along the row, then repeat the run up the rows
             for col_step in 1..=COL_STEPS {
-                let cols = (0..).take_while(|&k| free(row, col + k * col_step)).count();
+                let cols = (0..LATTICE_SIDE).take_while(|&k| free(row, col + k * col_step)).count();
                 for row_step in 1..=ROW_STEPS {
-                    let rows = (0..)
+                    let rows = (0..LATTICE_SIDE)
                         .take_while(|&k| (0..cols).all(|j| free(row + k * row_step, col + j * col_step)))
                         .count();
                     if rows * cols > best.rows * best.cols {
@@ -119,6 +119,8 @@ impl Plan {
 /// Steps tried by `Plan::lattices`, the periods of ABBA rows and of their swapped neighbours
 const COL_STEPS: usize = 4;
 const ROW_STEPS: usize = 2;
+/// Most slots along a side of a lattice, the largest count of a GDS array reference
+const LATTICE_SIDE: usize = i16::MAX as usize;
 
 /// Equal slots at regular steps, from the slot at (row, col)
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -234,6 +236,13 @@ mod tests {
         assert!(covers_each_slot_once(&plan));
         let runs: Vec<(usize, usize, usize)> = plan.lattices().iter().map(|l| (l.row, l.col, l.cols)).collect();
         assert_eq!(runs, [(0, 0, 5), (1, 0, 2), (1, 2, 1), (1, 3, 2)]);
+    }
+
+    #[test]
+    fn lattice_stops_at_the_gds_array_limit() {
+        let plan = plan_of(1, LATTICE_SIDE + 2, &"D".repeat(LATTICE_SIDE + 2));
+        let runs: Vec<usize> = plan.lattices().iter().map(|l| l.cols).collect();
+        assert_eq!(runs, [LATTICE_SIDE, 2]);
     }
 
     #[test]
