@@ -109,7 +109,7 @@ fn interleave(rows: usize, cols: usize) -> Vec<Role> {
 /// Unequal groups by point-symmetric pairs of slots, the smaller group's nearest the centre
 ///
 /// Slot i of the row-major device grid and slot total - 1 - i are point images about the
-/// array's centre, so each pair adds its group's centroid at the centre. An odd total has a
+/// array's centre, so each pair has its centroid at the centre. An odd total has a
 /// centre slot of its own, which goes to the odd group.
 fn nest(m: usize, n: usize, rows: usize, cols: usize) -> Vec<Role> {
     let total = rows * cols;
