@@ -1,10 +1,13 @@
 //! Common-centroid npn13G2 pair
 //!
 //! Two groups A and B of npn13G2 emitter units at a ratio m:n share one emitter net E.
-//! Equal groups are placed ABBA along each row with the next row mirrored (BAAB).
-//! Unequal groups put the smaller group on the slots nearest the array's centre, in the
-//! middle of the larger one. The planner refuses a size whose groups do
-//! not share one centroid.
+//! Equal groups are placed ABBA along each row with the next row mirrored (BAAB). When the
+//! rows are odd in length, the upper half of the array is the point image of the lower half.
+//! Unequal groups are placed by pairs of slots that are point-symmetric about the array's
+//! centre, the smaller group's pairs nearest the centre, in the middle of the larger one.
+//! An odd number of units leaves a centre slot, which goes to the odd group. When both
+//! groups are odd, the array's centre lies between slots and no common centroid exists,
+//! so the planner refuses the size.
 //!
 //! Dummy rule: one dummy unit at each end of every row, and, when there is more than
 //! one row of devices, a full row of dummies above and below. So r rows of c devices
@@ -19,10 +22,12 @@
 //! with Via1 on its own collector and base strips, group B with Metal1 jogs to the outer
 //! tracks. Metal3 verticals gather group A's tracks on the left side and group B's on
 //! the right, and the emitter straps meet Metal3 verticals between the device columns,
-//! which Metal3 bars join at the array's top and bottom edges.
+//! which Metal3 bars join at the array's top and bottom edges. A single column of devices
+//! has one emitter vertical, over its emitter plates.
 //! In parallel mode Metal3 bars above and below the array join the two groups' collectors
 //! and bases at the ports C and B, which is the form of the CSA's input transistor.
 //! A closed ptap guard ring, tied to the VSS mesh through a Metal1 frame, surrounds it all.
+//! Equal slots at regular steps are written as one GDS array reference.
 
 use super::hbt_unit::HbtUnit;
 use super::{Built, add_leaf, check_ports, wrap};
@@ -30,7 +35,7 @@ use crate::describe::{CellDescription, Mode};
 use crate::geom::{METAL1, METAL2, METAL3, Rect, VIA1, VIA2};
 use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
-use crate::plan::{Orientation, Plan, Role, Slot, abba, middle_out};
+use crate::plan::{Orientation, Plan, Role, Slot, abba};
 use crate::rules::{GRID, MN_B, MN_C, MN_E, MN_E_W, V1_A, V1_C, V1_C1, VN_A, VN_B, VN_B1, VN_B1_NR, VN_C1};
 
 /// Metal2 track width, kept below the wide-metal width of Mn.e
@@ -56,21 +61,16 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
     if m == 0 || n == 0 || rows == 0 || total % rows != 0 {
         return Err(format!("hbt_pair: {m} + {n} units do not fill {rows} rows"));
     }
+    if m % 2 == 1 && n % 2 == 1 {
+        return Err(format!(
+            "hbt_pair: no common-centroid placement of {m}:{n} in {rows} rows, \
+             because both groups are odd and the array's centre lies between slots"
+        ));
+    }
     let cols = total / rows;
 
     // Assign the device grid
-    let roles = if m == n {
-        (0..total).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect()
-    } else {
-        let distance = |i: usize| {
-            let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
-            let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
-            dr * dr + dc * dc
-        };
-        let mut order: Vec<usize> = (0..total).collect();
-        order.sort_by_key(|&i| (distance(i), i));
-        middle_out(&order, m, n)
-    };
+    let roles = if m == n { interleave(rows, cols) } else { nest(m, n, rows, cols) };
 
     // Surround with dummies
     let ring = if rows > 1 { 1 } else { 0 };
@@ -86,9 +86,52 @@ pub fn plan(m: usize, n: usize, rows: usize) -> Result<Plan, String> {
     }
     let plan = Plan::new(all_rows, all_cols, slots);
     if plan.count(Role::Group(0)) != m || plan.count(Role::Group(1)) != n || !plan.common_centroid(2) {
-        return Err(format!("hbt_pair: no common-centroid placement of {m}:{n} in {rows} rows"));
+        return Err(format!("hbt_pair: the plan of {m}:{n} in {rows} rows lost its common centroid"));
     }
     Ok(plan)
+}
+
+/// Equal groups ABBA along each row, with every other row swapped
+///
+/// A row of odd length leaves its swapped neighbour unbalanced, so then only the lower half
+/// takes the pattern and the upper half is its point image.
+fn interleave(rows: usize, cols: usize) -> Vec<Role> {
+    let total = rows * cols;
+    let mut roles: Vec<Role> = (0..total).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect();
+    if cols % 2 == 1 {
+        for i in 0..total / 2 {
+            roles[total - 1 - i] = roles[i];
+        }
+    }
+    roles
+}
+
+/// Unequal groups by point-symmetric pairs of slots, the smaller group's nearest the centre
+///
+/// Slot i of the row-major device grid and slot total - 1 - i are point images about the
+/// array's centre, so each pair has its centroid at the centre. An odd total has a
+/// centre slot of its own, which goes to the odd group.
+fn nest(m: usize, n: usize, rows: usize, cols: usize) -> Vec<Role> {
+    let total = rows * cols;
+    let (inner, outer, count) = if m < n { (0, 1, m) } else { (1, 0, n) };
+    let mut roles = vec![Role::Group(outer); total];
+    if total % 2 == 1 && count % 2 == 1 {
+        roles[total / 2] = Role::Group(inner);
+    }
+
+    // Order the lower slot of each pair from the centre out
+    let distance = |i: usize| {
+        let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
+        let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
+        dr * dr + dc * dc
+    };
+    let mut lower: Vec<usize> = (0..total / 2).collect();
+    lower.sort_by_key(|&i| (distance(i), i));
+    for &i in &lower[..count / 2] {
+        roles[i] = Role::Group(inner);
+        roles[total - 1 - i] = Role::Group(inner);
+    }
+    roles
 }
 
 /// Metal2 track k of the collectors, in leaf coordinates
@@ -202,9 +245,6 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
     let unit = HbtUnit::new(leaf)?;
     let plan = plan(m as usize, n as usize, rows as usize).map_err(|e| format!("cell {}: {e}", cell.name))?;
     let active_cols = plan.active_cols();
-    if active_cols.len() < 2 {
-        return Err(format!("cell {}: hbt_pair needs at least two columns of devices", cell.name));
-    }
 
     // Draw the role cells
     let mut library = Library::new();
@@ -219,17 +259,21 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         role_cell(&mut library, &unit, &tie, &role_name(role), role)?;
     }
 
-    // Place the slots
+    // Place the slots, equal slots at regular steps as one array reference
     let (pitch_x, pitch_y) = (unit.boundary.width(), unit.boundary.height());
     let width = plan.cols as i32 * pitch_x;
     let height = plan.rows as i32 * pitch_y;
     let mut top = Cell::new(&cell.name);
-    for (r, c, slot) in plan.iter() {
+    for lattice in plan.lattices() {
+        let (c, r, slot) = (lattice.col as i32, lattice.row as i32, lattice.slot);
         let x = match slot.orientation {
-            Orientation::R0 => c as i32 * pitch_x - unit.boundary.x0,
-            Orientation::MirrorY => c as i32 * pitch_x + unit.boundary.x1,
+            Orientation::R0 => c * pitch_x - unit.boundary.x0,
+            Orientation::MirrorY => c * pitch_x + unit.boundary.x1,
         };
-        top.place(&role_name(slot.role), x, r as i32 * pitch_y - unit.boundary.y0, slot.orientation);
+        let origin = (x, r * pitch_y - unit.boundary.y0);
+        let count = (lattice.cols as i32, lattice.rows as i32);
+        let step = (lattice.col_step as i32 * pitch_x, lattice.row_step as i32 * pitch_y);
+        top.place_array(&role_name(slot.role), origin, count, step, slot.orientation);
     }
     let row_y = |r: usize, (y0, y1): (i32, i32)| {
         let dy = r as i32 * pitch_y - unit.boundary.y0;
@@ -291,7 +335,7 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         };
         local.shift(c as i32 * pitch_x, 0)
     };
-    let (first_col, last_col) = (active_cols[0], *active_cols.last().expect("two columns"));
+    let (first_col, last_col) = (active_cols[0], *active_cols.last().expect("a column of devices"));
     for &r in &active_rows {
         let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
         let x0 = plate(first_col, plan.slot(r, first_col).orientation).x0;
@@ -299,11 +343,14 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
         top.rect(METAL2, Rect::new(x0, y0, x1, y1));
     }
 
-    // Gather the emitter straps on Metal3 between device columns
+    // Gather the emitter straps on Metal3 between device columns, or over a lone column
     debug_assert!(EMITTER_WIDTH > MN_E_W);
-    let mut emitter_label = None;
-    for pair in active_cols.windows(2) {
-        let x = pair[1] as i32 * pitch_x;
+    let verticals: Vec<i32> = if active_cols.len() == 1 {
+        vec![plate(first_col, plan.slot(first, first_col).orientation).centre_x()]
+    } else {
+        active_cols[1..].iter().map(|&c| c as i32 * pitch_x).collect()
+    };
+    for &x in &verticals {
         top.rect(METAL3, Rect::new(x - EMITTER_WIDTH / 2, 0, x + EMITTER_WIDTH / 2, height));
         for &r in &active_rows {
             let (y0, y1) = row_y(r, (unit.emitter_metal2.y0, unit.emitter_metal2.y1));
@@ -311,18 +358,15 @@ pub(super) fn tile(cell: &CellDescription, leaf: &Leaf) -> Result<Array, String>
             let grid = emitter_vias(area).ok_or_else(|| format!("cell {}: no room for Via2 on the emitter", cell.name))?;
             top.cuts(&mut library, VIA2, &grid);
         }
-        if pair[1] == active_cols[active_cols.len() / 2] {
-            emitter_label = Some(x);
-        }
     }
-    let emitter_x = emitter_label.expect("a middle emitter vertical");
-    top.label("E", METAL3.label(), emitter_x, height / 2);
+    top.label("E", METAL3.label(), verticals[(verticals.len() - 1) / 2], height / 2);
 
     // Join the emitter verticals at both ends, so that none reaches E through the straps alone
-    let left = active_cols[1] as i32 * pitch_x - EMITTER_WIDTH / 2;
-    let right = last_col as i32 * pitch_x + EMITTER_WIDTH / 2;
-    top.rect(METAL3, Rect::new(left, 0, right, EMITTER_WIDTH));
-    top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
+    if let [left, .., right] = verticals[..] {
+        let (left, right) = (left - EMITTER_WIDTH / 2, right + EMITTER_WIDTH / 2);
+        top.rect(METAL3, Rect::new(left, 0, right, EMITTER_WIDTH));
+        top.rect(METAL3, Rect::new(left, height - EMITTER_WIDTH, right, height));
+    }
     top.label("VSS", METAL1.label(), pitch_x / 2, (unit.ring_inner.y0 - unit.boundary.y0) / 2);
 
     let sides = Sides {
@@ -449,6 +493,102 @@ mod tests {
         assert!(plan(1, 3, 1).is_err());
         assert!(plan(3, 4, 2).is_err());
         assert!(plan(0, 4, 1).is_err());
+        assert!(plan(4, 0, 1).is_err());
+    }
+
+    #[test]
+    fn odd_groups_are_refused_with_the_reason() {
+        for (m, n) in [(3, 3), (7, 3)] {
+            let error = plan(m, n, 2).unwrap_err();
+            assert!(error.contains("both groups are odd and the array's centre lies between slots"), "{error}");
+        }
+        assert!(plan(2, 2, 3).unwrap_err().contains("do not fill 3 rows"));
+    }
+
+    #[test]
+    fn odd_group_takes_the_centre_slot() {
+        assert_eq!(roles(&plan(4, 9, 1).unwrap()), ".BBBBAABAABBBB.");
+        assert_eq!(roles(&plan(9, 8, 1).unwrap()), ".AAAABBBBABBBBAAAA.");
+    }
+
+    #[test]
+    fn pairs_split_a_ring_point_symmetrically() {
+        let plan = plan(6, 10, 2).unwrap();
+        assert_eq!(roles(&plan), "........../.BBBAAABB./.BBAAABBB./..........");
+    }
+
+    #[test]
+    fn odd_rows_of_equal_groups_take_the_point_image() {
+        assert_eq!(roles(&plan(2, 2, 4).unwrap()), ".../.A./.B./.B./.A./...");
+        assert_eq!(roles(&plan(6, 6, 4).unwrap()), "...../.BBA./.AAB./.BAA./.ABB./.....");
+    }
+
+    /// Rows of devices that every m and n from 1 to 12 can fill
+    fn sizes() -> impl Iterator<Item = (usize, usize, usize)> {
+        (1..=12).flat_map(|m| (1..=12).flat_map(move |n| (1..=m + n).filter(move |r| (m + n) % r == 0).map(move |r| (m, n, r))))
+    }
+
+    #[test]
+    fn every_size_with_a_centre_slot_or_even_groups_builds() {
+        let (mut built, mut refused) = (0, 0);
+        for (m, n, rows) in sizes() {
+            let result = plan(m, n, rows);
+            if m % 2 == 1 && n % 2 == 1 {
+                assert!(result.is_err(), "{m}:{n} in {rows} rows has no common centroid");
+                refused += 1;
+                continue;
+            }
+            let plan = result.unwrap_or_else(|e| panic!("{m}:{n} in {rows} rows: {e}"));
+            assert!(plan.common_centroid(2), "{m}:{n} in {rows} rows");
+            assert_eq!((plan.count(Role::Group(0)), plan.count(Role::Group(1))), (m, n));
+
+            // Check the dummy rule
+            let ring = if rows > 1 { 1 } else { 0 };
+            assert_eq!((plan.rows, plan.cols), (rows + 2 * ring, (m + n) / rows + 2));
+            for (r, c, slot) in plan.iter() {
+                let edge = c == 0 || c == plan.cols - 1 || (ring == 1 && (r == 0 || r == plan.rows - 1));
+                assert_eq!(slot.role == Role::Dummy, edge, "{m}:{n} in {rows} rows, slot ({r}, {c})");
+            }
+            built += 1;
+        }
+        println!("hbt_pair: {built} sizes built, {refused} refused");
+    }
+
+    #[test]
+    fn sizes_that_built_before_keep_their_plans() {
+        // Compare with the planner before point-symmetric pairs
+        let before = |m: usize, n: usize, rows: usize| -> Vec<Role> {
+            let cols = (m + n) / rows;
+            if m == n {
+                return (0..m + n).map(|i| abba(i % cols, (i / cols) % 2 == 1)).collect();
+            }
+            let distance = |i: usize| {
+                let dr = 2 * (i / cols) as i64 - (rows as i64 - 1);
+                let dc = 2 * (i % cols) as i64 - (cols as i64 - 1);
+                dr * dr + dc * dc
+            };
+            let mut order: Vec<usize> = (0..m + n).collect();
+            order.sort_by_key(|&i| (distance(i), i));
+            crate::plan::middle_out(&order, m, n)
+        };
+        let mut kept = 0;
+        for (m, n, rows) in sizes() {
+            let old = before(m, n, rows);
+            let old_plan = Plan::new(
+                rows,
+                (m + n) / rows,
+                old.iter().map(|&role| Slot { role, orientation: Orientation::R0 }).collect(),
+            );
+            if !old_plan.common_centroid(2) {
+                continue;
+            }
+            let new = plan(m, n, rows).unwrap();
+            let ring = if rows > 1 { 1 } else { 0 };
+            let inside: Vec<Role> = (ring..ring + rows).flat_map(|r| (1..=(m + n) / rows).map(move |c| (r, c))).map(|(r, c)| new.slot(r, c).role).collect();
+            assert_eq!(inside, old, "{m}:{n} in {rows} rows");
+            kept += 1;
+        }
+        println!("hbt_pair: {kept} sizes that built before keep their plans");
     }
 
     #[test]
@@ -470,6 +610,130 @@ mod tests {
         assert_eq!(arrays_of("npn13G2_nx1_tie", "cut_6_0_160x160"), 2);
         assert_eq!(boundaries_on("hbt_pair_q1", 29), 0);
         assert_eq!(arrays_of("hbt_pair_q1", "cut_29_0_190x190"), 4 + 7 * 2);
+    }
+
+    fn described(ratio: [u32; 2], rows: u32, mode: Mode) -> CellDescription {
+        let ports: &[&str] = match mode {
+            Mode::Pair => &["CA", "BA", "CB", "BB", "E", "VSS"],
+            Mode::Parallel => &["C", "B", "E", "VSS"],
+        };
+        CellDescription {
+            name: format!("pair_{}x{}", ratio[0], ratio[1]),
+            primitive: "hbt_pair".to_string(),
+            leaf: "npn13G2_nx1".to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ratio: Some(ratio),
+            rows: Some(rows),
+            mode,
+            rings: vec!["guard_ring".to_string()],
+        }
+    }
+
+    /// Role cell, origin and mirroring of every slot that the top cell places, arrays expanded
+    fn placements(built: &Built, top: &str) -> (usize, Vec<(String, i32, i32, bool)>) {
+        let structs = built.library.structs();
+        let top = structs.iter().find(|s| s.name == top).unwrap();
+        let is_role = |name: &str| name.ends_with("_unit_a") || name.ends_with("_unit_b") || name.ends_with("_dummy");
+        let (mut references, mut slots) = (0, Vec::new());
+        for element in &top.elems {
+            match element {
+                gds21::GdsElement::GdsStructRef(r) if is_role(&r.name) => {
+                    references += 1;
+                    slots.push((r.name.clone(), r.xy.x, r.xy.y, r.strans.is_some()));
+                }
+                gds21::GdsElement::GdsArrayRef(a) if is_role(&a.name) => {
+                    references += 1;
+                    let (cols, rows) = (a.cols as i32, a.rows as i32);
+                    let step = ((a.xy[1].x - a.xy[0].x) / cols, (a.xy[2].y - a.xy[0].y) / rows);
+                    assert_eq!((a.xy[1].y, a.xy[2].x), (a.xy[0].y, a.xy[0].x), "an array of {} along x and y", a.name);
+                    for k in 0..rows {
+                        for j in 0..cols {
+                            slots.push((a.name.clone(), a.xy[0].x + j * step.0, a.xy[0].y + k * step.1, a.strans.is_some()));
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+        slots.sort();
+        (references, slots)
+    }
+
+    /// One placement per slot, as the plan gives it
+    fn slot_placements(cell: &CellDescription, unit: &HbtUnit) -> Vec<(String, i32, i32, bool)> {
+        let [m, n] = cell.ratio.unwrap();
+        let plan = plan(m as usize, n as usize, cell.rows.unwrap() as usize).unwrap();
+        let (pitch_x, pitch_y) = (unit.boundary.width(), unit.boundary.height());
+        let mut slots: Vec<_> = plan
+            .iter()
+            .map(|(r, c, slot)| {
+                let name = match slot.role {
+                    Role::Group(0) => format!("{}_unit_a", cell.name),
+                    Role::Group(_) => format!("{}_unit_b", cell.name),
+                    Role::Dummy => format!("{}_dummy", cell.name),
+                };
+                let (x, mirrored) = match slot.orientation {
+                    Orientation::R0 => (c as i32 * pitch_x - unit.boundary.x0, false),
+                    Orientation::MirrorY => (c as i32 * pitch_x + unit.boundary.x1, true),
+                };
+                (name, x, r as i32 * pitch_y - unit.boundary.y0, mirrored)
+            })
+            .collect();
+        slots.sort();
+        slots
+    }
+
+    #[test]
+    fn array_references_place_every_slot_once() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        for (ratio, rows, mode) in [([4, 4], 2, Mode::Pair), ([1, 8], 3, Mode::Pair), ([4, 9], 1, Mode::Pair), ([6, 10], 2, Mode::Parallel), ([2, 2], 4, Mode::Pair)] {
+            let cell = described(ratio, rows, mode);
+            let built = build(&cell, &leaf, "test").unwrap();
+            let (references, slots) = placements(&built, &cell.name);
+            println!("hbt_pair: {} in {rows} rows, {} slots in {references} references", cell.name, slots.len());
+            assert_eq!(slots, slot_placements(&cell, &unit), "{}", cell.name);
+        }
+    }
+
+    #[test]
+    fn large_pair_places_rows_as_arrays() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        let cell = described([200, 200], 10, Mode::Pair);
+        let built = build(&cell, &leaf, "test").unwrap();
+        let (references, slots) = placements(&built, &cell.name);
+        println!("hbt_pair: 200:200 in 10 rows, {} slots in {references} references", slots.len());
+        assert_eq!(slots.len(), 42 * 12);
+        assert_eq!(slots, slot_placements(&cell, &unit));
+        assert!(references * 10 <= slots.len(), "{references} references for {} slots", slots.len());
+    }
+
+    #[test]
+    fn single_column_takes_one_emitter_vertical() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let unit = HbtUnit::new(&leaf).unwrap();
+        let cell = described([2, 2], 4, Mode::Pair);
+        let array = tile(&cell, &leaf).unwrap();
+        assert_eq!(array.plan.active_cols(), [1]);
+
+        // Find the Metal3 over the device column's emitter plates
+        let centre = unit.boundary.width() + unit.emitter_metal2.centre_x() - unit.boundary.x0;
+        let top = array.top.finish();
+        let over: Vec<Rect> = top
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsBoundary(b) if b.layer == METAL3.0 => {
+                    Some(Rect::new(b.xy[0].x, b.xy[0].y, b.xy[2].x, b.xy[2].y))
+                }
+                _ => None,
+            })
+            .filter(|r| r.x0 < centre && r.x1 > centre)
+            .collect();
+        assert_eq!(over.len(), 1, "{over:?}");
+        assert_eq!(over[0].width(), EMITTER_WIDTH);
+        assert_eq!(over[0].centre_x(), centre);
     }
 
     #[test]
