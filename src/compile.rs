@@ -29,16 +29,13 @@ pub fn views(cell: &CellDescription, built: Built) -> Result<Vec<View>, String> 
         View { folder: "gds", file: format!("{}.gds", cell.name), bytes: built.library.encode()? },
         View { folder: "spice", file: format!("{}.spice", cell.name), bytes: built.netlist.into_bytes() },
     ];
-    for view in &views {
-        if view.bytes.len() >= VIEW_LIMIT {
-            return Err(format!(
-                "cell {}: the {} view {} would be {} bytes, at or over the limit of {VIEW_LIMIT} bytes",
-                cell.name,
-                view.folder,
-                view.file,
-                view.bytes.len()
-            ));
-        }
+    let oversized: Vec<String> = views
+        .iter()
+        .filter(|view| view.bytes.len() >= VIEW_LIMIT)
+        .map(|view| format!("the {} view {} would be {} bytes", view.folder, view.file, view.bytes.len()))
+        .collect();
+    if !oversized.is_empty() {
+        return Err(format!("cell {}: {}, at or over the limit of {VIEW_LIMIT} bytes", cell.name, oversized.join(" and ")));
     }
     Ok(views)
 }
