@@ -626,6 +626,7 @@ mod tests {
             rows: Some(rows),
             mode,
             rings: vec!["guard_ring".to_string()],
+            ..Default::default()
         }
     }
 
