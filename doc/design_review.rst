@@ -133,9 +133,9 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - Metal3 bars join all emitter verticals at the array's top and bottom edges.
      - ``rules/strap_resistance.py`` on every ``hbt_pair`` case in ``make test``, which now gives 0.14 % for ``hbt_pair_q1``.
    * - B2
-     - Magic writes no wire resistor for a cell of npn13G2 units. With ``parasitics = "rc"`` every ``hbt_pair`` case extracted with 0 resistors and the lone leaf failed, so the match testbench cannot see strap resistance.
+     - Magic writes no wire resistor in a wire that reaches an npn13G2 terminal. The first session's reading, that it writes none for any HBT cell, was wider than what was seen (see P3).
      - medium
-     - No design fix. Every primitive case keeps ``parasitics = "c"``, the ``tool:`` row ``plan:pex:npn-resistance`` stays open, and ``rules/strap_resistance.py`` stands in. It models the emitter straps and the Via2 crossings, and takes Metal3 as ideal.
+     - No design fix. ``rules/strap_resistance.py`` stands in for the straps to the npn13G2 terminals and the ``tool:`` row ``plan:pex:npn-resistance`` stays open. It models the emitter straps and the Via2 crossings, and takes Metal3 as ideal.
      - ``tests/rules/test_strap_resistance.py``, whose hand calculation and limit cases pass.
    * - B3
      - An ``hbt_mirror`` whose reference is its smaller group loses (m + n) / (n β) of its output to base current. A case at 8:1 (8 output units, 1 reference unit) gave 1.18 % at tt, 1.41 % at slow_cold and 0.88 % at fast_hot in ``signoff sim signoff/primitives.toml match``, over the 1 % limit at two corners.
@@ -147,3 +147,49 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - low
      - ``rules/latchup.py`` measures the farthest point of every N+ region, as the rule's text says, and fails over 20 µm. The kit's deck is not ours to change.
      - ``tests/rules/test_latchup.py``, with cases at 19.9 µm and 20.005 µm and a distance worked out by hand.
+
+Findings from the first built primitives
+----------------------------------------
+
+Cells outside the primitive matrix were built as a user would, with ``latisk build`` and ``signoff run --only drc,lvs`` on a scratch configuration, and the matrix was rerun with other extraction and sampling settings. The findings P1 to P4 are those of *Design review of the architecture*, section "Findings from the first built primitives". P5 and P6 came from the same draw of cells. None changes the CSA's architecture, so no fresh review of the plan was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The HBT planner refused 2:2 in 4 rows, 4:9 in one row, and 9:8 and 6:10 in parallel mode with "no common-centroid placement", although each has one.
+     - medium
+     - The planner places by slot pairs that are point-symmetric about the centre and gives the centre slot to the odd group. It refuses only two odd groups, saying that the centre lies between slots. A single column of devices builds with one emitter vertical over its units. The matrix plans did not change.
+     - The Rust test ``every_size_with_a_centre_slot_or_even_groups_builds`` over m and n from 1 to 12 and every row count (356 built, 166 refused). ``hbt_pair_4x9`` and ``hbt_pair_6x10_parallel`` in the matrix, clean in drc and lvs and within the ratio row in the signoff run of commit a2fad10.
+   * - P2
+     - ``mos_mirror`` wrote cells with DRC errors. L = 0.13 µm gave Cnt.g, because the dummy gate pad was as narrow as the gate. Fingers of 1.5 µm gave M1.b beside the rail's Via1 pads. Fingers of 1 µm and 0.5 µm were refused.
+     - high
+     - The dummy gate pad is at least a contact and its Cnt.d enclosure wide. Fingers under 1.71 µm take the source rail below the diffusion, OUT just above it and IN over the gate bar.
+     - ``mos_mirror_n1x3`` (L = 0.13 µm), ``mos_mirror_p3x2`` (1.5 µm), ``mos_mirror_n2x1`` (1 µm) and ``mos_mirror_p1x2`` (0.5 µm) in the matrix, clean and under 0.08 % at every corner in the signoff run of commit a2fad10. 17 cells built outside the matrix, the issue's cases among them, were clean in drc and lvs.
+   * - P3
+     - The matrix extracted with ``"c"`` and hid wire resistance. With ``"rc"`` Magic wrote 103 resistors for ``mos_mirror_n1x1`` and 127 for ``mos_mirror_n4x1``, and the worst MOS ratio error went from 0.0036 % to 0.149 %. The tool row claimed no resistor for any HBT cell.
+     - medium
+     - Every cell extracts with ``"rc"``. The tool row names only the wires to npn13G2 terminals.
+     - The signoff run of commit a2fad10, with 18 of 18 cells through pex and every ratio row held.
+   * - P4
+     - Matching was judged without mismatch, although the kit gives each npn13G2 instance a 10 % sigma on its area factor.
+     - medium
+     - The match testbench prints ``hbt_pair_deviation``, ``hbt_mirror_deviation`` and ``mos_mirror_deviation`` for the reported-only mismatch rows.
+     - The signoff run of commit a2fad10 (6.76 %, 10.75 % and 2.42 % over 20 samples), and ``tests/bench/test_mismatch.py``, which holds both HBT sigmas within a factor of 1.5 of 7.07 % and 10 %.
+   * - P5
+     - A cell named ``../../escaped`` was written two folders above ``--out``.
+     - high
+     - Cell and leaf names must be plain identifiers. Anything else is refused with one line before anything is written.
+     - The Rust test ``names_must_be_plain_identifiers`` and the command test ``escaping_cell_name_fails_and_writes_nothing``.
+   * - P6
+     - A pair of 2000:2000 in 40 rows was written as a 454 KB GDS and a 210 KB SPICE file without a word.
+     - medium
+     - Equal neighbouring slots are written as array references (280 KB left for that pair, 38 KB for 200:200 in 10 rows). A view of 50,000 bytes or more is refused with each such view and its size.
+     - The Rust tests ``oversized_view_is_refused_with_its_size`` and ``large_pair_places_rows_as_arrays``, and the command test ``oversized_view_is_refused``.
+

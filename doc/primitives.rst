@@ -60,6 +60,24 @@ Every ``hbt_pair`` and ``hbt_mirror`` has its groups' centroids at the array's c
 
 You describe cells in a TOML file, such as ``tests/cases/primitives.toml``, and list the guard ring in each with ``rings = ["guard_ring"]``.
 
+latisk stops with one line, and writes nothing, for a description it cannot serve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Description
+     - What latisk prints
+   * - a cell or leaf name that is not a plain identifier of letters, digits and ``_``, such as ``../../escaped``
+     - the name, and that it is not a plain identifier
+   * - no ``[[cell]]``
+     - that the description has no cell
+   * - a value TOML or the key's type refuses, such as a ratio of -1
+     - the parser's place and its reason, for example ``expected an unsigned integer``
+   * - a cell whose GDS, SPICE or LEF view would reach 50,000 bytes
+     - each such view with its size
+
+The GDS places equal neighbouring slots as array references, so a pair of 200:200 units in 10 rows writes 22 placements for its 504 slots and stays at 38 KB. Its netlist cannot shrink the same way, because every device is its own instance, so a pair of some 2,000 units or more is refused. With ``--cell NAME``, latisk reads only that cell's leaf.
+
 Own checks
 ----------
 
@@ -87,7 +105,7 @@ Own checks
      - the size and the top cells of every file in ``build/gds`` and ``build/spice``
      - 50,000 bytes or more, or not one top cell
 
-Magic extracts no wire resistance from cells of npn13G2 units, so the matrix runs with ``parasitics = "c"`` and ``rules/strap_resistance.py`` stands in for strap resistance. The pending row ``plan:pex:npn-resistance`` keeps this open.
+The matrix extracts every cell with ``parasitics = "rc"``. Magic writes wire resistors for the MOS mirrors, but none in a wire that reaches an npn13G2 terminal. In the HBT cells it writes at most ten, all between label points of the Metal3 emitter net with no emitter on them. So ``rules/strap_resistance.py`` stands in for the strap resistance of ``hbt_pair`` and ``hbt_mirror``, and the pending row ``plan:pex:npn-resistance`` keeps this open.
 
 Planted faults
 --------------
@@ -114,7 +132,7 @@ Planted faults
 Results
 -------
 
-The figures below come from the CI run of commit bafc439 on a clean clone, two cores, ``.ci/run``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. Every cell is clean in drc and lvs, every guard ring is closed with no gap, and every dummy was found.
+The figures below come from ``signoff run signoff/primitives.toml`` and ``make test`` on commit a2fad10, with every cell extracted with ``parasitics = "rc"``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. All 18 cells are clean in drc and lvs, every guard ring is closed with no gap, and every dummy was found.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +167,18 @@ The figures below come from the CI run of commit bafc439 on a clean clone, two c
      - 0.0002
      - 0.0001
      - 2.10
+   * - ``hbt_pair_4x9``
+     - 1,218
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 2.10
+   * - ``hbt_pair_6x10_parallel``
+     - 2,375
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 2.10
    * - ``hbt_mirror_1x1``
      - 524
      - 0.265
@@ -169,36 +199,90 @@ The figures below come from the CI run of commit bafc439 on a clean clone, two c
      - 2.10
    * - ``mos_mirror_n1x1``
      - 112
-     - 0.00004
-     - 0.00002
-     - 0.00014
+     - 0.053
+     - 0.060
+     - 0.046
      - 2.54
    * - ``mos_mirror_n4x1``
      - 130
-     - 0.00011
-     - 0.00004
-     - 0.00034
+     - 0.016
+     - 0.019
+     - 0.014
      - 2.54
    * - ``mos_mirror_p1x1``
      - 156
-     - 0.00017
-     - 0.00007
-     - 0.00045
+     - 0.032
+     - 0.035
+     - 0.030
      - no N+ outside NWell
    * - ``mos_mirror_p4x1``
      - 180
-     - 0.00042
-     - 0.00017
-     - 0.00113
+     - 0.010
+     - 0.011
+     - 0.0085
      - no N+ outside NWell
    * - ``mos_mirror_p15x1``
      - 441
-     - 0.0013
-     - 0.0005
-     - 0.0036
+     - 0.139
+     - 0.149
+     - 0.131
+     - no N+ outside NWell
+   * - ``mos_mirror_n1x3``
+     - 82
+     - 0.063
+     - 0.072
+     - 0.057
+     - 3.63
+   * - ``mos_mirror_p3x2``
+     - 126
+     - 0.013
+     - 0.014
+     - 0.012
+     - no N+ outside NWell
+   * - ``mos_mirror_n2x1``
+     - 84
+     - 0.025
+     - 0.028
+     - 0.021
+     - 2.18
+   * - ``mos_mirror_p1x2``
+     - 115
+     - 0.029
+     - 0.031
+     - 0.027
      - no N+ outside NWell
 
-The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold no wire resistance and identical units. ``rules/strap_resistance.py`` puts the strap share at 0.14 % for ``hbt_pair_q1`` and under 0.007 % for the other pairs and the mirrors. No mismatch was simulated, since the matrix's rows have no samples.
+The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold identical units and Magic writes no resistance in the wires to their terminals. ``rules/strap_resistance.py`` puts the strap share at 0.138 % for ``hbt_pair_q1`` and ``hbt_pair_6x10_parallel`` and under 0.009 % for the other pairs and the mirrors. The MOS errors now include wire resistance. With ``parasitics = "c"`` the worst was 0.0036 % (``mos_mirror_p15x1`` at fast_hot), and with ``"rc"`` it is 0.149 % (the same cell at slow_cold).
+
+Mismatch
+~~~~~~~~
+
+The kit's mismatch models vary each device on its own. Every npn13G2 instance gets a 10 % sigma on its area factor whatever its size, so an HBT group of N units matches only as 1/√N. The table gives the sigma of the signed ratio deviation of each reference case over 20 fixed-seed samples at tt, as the reported-only mismatch rows of the primitive matrix measure it, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference case
+     - Row
+     - Sigma (%)
+     - Hand figure (%)
+   * - ``hbt_pair_4x4``, 4 + 4 units
+     - ``hbt_pair_mismatch``
+     - 6.76
+     - 10 × √(1/4 + 1/4) = 7.07
+   * - ``hbt_mirror_1x1``, 2 + 2 units
+     - ``hbt_mirror_mismatch``
+     - 10.75
+     - 10 × √(1/2 + 1/2) = 10.0
+   * - ``mos_mirror_n1x1``, 20 µm at 1 µm in each group
+     - ``mos_mirror_mismatch``
+     - 2.42
+     - none
+
+``tests/bench/test_mismatch.py`` runs the match testbench with its own 20 seeds on the schematic netlists and holds both HBT sigmas within a factor of 1.5 of the hand figure. It gave 5.93 % and 12.33 %.
+
+Crossings
+~~~~~~~~~
 
 You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --corner CORNER --at vdd=V --at temp=T``. It was run once at slow_cold, at fast_hot with 1.14 V, and at both corners with 1.2 V and 27 °C. Since the matrix holds no rppd or cap_cmim, these stand for the four crossings. Every row held, the largest being 0.468 % for ``hbt_mirror_1x1`` at slow_cold with 1.2 V and 27 °C. The crossing with MOS ss and HBT bcs mixes corners that signoff's corners do not split, so it waits for the CSA (``plan:csa:crossings``).
 
@@ -209,4 +293,4 @@ The primitives keep to the plan's array compiler, with three small departures th
 
 * The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, or through the Via1 under the IN track on narrow fingers, so this primitive has no Metal3.
 * ``hbt_pair`` and ``hbt_mirror`` join their Metal3 verticals with Metal3 bars above and below the array.
-* The primitive matrix extracts with ``parasitics = "c"``, for the reason given under Own checks.
+* The strap resistance of the HBT cells is computed by ``rules/strap_resistance.py``, not extracted, for the reason given under Own checks.
