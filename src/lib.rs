@@ -8,4 +8,5 @@ pub mod leaf;
 pub mod netlist;
 pub mod plan;
 pub mod primitives;
+pub mod region;
 pub mod rules;
