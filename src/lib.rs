@@ -2,6 +2,7 @@
 
 pub mod compile;
 pub mod describe;
+pub mod flatten;
 pub mod geom;
 pub mod layout;
 pub mod leaf;
