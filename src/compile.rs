@@ -2,6 +2,7 @@
 
 use crate::describe::{CellDescription, Description};
 use crate::leaf::Leaf;
+use crate::lef;
 use crate::primitives::{self, Built};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -25,9 +26,11 @@ pub struct View {
 
 /// Encode a built cell's views, refusing any that reaches the size limit
 pub fn views(cell: &CellDescription, built: Built) -> Result<Vec<View>, String> {
+    let abstract_view = lef::abstract_of(&cell.name, &cell.ports, built.library.structs(), built.extent)?;
     let views = vec![
         View { folder: "gds", file: format!("{}.gds", cell.name), bytes: built.library.encode()? },
         View { folder: "spice", file: format!("{}.spice", cell.name), bytes: built.netlist.into_bytes() },
+        View { folder: "lef", file: format!("{}.lef", cell.name), bytes: lef::encode(abstract_view)? },
     ];
     let oversized: Vec<String> = views
         .iter()
@@ -40,7 +43,7 @@ pub fn views(cell: &CellDescription, built: Built) -> Result<Vec<View>, String> 
     Ok(views)
 }
 
-/// Build each described cell, or only one, into OUT/gds and OUT/spice
+/// Build each described cell, or only one, into OUT/gds, OUT/spice and OUT/lef
 pub fn run(description: &Path, leaves: &Path, out: &Path, only: Option<&str>) -> Result<Vec<Report>, String> {
     let parsed = Description::load(description)?;
     let source = description.display().to_string();
@@ -99,17 +102,17 @@ mod tests {
 
     #[test]
     fn views_of_a_matrix_size_fit() {
-        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap().with_drawn_terminals();
         let cell = pair("hbt_pair_4x4", [4, 4], 2);
         let views = views(&cell, primitives::build(&cell, &leaf, "test").unwrap()).unwrap();
         let names: Vec<&str> = views.iter().map(|v| v.file.as_str()).collect();
-        assert_eq!(names, ["hbt_pair_4x4.gds", "hbt_pair_4x4.spice"]);
+        assert_eq!(names, ["hbt_pair_4x4.gds", "hbt_pair_4x4.spice", "hbt_pair_4x4.lef"]);
         assert!(views.iter().all(|v| v.bytes.len() < VIEW_LIMIT));
     }
 
     #[test]
     fn oversized_view_is_refused_with_its_size() {
-        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap().with_drawn_terminals();
         let cell = pair("huge", [2000, 2000], 40);
         let err = match views(&cell, primitives::build(&cell, &leaf, "test").unwrap()) {
             Ok(_) => panic!("a pair of 4,000 units fits"),

@@ -189,6 +189,19 @@ impl Leaf {
     }
 }
 
+#[cfg(test)]
+impl Leaf {
+    /// Give a leaf read from its pin table alone a top cell that draws its terminal shapes
+    pub fn with_drawn_terminals(mut self) -> Leaf {
+        let mut cell = crate::layout::Cell::new(&self.name);
+        for shape in self.terminals.iter().flat_map(|t| &t.shapes) {
+            cell.rect(shape.layer, shape.rect);
+        }
+        self.structs = vec![cell.finish()];
+        self
+    }
+}
+
 /// The npn13G2 leaf's pin table, as the leaf script writes it
 #[cfg(test)]
 pub const NPN_PIN_TABLE: &str = r#"{

@@ -6,6 +6,7 @@ pub mod flatten;
 pub mod geom;
 pub mod layout;
 pub mod leaf;
+pub mod lef;
 pub mod netlist;
 pub mod plan;
 pub mod primitives;

@@ -74,7 +74,7 @@ fn oversized_view_is_refused() {
     assert!(!output.status.success());
     assert_eq!(stderr.lines().count(), 1, "one line: {stderr}");
     assert!(stderr.contains("cell hbt_pair_2000x2000: the ") && stderr.contains("at or over the limit of 50000 bytes"), "{stderr}");
-    for view in ["gds/hbt_pair_2000x2000.gds", "spice/hbt_pair_2000x2000.spice"] {
+    for view in ["gds/hbt_pair_2000x2000.gds", "spice/hbt_pair_2000x2000.spice", "lef/hbt_pair_2000x2000.lef"] {
         assert!(!Path::new(out).join(view).exists(), "{view} was written");
     }
 }
