@@ -22,7 +22,7 @@ leaves: $(LEAF_FILES)
 $(LATISK): $(RUST_SOURCES)
 	$(CARGO) build --release --locked
 
-# Build every matrix cell into build/gds and build/spice
+# Build every matrix cell into build/gds, build/spice and build/lef
 cells: build/cells.stamp
 
 build/cells.stamp: $(LATISK) $(LEAF_FILES) $(MATRIX)
@@ -33,7 +33,7 @@ test: all
 	$(CARGO) test --release --locked
 	$(PYTEST) tests
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
-	$(PYTHON_EXE) tests/sizes.py build/gds build/spice
+	$(PYTHON_EXE) tests/sizes.py build/gds build/spice build/lef
 	$(MAKE) check-rings check-dummies check-latchup
 
 # Run the own ring and dummy checks on the built matrix

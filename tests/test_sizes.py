@@ -25,6 +25,16 @@ def padded_spice(folder, name, size):
     return path
 
 
+def lef(folder, name, macros, size=None):
+    """Write a LEF library of the named macros, padded with a comment to size bytes if given."""
+    head = "VERSION 5.8 ;\n" + "".join(f"MACRO {macro}\n    CLASS BLOCK ;\nEND {macro}\n" for macro in macros)
+    tail = "END LIBRARY\n"
+    padding = "" if size is None else "#" + "*" * (size - len(head) - len(tail) - 2) + "\n"
+    path = folder / f"{name}.lef"
+    path.write_text(head + padding + tail)
+    return path
+
+
 class SizeCheck(unittest.TestCase):
     def setUp(self):
         shutil.rmtree(WORK, ignore_errors=True)
@@ -67,3 +77,24 @@ class SizeCheck(unittest.TestCase):
     def test_missing_and_empty_folders_fail(self):
         self.assertEqual(run(WORK / "missing").returncode, 1)
         self.assertEqual(run(WORK).returncode, 1)
+
+    def test_lef_of_one_macro_just_under_the_limit_passes(self):
+        path = lef(WORK, "cell", ["cell"], 49_999)
+        self.assertEqual(path.stat().st_size, 49_999)
+        result = run(WORK)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("top cell: pass", result.stdout)
+
+    def test_lef_at_the_limit_fails(self):
+        lef(WORK, "cell", ["cell"], 50_000)
+        result = run(WORK)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("cell.lef: 50000 bytes", result.stdout)
+
+    def test_lef_of_two_macros_or_none_fails(self):
+        lef(WORK, "two", ["one", "two"])
+        lef(WORK, "none", [])
+        result = run(WORK)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("two.lef: 2 top cells", result.stdout)
+        self.assertIn("none.lef: 0 top cells", result.stdout)
