@@ -60,6 +60,27 @@ Every ``hbt_pair`` and ``hbt_mirror`` has its groups' centroids at the array's c
 
 You describe cells in a TOML file, such as ``tests/cases/primitives.toml``, and list the guard ring in each with ``rings = ["guard_ring"]``.
 
+Views
+-----
+
+latisk writes each cell as ``build/gds/CELL.gds``, ``build/spice/CELL.spice`` and ``build/lef/CELL.lef``, and refuses a cell any of whose views would reach 50,000 bytes. The LEF view is a ``CLASS BLOCK`` macro whose size is the guard ring's outer edge. It has one pin per port in the order of ``ports``, made of the metal under the port's label in the top cell, and obstructions over all other metal. signoff's lef check reads it. latisk refuses a cell with one line when a port has no label on metal, when a label sits on no metal of its layer, when two ports label one piece of metal, or when metal lies outside the guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - LEF direction and use
+   * - VSS
+     - INOUT, GROUND
+   * - VDD, WELL
+     - INOUT, POWER
+   * - IN
+     - INPUT, ANALOG
+   * - OUT
+     - OUTPUT, ANALOG
+   * - any other
+     - INOUT, ANALOG
+
 Own checks
 ----------
 
@@ -84,7 +105,7 @@ Own checks
      - the emitter strap and Via2 resistance of each ``hbt_pair`` and ``hbt_mirror`` and its effect on the ratio, with 10 µA per unit at -20 °C
      - over the 1 % ratio limit, or unreadable input
    * - ``tests/sizes.py``
-     - the size and the top cells of every file in ``build/gds`` and ``build/spice``
+     - the size and the top cells of every file in ``build/gds``, ``build/spice`` and ``build/lef``
      - 50,000 bytes or more, or not one top cell
 
 Magic extracts no wire resistance from cells of npn13G2 units, so the matrix runs with ``parasitics = "c"`` and ``rules/strap_resistance.py`` stands in for strap resistance. The pending row ``plan:pex:npn-resistance`` keeps this open.

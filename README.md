@@ -1,6 +1,6 @@
 # latisk
 
-latisk draws matched layout primitives for the IHP SG13G2 PDK. It tiles the kit's SG13_dev PCells into common-centroid arrays with dummies, straps them on Metal2 and Metal3, and writes each cell as GDS and as a SPICE netlist that follows the same placement plan. The first block built from it is a bipolar-input charge-sensitive amplifier (CSA). Its input transistor Q1 is the `hbt_pair_q1` case of the primitive matrix.
+latisk draws matched layout primitives for the IHP SG13G2 PDK. It tiles the kit's SG13_dev PCells into common-centroid arrays with dummies, straps them on Metal2 and Metal3, and writes each cell as GDS, as a SPICE netlist that follows the same placement plan, and as a LEF abstract. The first block built from it is a bipolar-input charge-sensitive amplifier (CSA). Its input transistor Q1 is the `hbt_pair_q1` case of the primitive matrix.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds`, `build/spice` and `build/lef`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
 
 You need these tools on the machine.
 
@@ -49,6 +49,8 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | `rows` | rows of devices, for `hbt_pair` and `hbt_mirror` |
 | `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS), for `hbt_pair` |
 | `rings` | the rings drawn around the cell, `["guard_ring"]` for every primitive that holds devices |
+
+The LEF view of a cell is one block as large as its guard ring's outer edge, with a pin for each port, in the order of `ports`, on the metal under the port's label, and all other metal as obstruction.
 
 The primitives, their ports, the own checks and the planted faults are described in `doc/primitives.rst`. You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
 
