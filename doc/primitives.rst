@@ -78,6 +78,27 @@ latisk stops with one line, and writes nothing, for a description it cannot serv
 
 The GDS places equal neighbouring slots as array references, so a pair of 200:200 units in 10 rows writes 22 placements for its 504 slots and stays at 38 KB. Its netlist cannot shrink the same way, because every device is its own instance, so a pair of some 2,000 units or more is refused. With ``--cell NAME``, latisk reads only that cell's leaf.
 
+Views
+-----
+
+latisk writes each cell as ``build/gds/CELL.gds``, ``build/spice/CELL.spice`` and ``build/lef/CELL.lef``, and refuses a cell any of whose views would reach 50,000 bytes. The LEF view is a ``CLASS BLOCK`` macro whose size is the guard ring's outer edge. It has one pin per port in the order of ``ports``, made of the metal under the port's label in the top cell, and obstructions over all other metal. signoff's lef check reads it. latisk refuses a cell with one line when a port has no label on metal, when a label sits on no metal of its layer, when two ports label one piece of metal, or when metal lies outside the guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - LEF direction and use
+   * - VSS
+     - INOUT, GROUND
+   * - VDD, WELL
+     - INOUT, POWER
+   * - IN
+     - INPUT, ANALOG
+   * - OUT
+     - OUTPUT, ANALOG
+   * - any other
+     - INOUT, ANALOG
+
 Own checks
 ----------
 
@@ -102,7 +123,7 @@ Own checks
      - the emitter strap and Via2 resistance of each ``hbt_pair`` and ``hbt_mirror`` and its effect on the ratio, with 10 µA per unit at -20 °C
      - over the 1 % ratio limit, or unreadable input
    * - ``tests/sizes.py``
-     - the size and the top cells of every file in ``build/gds`` and ``build/spice``
+     - the size and the top cells of every file in ``build/gds``, ``build/spice`` and ``build/lef``
      - 50,000 bytes or more, or not one top cell
 
 The matrix extracts every cell with ``parasitics = "rc"``. Magic writes wire resistors for the MOS mirrors, but none in a wire that reaches an npn13G2 terminal. In the HBT cells it writes at most ten, all between label points of the Metal3 emitter net with no emitter on them. So ``rules/strap_resistance.py`` stands in for the strap resistance of ``hbt_pair`` and ``hbt_mirror``, and the pending row ``plan:pex:npn-resistance`` keeps this open.
