@@ -1,0 +1,1 @@
+"""latisk sizing study: npn13G2 extraction and the paper's noise optima"""
