@@ -13,7 +13,7 @@ RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8 hbt_pair_4x9 hbt_pair_6x10_parallel hbt_mirror_1x1 hbt_mirror_1x4 hbt_mirror_1x8
 CELLS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(MATRIX))
 
-.PHONY: all leaves cells test check-rings check-dummies check-latchup clean
+.PHONY: all leaves cells test check-rings check-dummies check-latchup check-wide-metal clean
 
 all: cells
 
@@ -34,7 +34,7 @@ test: all
 	$(PYTEST) tests
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice
-	$(MAKE) check-rings check-dummies check-latchup
+	$(MAKE) check-rings check-dummies check-latchup check-wide-metal
 
 # Run the own ring and dummy checks on the built matrix
 check-rings: cells
@@ -45,6 +45,9 @@ check-dummies: cells
 
 check-latchup: cells
 	$(PYTHON_EXE) rules/latchup.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+check-wide-metal: cells
+	$(PYTHON_EXE) rules/wide_metal.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 clean:
 	rm -rf build target

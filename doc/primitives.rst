@@ -80,12 +80,17 @@ Own checks
    * - ``rules/latchup.py``
      - the largest distance from N+ Activ outside NWell to a contacted substrate tie (LU.b)
      - over 20 µm, or unreadable input
+   * - ``rules/wide_metal.py``
+     - the smallest space beside a wide line of Metal1 to Metal5 and TopMetal2, with the kit's widths, runs and spaces of M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+     - any space under its rule, or unreadable input
    * - ``rules/strap_resistance.py``
      - the emitter strap and Via2 resistance of each ``hbt_pair`` and ``hbt_mirror`` and its effect on the ratio, with 10 µA per unit at -20 °C
      - over the 1 % ratio limit, or unreadable input
    * - ``tests/sizes.py``
      - the size and the top cells of every file in ``build/gds`` and ``build/spice``
      - 50,000 bytes or more, or not one top cell
+
+``rules/wide_metal.py`` takes its definitions from the kit's KLayout deck, with one difference. The deck measures a layer against its own wide part, so a wide edge shields itself and the deck passes a space between two wide lines, or a notch beside a wide part, that is under the rule. The own check measures these too.
 
 Magic extracts no wire resistance from cells of npn13G2 units, so the matrix runs with ``parasitics = "c"`` and ``rules/strap_resistance.py`` stands in for strap resistance. The pending row ``plan:pex:npn-resistance`` keeps this open.
 

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, strap resistance and view size.
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds` and `build/spice`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, wide-metal spacing, strap resistance and view size.
 
 You need these tools on the machine.
 
