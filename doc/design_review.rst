@@ -147,6 +147,11 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - low
      - ``rules/latchup.py`` measures the farthest point of every N+ region, as the rule's text says, and fails over 20 µm. The kit's deck is not ours to change.
      - ``tests/rules/test_latchup.py``, with cases at 19.9 µm and 20.005 µm and a distance worked out by hand.
+   * - B5
+     - The kit's KLayout deck measures a metal layer against its own wide part, so a wide edge shields itself. A space of 0.235 µm between two wide Metal2 lines, or a notch of that width beside a wide part, passed the deck and signoff's drc against the 0.24 µm of Mn.e.
+     - low
+     - ``rules/wide_metal.py`` measures the space from every wide part to any facing metal of the layer, its own shape included. The kit's deck is not ours to change. No matrix cell has such a space today.
+     - ``tests/rules/test_wide_metal.py``, whose cases ``both_wide``, ``notch_wide_arms`` and ``notch_narrow_arm`` fail the own check and pass the deck.
 
 Findings from the first built primitives
 ----------------------------------------
