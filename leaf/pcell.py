@@ -29,6 +29,7 @@ PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 NWELL = (31, 0)
+POLYRES = (128, 0)
 CUT_LAYERS = [CONT, (19, 0), (29, 0), (49, 0), (66, 0)]
 
 PARAMETER_TYPES = {
@@ -235,6 +236,38 @@ def mos_size(leaf, parameters):
         )
 
 
+# rppd limits in nm, the kit's Rppd.a width and the PCell's Lmin
+RPPD_MIN_WIDTH = 500
+RPPD_MIN_LENGTH = 500
+
+
+def rppd_terminals(layout, cell, leaf, parameters):
+    # Take the Metal1 over each end's Cont, below the body's centre as 1 and above it as 2
+    contacts = layer_region(layout, cell, CONT).inside(layer_region(layout, cell, GATPOLY))
+    ends = rectangles(layer_region(layout, cell, METAL1).interacting(contacts), METAL1, leaf)
+    centre = cell.bbox().center().y
+    terminals = {
+        "1": [(METAL1, box) for box in ends if box.center().y < centre],
+        "2": [(METAL1, box) for box in ends if box.center().y > centre],
+    }
+
+    # Take the body as the substrate terminal, which the kit's LVS ties to the well under it
+    terminals["bn"] = [(POLYRES, box) for box in rectangles(layer_region(layout, cell, POLYRES), POLYRES, leaf)]
+    return terminals
+
+
+def rppd_size(leaf, parameters):
+    # Refuse what the PCell would silently widen or lengthen to its minimum
+    for quantity, value, least in (
+        ("width w", nanometres(parameters["w"]), RPPD_MIN_WIDTH),
+        ("length l", nanometres(parameters["l"]), RPPD_MIN_LENGTH),
+    ):
+        if value % GRID:
+            raise LeafError(f"leaf {leaf}: {quantity} = {float(value):.6g} nm is off the {GRID} nm grid")
+        if value < least:
+            raise LeafError(f"leaf {leaf}: {quantity} = {value} nm is under the minimum of {least} nm")
+
+
 # The MOS PCells take w, l and ng as the sg13_lv models do, w being the total of all fingers
 DEVICES = {
     "npn13G2": Device(
@@ -259,6 +292,15 @@ DEVICES = {
         fixed_parameters={},
         terminal_rule=pmos_terminals,
         size_rule=mos_size,
+    ),
+    # A straight rppd, b = 0, so that l is the drawn body length
+    "rppd": Device(
+        model="rppd",
+        terminals=("1", "2", "bn"),
+        name_fields=(length_field("w"), length_field("l")),
+        fixed_parameters={"b": "0"},
+        terminal_rule=rppd_terminals,
+        size_rule=rppd_size,
     ),
 }
 

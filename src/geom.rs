@@ -18,6 +18,7 @@ pub const VIA2: Layer = Layer(29, 0);
 pub const METAL3: Layer = Layer(30, 0);
 pub const VIA3: Layer = Layer(49, 0);
 pub const METAL4: Layer = Layer(50, 0);
+pub const POLYRES: Layer = Layer(128, 0);
 
 /// Datatype of port labels on a drawing layer
 pub const LABEL_DATATYPE: i16 = 25;

@@ -81,6 +81,7 @@ fn model_terminals(model: &str) -> Option<&'static [&'static str]> {
     match model {
         "npn13G2" => Some(&["c", "b", "e", "bn"]),
         "sg13_lv_nmos" | "sg13_lv_pmos" => Some(&["d", "g", "s", "b"]),
+        "rppd" => Some(&["1", "2", "bn"]),
         _ => None,
     }
 }
@@ -252,6 +253,20 @@ mod tests {
         let text = include_str!("../tests/cases/leaf/missing_terminal.pins.json");
         let err = Leaf::from_pin_table(text).unwrap_err();
         assert!(err.contains("terminals"), "{err}");
+    }
+
+    #[test]
+    fn rppd_table_keeps_its_three_terminals() {
+        let text = r#"{"leaf": "rppd_w0u5_l10u", "pcell": "rppd", "model": "rppd",
+          "params": {"w": "0.5u", "l": "10u", "b": "0"}, "boundary": [-200, -610, 700, 10610],
+          "terminals": {"1": [{"layer": [8, 0], "box": [20, -430, 480, -130]}],
+                        "2": [{"layer": [8, 0], "box": [20, 10130, 480, 10430]}],
+                        "bn": [{"layer": [128, 0], "box": [0, 0, 500, 10000]}]}}"#;
+        let leaf = Leaf::from_pin_table(text).unwrap();
+        assert_eq!(leaf.shape_on("2", crate::geom::METAL1).unwrap(), Rect::new(20, 10130, 480, 10430));
+        assert_eq!(leaf.shape_on("bn", crate::geom::POLYRES).unwrap(), Rect::new(0, 0, 500, 10000));
+        let err = Leaf::from_pin_table(&text.replace(r#""2": "#, r#""3": "#)).unwrap_err();
+        assert!(err.contains("are not the model's"), "{err}");
     }
 
     #[test]

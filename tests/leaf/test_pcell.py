@@ -267,6 +267,60 @@ class RefusedBuild(unittest.TestCase):
         self.assertRefused(out, run, LEAF, "SG13_dev")
 
 
+RPPD_LEAF = "rppd_w0u5_l10u"
+RPPD_PARAMETERS = {"w": "0.5u", "l": "10u", "b": "0"}
+
+
+class RppdBuild(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out, build = build_leaf("clean_rppd", leaf=RPPD_LEAF)
+        if build.returncode != 0:
+            raise AssertionError(f"build of {RPPD_LEAF} failed: {build.stderr.strip()}")
+        cls.pins = json.loads((cls.out / f"{RPPD_LEAF}.pins.json").read_text())
+        cls.report = inspect_leaf(cls.out, RPPD_LEAF, "rppd", RPPD_PARAMETERS)
+
+    def test_pin_table(self):
+        print(f"rppd: terminals {self.pins['terminals']}")
+        self.assertEqual(list(self.pins), ["leaf", "pcell", "model", "params", "boundary", "terminals"])
+        self.assertEqual(self.pins["model"], "rppd")
+        self.assertEqual(self.pins["params"], RPPD_PARAMETERS)
+        self.assertEqual(self.pins["boundary"], [-200, -610, 700, 10610])
+        self.assertEqual(self.pins["terminals"], {
+            "1": [{"layer": [8, 0], "box": [20, -430, 480, -130]}],
+            "2": [{"layer": [8, 0], "box": [20, 10130, 480, 10430]}],
+            "bn": [{"layer": [128, 0], "box": [0, 0, 500, 10000]}],
+        })
+
+    def test_same_shapes_as_the_pcell(self):
+        self.assertEqual(self.report["top_cells"], [RPPD_LEAF])
+        self.assertEqual(self.report["differing_layers"], [])
+        for layer, (built, reference) in self.report["cuts"].items():
+            self.assertEqual(built, reference, f"cuts on {layer}")
+        self.assertEqual(self.report["cuts"]["6/0"], [2, 2])
+
+
+class RppdRefused(unittest.TestCase):
+    assertRefused = RefusedBuild.assertRefused
+
+    def test_deleted_end_metal(self):
+        out, run = build_leaf("delete_rppd_end_metal", leaf=RPPD_LEAF, edit=CASES / "delete_rppd_end_metal.py")
+        print(f"rppd: deleted end metal gives {run.stderr.strip()}")
+        self.assertRefused(out, run, RPPD_LEAF, "terminal 2 of rppd has no shape")
+
+    def test_garbled_name(self):
+        out, run = build_leaf("garbled_rppd_name", leaf="rppd_w0u5_lXu")
+        self.assertRefused(out, run, "rppd_w0u5_lXu", "does not parse", "rppd_wXuY_lXuY")
+
+    def test_width_under_the_minimum(self):
+        out, run = build_leaf("narrow_rppd", leaf="rppd_w0u45_l10u")
+        self.assertRefused(out, run, "rppd_w0u45_l10u", "width w = 450 nm is under the minimum of 500 nm")
+
+    def test_length_off_grid(self):
+        out, run = build_leaf("rppd_off_grid", leaf="rppd_w0u5_l2u0001")
+        self.assertRefused(out, run, "rppd_w0u5_l2u0001", "length l = 2000.1 nm is off the 5 nm grid")
+
+
 class PinTableCases(unittest.TestCase):
     def test_garbled_table_does_not_parse(self):
         with self.assertRaises(json.JSONDecodeError):
