@@ -10,6 +10,9 @@ pub const CNT_D: i32 = 70;
 
 pub const GAT_B: i32 = 180;
 
+pub const PSD_B: i32 = 310;
+pub const EXTB_B: i32 = 310;
+
 pub const M1_A: i32 = 160;
 pub const M1_B: i32 = 180;
 pub const M1_E: i32 = 220;

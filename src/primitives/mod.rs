@@ -6,6 +6,7 @@ pub mod hbt_pair;
 pub mod hbt_unit;
 pub mod leaf_cell;
 pub mod mos_mirror;
+pub mod res_array;
 
 use crate::describe::CellDescription;
 use crate::geom::Rect;
@@ -27,6 +28,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         "hbt_pair" => hbt_pair::build(cell, leaf, source),
         "hbt_mirror" => hbt_mirror::build(cell, leaf, source),
         "mos_mirror" => mos_mirror::build(cell, leaf, source),
+        "res_array" => res_array::build(cell, leaf, source),
         other => Err(format!("cell {}: unknown primitive {other}", cell.name)),
     }
 }
