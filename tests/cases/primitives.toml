@@ -159,3 +159,46 @@ leaf = "pmos_w4u_l1u_ng8"
 ratio = [1, 2]
 ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
 rings = ["guard_ring"]
+
+# Resistor arrays of rppd units, each group's ports in turn, then VSS
+[[cell]]
+name = "res_array_1x1"
+primitive = "res_array"
+leaf = "rppd_w0u5_l10u"
+groups = [2, 2]
+connection = ["series", "series"]
+rows = 1
+ports = ["A1", "A2", "B1", "B2", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "res_array_1x5"
+primitive = "res_array"
+leaf = "rppd_w0u5_l10u"
+groups = [1, 5]
+connection = ["series", "series"]
+rows = 1
+ports = ["A1", "A2", "B1", "B2", "VSS"]
+rings = ["guard_ring"]
+
+# The CSA's feedback resistor Rf, 24 units of about 10.4 kOhm
+[[cell]]
+name = "res_array_rf"
+primitive = "res_array"
+leaf = "rppd_w0u5_l20u"
+groups = [24]
+connection = ["series"]
+rows = 1
+ports = ["A1", "A2", "VSS"]
+rings = ["guard_ring"]
+
+# The resistor of the load's gate filter, 39 units of about 25.8 kOhm
+[[cell]]
+name = "res_array_filter"
+primitive = "res_array"
+leaf = "rppd_w0u5_l50u"
+groups = [39]
+connection = ["series"]
+rows = 1
+ports = ["A1", "A2", "VSS"]
+rings = ["guard_ring"]
