@@ -1,4 +1,4 @@
-# Dummy check of the hbt_pair, hbt_mirror and mos_mirror cells
+# Dummy check of the hbt_pair, hbt_mirror, mos_mirror and res_array cells
 
 import argparse
 import json
@@ -19,6 +19,7 @@ NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
 ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
 FINGER_PRIMITIVES = ("mos_mirror",)
+RESISTOR_PRIMITIVES = ("res_array",)
 LEAF_PRIMITIVE = "leaf"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICE_MODEL = "npn13G2"
@@ -47,6 +48,14 @@ RECOG_DIODE = (99, 31)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 EMWIHV = (156, 0)
+
+# rppd bodies as the kit's LVS deck derives rppd_res (lvs/rule_decks/res_derivations.lvs)
+NSD_DRAWN = (7, 0)
+POLYRES_MARK = (128, 0)
+
+# Column pitch of the res_array dummy rule: the body width plus Gat.b, at least 0.82 um in more than one row
+GAT_B = 180
+MULTI_ROW_PITCH = 820
 
 # npn13G2 is a fixed emitter of 0.07 x 0.9 um (npn13G2_e_pin in bjt_derivations.lvs)
 EMITTER_WIDTH = 70
@@ -118,6 +127,35 @@ def finger_dummies(cell, m, n):
     return fingers, (0, fingers - 1)
 
 
+class ResistorGrid(NamedTuple):
+    columns: int
+    rows: int
+    dummies: frozenset
+    devices: int
+
+
+def resistor_dummies(cell, groups, rows):
+    """Dummy rule of res_array (header of src/primitives/res_array.rs)
+
+    The units of all groups fill r rows of c = units / r device slots, and every row has one
+    dummy unit at each end, so the array is (c + 2) x r slots. Slots are given as (row,
+    column), rows counted from the bottom, and column k has its body's left edge at k times
+    the pitch, which resistor_pitch gives.
+    """
+    units = sum(groups)
+    if units % rows != 0:
+        raise CheckError(f"{cell}: {units} units of groups {groups} do not fill {rows} rows")
+    columns = units // rows + 2
+    dummies = {(row, column) for row in range(rows) for column in (0, columns - 1)}
+    return ResistorGrid(columns, rows, frozenset(dummies), units)
+
+
+def resistor_pitch(width, rows):
+    """Column pitch of the res_array rule for bodies of this width, in nm"""
+    pitch = width + GAT_B
+    return max(pitch, MULTI_ROW_PITCH) if rows > 1 else pitch
+
+
 def read_description(path):
     try:
         text = path.read_text()
@@ -142,7 +180,7 @@ def read_description(path):
         names.add(name)
         if not isinstance(cell.get("primitive"), str):
             raise CheckError(f"{path}: {name} names no primitive")
-        if cell["primitive"] not in ARRAY_PRIMITIVES + FINGER_PRIMITIVES + (LEAF_PRIMITIVE,):
+        if cell["primitive"] not in ARRAY_PRIMITIVES + FINGER_PRIMITIVES + RESISTOR_PRIMITIVES + (LEAF_PRIMITIVE,):
             continue
         if not isinstance(cell.get("leaf"), str) or not NAME.match(cell["leaf"]):
             raise CheckError(f"{path}: {name} names no leaf")
@@ -158,6 +196,13 @@ def read_description(path):
             if not (isinstance(ratio, list) and len(ratio) == 2 and all(type(part) is int and part > 0 for part in ratio)):
                 raise CheckError(f"{path}: {name} needs ratio = [m, n] with m and n above zero")
             cell["fingers"] = finger_dummies(name, ratio[0], ratio[1])
+        if cell["primitive"] in RESISTOR_PRIMITIVES:
+            groups, rows = cell.get("groups"), cell.get("rows")
+            if not (isinstance(groups, list) and groups and all(type(part) is int and part > 0 for part in groups)):
+                raise CheckError(f"{path}: {name} needs groups = [units, ...] with every group above zero")
+            if type(rows) is not int or rows < 1:
+                raise CheckError(f"{path}: {name} needs rows of at least 1")
+            cell["resistors"] = resistor_dummies(name, groups, rows)
     return cells
 
 
@@ -215,6 +260,75 @@ def check_fingers(cell, arguments):
         faults.append(f"{len(missing)} missing {'dummy' if len(missing) == 1 else 'dummies'}")
     if len(channels) != fingers or set(gates) != found:
         faults.append(f"{len(channels)} channels where the rule places {fingers}")
+    return faults
+
+
+def find_resistors(layout, top):
+    """rppd bodies, PolyRes over pSD under SalBlock and outside nSD, as boxes"""
+    region = {}
+    for layer in (POLYRES_MARK, PSD, SALBLOCK, NSD_DRAWN, NSD_BLOCK):
+        index = layout.find_layer(*layer)
+        region[layer] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    bodies = region[POLYRES_MARK] & region[PSD] & region[SALBLOCK]
+    bodies = bodies - region[NSD_DRAWN] - region[NSD_BLOCK]
+    return [polygon.bbox() for polygon in bodies.each_merged()]
+
+
+def check_resistors(cell, arguments):
+    """Find an rppd body at each dummy slot that the res_array rule calls for"""
+    name, grid = cell["name"], cell["resistors"]
+    progress(f"reading {arguments.gds / (name + '.gds')}")
+    layout, top = read_layout(arguments.gds, name)
+    bodies = find_resistors(layout, top)
+    widths = sorted({box.width() for box in bodies})
+    report(
+        name,
+        f"grid {grid.columns} x {grid.rows} slots (columns x rows), {len(grid.dummies)} dummies, "
+        f"{grid.devices} devices, rppd bodies found {len(bodies)} of widths {widths} nm",
+    )
+    if len(widths) != 1:
+        report(name, f"bodies of {len(widths)} widths, the rule takes one")
+        return [f"{len(widths)} body widths"]
+
+    # Place each body in its column by the pitch, and in its row by its height
+    pitch = resistor_pitch(widths[0], grid.rows)
+    levels = sorted({box.bottom for box in bodies})
+    report(name, f"column pitch {pitch} nm, body rows found {len(levels)}, slots named (row, column) from the bottom left")
+    counts = {}
+    problems = []
+    if len(levels) > grid.rows:
+        problems.append(f"bodies in {len(levels)} rows where the rule places {grid.rows}")
+    for box in bodies:
+        column, offset = divmod(box.left, pitch)
+        slot = (levels.index(box.bottom), column)
+        if offset:
+            problems.append(f"body at ({box.left}, {box.bottom}) nm is {offset} nm off its column")
+        elif not (0 <= column < grid.columns):
+            problems.append(f"body in slot {slot}, outside the grid")
+        else:
+            counts[slot] = counts.get(slot, 0) + 1
+    problems += [f"slot {slot} holds {count} bodies" for slot, count in sorted(counts.items()) if count != 1]
+
+    # Compare with the rule
+    missing = sorted(grid.dummies - counts.keys())
+    device_slots = {(row, column) for row in range(grid.rows) for column in range(grid.columns)} - grid.dummies
+    found_devices = device_slots & counts.keys()
+    report(name, f"dummies expected {len(grid.dummies)}, found {len(grid.dummies) - len(missing)}")
+    for row, column in missing:
+        report(name, f"missing dummy in slot ({row}, {column})")
+    report(name, f"device slots found {len(found_devices)}, units = {grid.devices}")
+    for row, column in sorted(device_slots - counts.keys()):
+        report(name, f"empty device slot ({row}, {column})")
+    for problem in problems:
+        report(name, problem)
+
+    faults = []
+    if missing:
+        faults.append(f"{len(missing)} missing {'dummy' if len(missing) == 1 else 'dummies'}")
+    if len(found_devices) != grid.devices:
+        faults.append(f"{len(found_devices)} of {grid.devices} devices")
+    if problems:
+        faults.append(f"{len(problems)} misplaced")
     return faults
 
 
@@ -344,6 +458,10 @@ def check_leaf(cell, leaf, emitters):
 
 def check_cell(cell, arguments, leaves):
     name, primitive = cell["name"], cell["primitive"]
+    if primitive in RESISTOR_PRIMITIVES:
+        faults = check_resistors(cell, arguments)
+        report(name, "FAIL" if faults else "pass")
+        return Result(name, not faults, ", ".join(faults))
     if primitive in FINGER_PRIMITIVES:
         faults = check_fingers(cell, arguments)
         report(name, "FAIL" if faults else "pass")
@@ -375,7 +493,7 @@ def check_cell(cell, arguments, leaves):
 def main():
     parser = argparse.ArgumentParser(
         prog=PROGRAM,
-        description="Check that every dummy that the description and the primitive's dummy rule call for holds an npn13G2",
+        description="Check that every dummy that the description and the primitive's dummy rule call for holds its device",
     )
     parser.add_argument("description", type=Path, help="TOML description of the cells")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds (default build/gds)")

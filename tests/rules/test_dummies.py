@@ -360,3 +360,86 @@ class Refused(unittest.TestCase):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "npn13G2_nx1.pins.json").write_text('{"boundary": [0, 0,')
         self.assertRefused(check(CASES / "dummies_pair.toml", leaf=folder), "npn13G2_nx1.pins.json", "does not parse")
+
+
+RES_MISSING = re.compile(r"^(\S+): missing dummy in slot \((\d+), (\d+)\)$", re.M)
+RES_DEVICES = re.compile(r"^(\S+): device slots found (\d+), units = (\d+)$", re.M)
+LATISK = ROOT / "target" / "release" / "latisk"
+
+
+def remove_units(name, slots, gds, folder):
+    """Copy a built res_array with the rppd placement of each slot deleted, slots as (row, column)"""
+    layout = db.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    top = layout.cell(name)
+    for instance in [instance for instance in top.each_inst() if instance.is_regular_array()]:
+        instance.explode()
+
+    # Number the rppd placements by rows from the bottom and columns from the left
+    units = [instance for instance in top.each_inst() if instance.cell.name.startswith("rppd_")]
+    levels = sorted({instance.bbox().bottom for instance in units})
+    grid = {}
+    for instance in units:
+        row = levels.index(instance.bbox().bottom)
+        grid.setdefault(row, []).append(instance)
+    for row, column in slots:
+        placements = sorted(grid[row], key=lambda instance: instance.bbox().left)
+        placements[column].delete()
+    return write(layout, name, folder)
+
+
+class ResistorDummies(unittest.TestCase):
+    case = CASES / "dummies_res.toml"
+    name = "res_array_1x5"
+
+    def setUp(self):
+        require_built(self, [self.name])
+
+    def assertMissing(self, run, name, slots, label):
+        found = missing_slots(run)
+        print(f"resistors: {label} gives missing {found.get(name, [])}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(found, {name: slots})
+        self.assertEqual(verdicts(run)[name], "FAIL")
+        self.assertIn(f"{name} ({len(slots)} missing dumm", run.stderr)
+
+    def test_clean_cell_passes(self):
+        run = check(self.case)
+        print(f"resistors: {self.name} clean, exit {run.returncode}")
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        self.assertEqual(RES_DEVICES.findall(run.stdout), [(self.name, "6", "6")])
+        self.assertIn(f"{self.name}: dummies expected 2, found 2", run.stdout)
+
+    def test_either_end_dummy_removed(self):
+        for slot in ((0, 0), (0, 7)):
+            out = remove_units(self.name, [slot], BUILT, f"res_end_{slot[1]}")
+            self.assertMissing(check(self.case, gds=out), self.name, [slot], f"dummy {slot} removed")
+
+    def test_device_removed(self):
+        out = remove_units(self.name, [(0, 3)], BUILT, "res_device")
+        run = check(self.case, gds=out)
+        print(f"resistors: device (0, 3) removed gives {RES_DEVICES.findall(run.stdout)}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(RES_DEVICES.findall(run.stdout), [(self.name, "5", "6")])
+        self.assertEqual(missing_slots(run), {})
+
+    def test_rows_of_a_built_size(self):
+        # Build a size outside the matrix, then drop one end dummy of each row
+        case = CASES / "dummies_res_rows.toml"
+        out = WORK / "res_rows_built"
+        build = subprocess.run([str(LATISK), "build", str(case), "--leaves", str(LEAVES), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(build.returncode, 0, build.stderr)
+        run = check(case, gds=out / "gds")
+        print(f"resistors: res_array_rows clean, exit {run.returncode}")
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        self.assertIn("res_array_rows: column pitch 820 nm, body rows found 2", run.stdout)
+        slots = [(0, 4), (1, 0)]
+        folder = remove_units("res_array_rows", slots, out / "gds", "res_rows")
+        self.assertMissing(check(case, gds=folder), "res_array_rows", slots, f"dummies {slots} removed")
+
+    def test_refused_descriptions(self):
+        for case, words in (
+            ("dummies_res_no_groups.toml", ("res_array_1x5", "needs groups")),
+            ("dummies_res_uneven.toml", ("6 units", "do not fill 4 rows")),
+        ):
+            Refused.assertRefused(self, check(CASES / case), *words)
