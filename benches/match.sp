@@ -94,8 +94,51 @@ Eout_p1x2 drive_p1x2 0 in_p1x2 0 1
 Vout_p1x2 out_p1x2 drive_p1x2 0
 Xp1x2 in_p1x2 out_p1x2 vdd vdd 0 mos_mirror_p1x2
 
+* Resistor arrays, 100 nA per series group into end 1, end 2 of every group at ground
+Ia_r1x1 0 a_r1x1 100n
+Ib_r1x1 0 b_r1x1 100n
+Xr1x1 a_r1x1 0 b_r1x1 0 0 res_array_1x1
+
+Ia_r1x5 0 a_r1x5 100n
+Ib_r1x5 0 b_r1x5 100n
+Xr1x5 a_r1x5 0 b_r1x5 0 0 res_array_1x5
+
+Ia_rf 0 a_rf 100n
+Xrf a_rf 0 0 res_array_rf
+
+Ia_filter 0 a_filter 100n
+Xfilter a_filter 0 0 res_array_filter
+
 .control
 op
+
+* Give the larger of two resistances per unit over the smaller, less one, in percent; the arguments
+* are named apart from every node, since ngspice reads a node's vector of the same name instead
+define res_spread(r_one, r_two) ((r_one + r_two + abs(r_one - r_two)) / (r_one + r_two - abs(r_one - r_two)) - 1) * 100
+
+* Compare the groups of each resistor array per unit, wiring included
+let ra_r1x1 = v(a_r1x1) / 100n
+let rb_r1x1 = v(b_r1x1) / 100n
+let ra_r1x5 = v(a_r1x5) / 100n
+let rb_r1x5 = v(b_r1x5) / 100n
+let res_r1x1 = res_spread(ra_r1x1 / 2, rb_r1x1 / 2)
+let res_r1x5 = res_spread(ra_r1x5 / 1, rb_r1x5 / 5)
+echo "res_array_1x1_a_resistance = $&ra_r1x1"
+echo "res_array_1x1_b_resistance = $&rb_r1x1"
+echo "res_array_1x1_ratio_error = $&res_r1x1"
+echo "res_array_ratio_error = $&res_r1x1"
+echo "res_array_1x5_a_resistance = $&ra_r1x5"
+echo "res_array_1x5_b_resistance = $&rb_r1x5"
+echo "res_array_1x5_ratio_error = $&res_r1x5"
+echo "res_array_ratio_error = $&res_r1x5"
+let deviation_r1x1 = (ra_r1x1 / rb_r1x1 - 1) * 100
+echo "res_array_deviation = $&deviation_r1x1"
+
+* Give each string's resistance, wiring included
+let r_rf = v(a_rf) / 100n
+let r_filter = v(a_filter) / 100n
+echo "res_array_rf_resistance = $&r_rf"
+echo "res_array_filter_resistance = $&r_filter"
 
 * Compare each MOS mirror's output with its drawn multiple of the input
 let mos_n1x1 = abs(i(Vout_n1x1) / 20u / (2 / 2) - 1) * 100
