@@ -23,8 +23,11 @@ Leaf cells
    * - ``pmos_w68u_l1u_ng34`` and similar
      - pmos, total w, l, ng
      - as nmos, and b is the NWell
+   * - ``rppd_w0u5_l10u`` and similar
+     - rppd, w, l, b = 0
+     - 1 and 2 are the Metal1 over the lower and upper end contacts, bn is the PolyRes body, which the kit's LVS ties to the substrate under it
 
-The script stops with one line when a model terminal has no shape or a MOS does not give ng + 1 strips.
+The script stops with one line when a model terminal has no shape or a MOS does not give ng + 1 strips. It refuses an rppd narrower or shorter than 0.5 µm, since the PCell would draw the minimum instead.
 
 Primitives
 ----------
@@ -53,10 +56,62 @@ Primitives
    * - ``mos_mirror``, PMOS
      - IN OUT VDD WELL VSS
      - as NMOS, with an n+ well tap 1 µm wide on WELL
+   * - ``res_array``
+     - A1 A2, B1 B2 and so on for each group, then VSS
+     - rppd units in rows, point-symmetric pairs dealt from the centre out in proportion to each group. One dummy unit at each row end, both contacts on VSS
 
 A ratio ``[m, n]`` gives m units to group A and n to group B. The drawn current ratio of a mirror, OUT to IN, is m:n.
 
 Every ``hbt_pair`` and ``hbt_mirror`` has its groups' centroids at the array's centre. When m + n is odd, the centre slot goes to the odd group. When both groups are odd, the centre lies between slots, so no common centroid exists and latisk refuses the size. Equal groups whose rows are odd in length, such as 2:2 in 4 rows, take ABBA in the lower half of the array and its point image in the upper half. A single column of devices has its emitter vertical over the units.
+
+Resistor arrays
+~~~~~~~~~~~~~~~
+
+A ``res_array`` takes its units from ``groups``, the unit count of each group in port order, and joins each group's units as its entry in ``connection`` says, ``series`` or ``parallel``. The units of all groups fill ``rows`` rows of equal length, and every unit is one straight rppd leaf with contact 1 at the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - A1, B1 and so on
+     - end 1 of the group, the lower contact of the first unit of a series string, as a Metal2 stub at the left edge of the array
+   * - A2, B2 and so on
+     - end 2 of the group, the free contact of the last unit of a series string, as a Metal2 stub at the right edge
+   * - VSS
+     - the guard ring, the dummies and the substrate of every unit
+
+A series string runs along its units row by row, left to right in even rows and right to left in odd ones, and each joint between two units is drawn. A parallel group joins all its units at both ports. Metal2 tracks in the channels below, between and above the rows carry the joints and ports, and a net that reaches more than one channel is joined by a Metal3 vertical beside the array. The netlist holds one rppd per slot, dummies included, so that LVS merges each series string as it merges the drawn one.
+
+The dummy rule is one dummy unit at each end of every row, so r rows of c units take r rows of c + 2 slots. Column k has its body's left edge at k times the pitch, which is the body width plus Gat.b, and at least 0.82 µm when there is more than one row, so that the risers from the rows above and below a channel keep apart. latisk refuses groups that do not fill their rows, a group without units, more than 26 groups, and a connection list that does not give one entry per group.
+
+The matrix holds four resistor arrays, each in one row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Leaf
+     - Groups
+     - Stands for
+   * - ``res_array_1x1``
+     - ``rppd_w0u5_l10u``
+     - 2 and 2 units in series
+     - the reference case of the mismatch row
+   * - ``res_array_1x5``
+     - ``rppd_w0u5_l10u``
+     - 1 and 5 units in series
+     - an unequal ratio
+   * - ``res_array_rf``
+     - ``rppd_w0u5_l20u``
+     - 24 units in series
+     - the CSA's Rf of about 250 kΩ
+   * - ``res_array_filter``
+     - ``rppd_w0u5_l50u``
+     - 39 units in series
+     - the resistor of the load's gate filter, about 1 MΩ
+
+The match testbench drives 100 nA through each series group, from end 1 to end 2 at ground, and reads each group's resistance with its wiring. ``res_array_CELL_ratio_error`` is the larger resistance per unit of the two groups over the smaller, less one, in percent, and ``res_array_deviation`` is group A per unit against group B of ``res_array_1x1``, signed. The bench also prints the resistance of each string. ``tests/bench/test_res_array.py`` checks one unit of the schematic against 260 Ω per square times its 20 squares plus the two end resistances of the kit's rppd model, within 3 %.
 
 You describe cells in a TOML file, such as ``tests/cases/primitives.toml``, and list the guard ring in each with ``rings = ["guard_ring"]``.
 
@@ -75,7 +130,7 @@ Own checks
      - closure of each listed ptap ring and its Metal1, and contacts on every side
      - any gap, a missing ring, or unreadable input
    * - ``rules/dummies.py``
-     - a device at every dummy position of the primitive's dummy rule, found by its layers
+     - a device at every dummy position of the primitive's dummy rule, found by its layers (npn13G2 emitters, MOS channels, rppd bodies)
      - a missing dummy, a wrong device count, or unreadable input
    * - ``rules/latchup.py``
      - the largest distance from N+ Activ outside NWell to a contacted substrate tie (LU.b)
