@@ -356,7 +356,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let right_edge = frame.origin_x(&unit, plan.cols - 1) + unit.boundary.x1;
     let centre = (left_edge + right_edge) / 2;
     let vias = |net: &Net, frame: &Frame| net.heads.iter().map(|&h| riser_x(&unit, frame, rows, h)).collect::<Vec<i32>>();
-    let mut verticals: Vec<Option<(Side, Rect)>> = vec![None; nets.len()];
+    let mut verticals: Vec<Option<Rect>> = vec![None; nets.len()];
     let mut count = [0, 0];
     for (k, net) in nets.iter().enumerate() {
         if net.channels().len() < 2 {
@@ -368,11 +368,10 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         let index = count[side as usize];
         count[side as usize] += 1;
         let step = index * (VERTICAL_WIDTH + VERTICAL_SPACE);
-        let x = match side {
+        verticals[k] = Some(match side {
             Side::Left => Rect::new(left_edge - step - VERTICAL_WIDTH, 0, left_edge - step, 0),
             Side::Right => Rect::new(right_edge + step, 0, right_edge + step + VERTICAL_WIDTH, 0),
-        };
-        verticals[k] = Some((side, x));
+        });
     }
     let core_x0 = left_edge - count[0] * (VERTICAL_WIDTH + VERTICAL_SPACE);
     let core_x1 = right_edge + count[1] * (VERTICAL_WIDTH + VERTICAL_SPACE);
@@ -385,7 +384,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
             let inside: Vec<i32> = net.heads.iter().zip(&xs).filter(|(h, _)| h.channel() == channel).map(|(_, &x)| x).collect();
             let mut x0 = inside.iter().min().expect("a head in the channel") - VIA_REACH;
             let mut x1 = inside.iter().max().expect("a head in the channel") + VIA_REACH;
-            if let Some((_, vertical)) = verticals[k] {
+            if let Some(vertical) = verticals[k] {
                 x0 = x0.min(vertical.centre_x() - VIA_REACH);
                 x1 = x1.max(vertical.centre_x() + VIA_REACH);
             }
@@ -454,12 +453,12 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
             top.rect(METAL1, riser);
             top.rect(VIA1, Rect::centred(x, y, V1_A, V1_A));
         }
-        if let Some((_, vertical)) = verticals[k] {
+        if let Some(vertical) = verticals[k] {
             top.rect(VIA2, Rect::centred(vertical.centre_x(), y, VN_A, VN_A));
         }
     }
     for (k, vertical) in verticals.iter().enumerate() {
-        if let Some((_, vertical)) = vertical {
+        if let Some(vertical) = vertical {
             let ys: Vec<i32> = (0..segments.len()).filter(|&s| segments[s].0 == k).map(|s| frame.track_y(segments[s].1, track_of[s])).collect();
             let reach = VN_A / 2 + VN_C1;
             let (y0, y1) = (ys.iter().min().expect("a vertical joins segments") - reach, ys.iter().max().expect("a vertical joins segments") + reach);
@@ -513,20 +512,23 @@ mod tests {
     use super::*;
     use crate::describe::Description;
 
-    /// The rppd_w0u5_l10u leaf's pin table, as the leaf script writes it
-    const PIN_TABLE: &str = r#"{
-      "leaf": "rppd_w0u5_l10u", "pcell": "rppd", "model": "rppd",
-      "params": {"w": "0.5u", "l": "10u", "b": "0"},
-      "boundary": [-200, -610, 700, 10610],
-      "terminals": {
-        "1": [{"layer": [8, 0], "box": [20, -430, 480, -130]}],
-        "2": [{"layer": [8, 0], "box": [20, 10130, 480, 10430]}],
-        "bn": [{"layer": [128, 0], "box": [0, 0, 500, 10000]}]
-      }
-    }"#;
+    /// The pin table that the leaf script writes for rppd_w0u5_lNu
+    fn pin_table(length: i32) -> String {
+        let l = length * 1000;
+        format!(
+            r#"{{"leaf": "rppd_w0u5_l{length}u", "pcell": "rppd", "model": "rppd",
+               "params": {{"w": "0.5u", "l": "{length}u", "b": "0"}}, "boundary": [-200, -610, 700, {}],
+               "terminals": {{"1": [{{"layer": [8, 0], "box": [20, -430, 480, -130]}}],
+                             "2": [{{"layer": [8, 0], "box": [20, {}, 480, {}]}}],
+                             "bn": [{{"layer": [128, 0], "box": [0, 0, 500, {l}]}}]}}}}"#,
+            l + 610,
+            l + 130,
+            l + 430
+        )
+    }
 
     fn leaf() -> Leaf {
-        Leaf::from_pin_table(PIN_TABLE).unwrap()
+        Leaf::from_pin_table(&pin_table(10)).unwrap()
     }
 
     fn roles(plan: &Plan) -> String {
@@ -697,11 +699,22 @@ mod tests {
     }
 
     #[test]
+    fn spacing_test_measures_sides_and_corners() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(apart(&a, &Rect::new(100 + M1_B, 0, 400, 100), M1_B));
+        assert!(!apart(&a, &Rect::new(95 + M1_B, 0, 400, 100), M1_B));
+        assert!(!apart(&Rect::new(95 + M1_B, 0, 400, 100), &a, M1_B));
+        assert!(apart(&a, &Rect::new(100, 100, 200, 200), M1_B));
+        assert!(!apart(&a, &Rect::new(200, 200, 300, 300), M1_B));
+        assert!(apart(&a, &Rect::new(228, 228, 300, 300), M1_B));
+    }
+
+    #[test]
     fn drawn_wires_keep_their_spacing() {
         // Touching shapes of one layer belong to one net here, so only spaces are checked
         for (groups, connection, rows) in [(vec![1, 5], Connection::Series, 1), (vec![2, 2, 2], Connection::Series, 2), (vec![4], Connection::Series, 2), (vec![2, 3], Connection::Parallel, 1), (vec![4, 2], Connection::Parallel, 3)] {
             let built = build(&described(&groups, connection, rows), &leaf(), "test").unwrap();
-            for (layer, space) in [(VIA1, V1_B), (METAL2, MN_B), (METAL3, MN_B), (VIA2, crate::rules::VN_B)] {
+            for (layer, space) in [(METAL1, M1_B), (VIA1, V1_B), (METAL2, MN_B), (METAL3, MN_B), (VIA2, crate::rules::VN_B)] {
                 let found = shapes(&built, layer);
                 for (i, a) in found.iter().enumerate() {
                     for b in &found[i + 1..] {
@@ -735,12 +748,11 @@ mod tests {
     #[test]
     fn matrix_cases_build() {
         let description = Description::parse(include_str!("../../tests/cases/primitives.toml")).unwrap();
-        for cell in description.cells.iter().filter(|c| c.primitive == "res_array") {
-            let mut table = PIN_TABLE.replace("rppd_w0u5_l10u", &cell.leaf);
+        let cells: Vec<&CellDescription> = description.cells.iter().filter(|c| c.primitive == "res_array").collect();
+        assert_eq!(cells.len(), 4);
+        for cell in cells {
             let length: i32 = cell.leaf.trim_start_matches("rppd_w0u5_l").trim_end_matches('u').parse().unwrap();
-            table = table.replace("\"10u\"", &format!("\"{length}u\"")).replace("10130, 480, 10430", &format!("{}, 480, {}", length * 1000 + 130, length * 1000 + 430));
-            table = table.replace("10610", &(length * 1000 + 610).to_string()).replace("500, 10000", &format!("500, {}", length * 1000));
-            let built = build(cell, &Leaf::from_pin_table(&table).unwrap(), "test").unwrap();
+            let built = build(cell, &Leaf::from_pin_table(&pin_table(length)).unwrap(), "test").unwrap();
             let units: u32 = cell.groups.as_ref().unwrap().iter().sum();
             println!("res_array: {} {:.2} x {:.2} um", cell.name, built.extent.width() as f64 / 1000.0, built.extent.height() as f64 / 1000.0);
             assert_eq!(devices(&built).len() as u32, units + 2 * cell.rows.unwrap());
