@@ -1,6 +1,8 @@
 # latisk: leaves, primitives and tests
 
 LEAVES = npn13G2_nx1 nmos_w20u_l1u_ng10 nmos_w24u_l1u_ng12 pmos_w20u_l1u_ng10 pmos_w24u_l1u_ng12 pmos_w68u_l1u_ng34 nmos_w50u_l0u13_ng10 pmos_w18u_l0u5_ng12 nmos_w8u_l1u_ng8 pmos_w4u_l1u_ng8
+# The 25 fF MIM unit of the cap arrays
+LEAVES += cmim_w4u03_l4u03
 include leaf/leaf.mk
 
 CARGO ?= cargo

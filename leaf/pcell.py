@@ -29,7 +29,11 @@ PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 NWELL = (31, 0)
-CUT_LAYERS = [CONT, (19, 0), (29, 0), (49, 0), (66, 0)]
+MIM = (36, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+CUT_LAYERS = [CONT, (19, 0), (29, 0), (49, 0), (66, 0), VMIM]
 
 PARAMETER_TYPES = {
     int: pya.PCellParameterDeclaration.TypeInt,
@@ -235,6 +239,40 @@ def mos_size(leaf, parameters):
         )
 
 
+# MIM limits in nm and nm2, the kit's MIM.a, MIM.f and MIM.g
+MIM_MIN_WIDTH = 1140
+MIM_MIN_AREA = 1_300_000
+MIM_MAX_AREA = 5_625_000_000
+
+
+def cmim_terminals(layout, cell, leaf, parameters):
+    # Take the TopMetal1 that reaches the MIM through Vmim, and the Metal5 under the MIM
+    mim = layer_region(layout, cell, MIM)
+    vias = layer_region(layout, cell, VMIM) & mim
+    top = layer_region(layout, cell, TOPMETAL1).interacting(vias)
+    bottom = layer_region(layout, cell, METAL5).covering(mim)
+    return {
+        "PLUS": [(TOPMETAL1, box) for box in rectangles(top, TOPMETAL1, leaf)],
+        "MINUS": [(METAL5, box) for box in rectangles(bottom, METAL5, leaf)],
+    }
+
+
+def cmim_size(leaf, parameters):
+    width, length = nanometres(parameters["w"]), nanometres(parameters["l"])
+
+    # Refuse what the kit's MIM rules forbid, since the PCell draws it anyway
+    for quantity, value in (("width w", width), ("length l", length)):
+        if value % GRID:
+            raise LeafError(f"leaf {leaf}: {quantity} = {float(value):.6g} nm is off the {GRID} nm grid")
+        if value < MIM_MIN_WIDTH:
+            raise LeafError(f"leaf {leaf}: {quantity} = {value} nm is under MIM.a = {MIM_MIN_WIDTH} nm")
+    area = width * length
+    if area < MIM_MIN_AREA:
+        raise LeafError(f"leaf {leaf}: area {area / 1e6:.4g} um2 is under MIM.f = {MIM_MIN_AREA / 1e6:.4g} um2")
+    if area > MIM_MAX_AREA:
+        raise LeafError(f"leaf {leaf}: area {area / 1e6:.6g} um2 is over MIM.g = {MIM_MAX_AREA / 1e6:.6g} um2")
+
+
 # The MOS PCells take w, l and ng as the sg13_lv models do, w being the total of all fingers
 DEVICES = {
     "npn13G2": Device(
@@ -259,6 +297,14 @@ DEVICES = {
         fixed_parameters={},
         terminal_rule=pmos_terminals,
         size_rule=mos_size,
+    ),
+    "cmim": Device(
+        model="cap_cmim",
+        terminals=("PLUS", "MINUS"),
+        name_fields=(length_field("w"), length_field("l")),
+        fixed_parameters={},
+        terminal_rule=cmim_terminals,
+        size_rule=cmim_size,
     ),
 }
 

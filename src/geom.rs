@@ -19,6 +19,15 @@ pub const METAL3: Layer = Layer(30, 0);
 pub const VIA3: Layer = Layer(49, 0);
 pub const METAL4: Layer = Layer(50, 0);
 
+// MIM capacitor layers
+pub const MIM: Layer = Layer(36, 0);
+pub const VIA4: Layer = Layer(66, 0);
+pub const METAL5: Layer = Layer(67, 0);
+pub const TOPVIA1: Layer = Layer(125, 0);
+pub const TOPMETAL1: Layer = Layer(126, 0);
+pub const TOPVIA2: Layer = Layer(133, 0);
+pub const TOPMETAL2: Layer = Layer(134, 0);
+
 /// Datatype of port labels on a drawing layer
 pub const LABEL_DATATYPE: i16 = 25;
 

@@ -81,6 +81,7 @@ fn model_terminals(model: &str) -> Option<&'static [&'static str]> {
     match model {
         "npn13G2" => Some(&["c", "b", "e", "bn"]),
         "sg13_lv_nmos" | "sg13_lv_pmos" => Some(&["d", "g", "s", "b"]),
+        "cap_cmim" => Some(&["PLUS", "MINUS"]),
         _ => None,
     }
 }
@@ -204,6 +205,18 @@ pub const NPN_PIN_TABLE: &str = r#"{
   }
 }"#;
 
+/// The cmim leaf's pin table, as the leaf script writes it
+#[cfg(test)]
+pub const CMIM_PIN_TABLE: &str = r#"{
+  "leaf": "cmim_w4u03_l4u03", "pcell": "cmim", "model": "cap_cmim",
+  "params": {"w": "4.03u", "l": "4.03u"},
+  "boundary": [-600, -600, 4630, 4630],
+  "terminals": {
+    "PLUS": [{"layer": [126, 0], "box": [125, 125, 3905, 3905]}],
+    "MINUS": [{"layer": [67, 0], "box": [-600, -600, 4630, 4630]}]
+  }
+}"#;
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -252,6 +265,20 @@ mod tests {
         let text = include_str!("../tests/cases/leaf/missing_terminal.pins.json");
         let err = Leaf::from_pin_table(text).unwrap_err();
         assert!(err.contains("terminals"), "{err}");
+    }
+
+    #[test]
+    fn cmim_table_keeps_the_top_plate_first() {
+        let leaf = Leaf::from_pin_table(CMIM_PIN_TABLE).unwrap();
+        let names: Vec<&str> = leaf.terminals.iter().map(|t| t.name.as_str()).collect();
+        assert_eq!(names, ["PLUS", "MINUS"]);
+        assert_eq!(leaf.shape_on("PLUS", crate::geom::TOPMETAL1).unwrap(), Rect::new(125, 125, 3905, 3905));
+        let swapped = CMIM_PIN_TABLE.replace(r#""PLUS": [{"layer": [126, 0], "box": [125, 125, 3905, 3905]}],
+    "MINUS": [{"layer": [67, 0], "box": [-600, -600, 4630, 4630]}]"#, r#""MINUS": [{"layer": [67, 0], "box": [-600, -600, 4630, 4630]}],
+    "PLUS": [{"layer": [126, 0], "box": [125, 125, 3905, 3905]}]"#);
+        assert_ne!(swapped, CMIM_PIN_TABLE);
+        let err = Leaf::from_pin_table(&swapped).unwrap_err();
+        assert!(err.contains("not the model's"), "{err}");
     }
 
     #[test]

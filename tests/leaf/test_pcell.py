@@ -49,6 +49,22 @@ NMOS_LEAF = "nmos_w2u_l0u5_ng2"
 PMOS_LEAF = "pmos_w4u_l0u5_ng4"
 
 
+# The cap arrays' unit, with the plates the terminal rule takes
+CMIM_LEAF = "cmim_w4u03_l4u03"
+CMIM_PARAMETERS = {"w": "4.03u", "l": "4.03u"}
+EXPECTED_CMIM_PINS = {
+    "leaf": CMIM_LEAF,
+    "pcell": "cmim",
+    "model": "cap_cmim",
+    "params": CMIM_PARAMETERS,
+    "boundary": [-600, -600, 4630, 4630],
+    "terminals": {
+        "PLUS": [{"layer": [126, 0], "box": [125, 125, 3905, 3905]}],
+        "MINUS": [{"layer": [67, 0], "box": [-600, -600, 4630, 4630]}],
+    },
+}
+
+
 def klayout(script, variables, kit=KIT_KLAYOUT):
     command = [KLAYOUT, "-zz", "-r", str(script)]
     for key, value in variables.items():
@@ -215,6 +231,38 @@ class MosBuild(unittest.TestCase):
                 self.assertEqual(built, reference, f"{leaf} cuts on {layer}")
 
 
+class CmimBuild(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out, build = build_leaf("clean_cmim", leaf=CMIM_LEAF)
+        if build.returncode != 0:
+            raise AssertionError(f"build of {CMIM_LEAF} failed: {build.stderr.strip()}")
+        cls.pins_text = (cls.out / f"{CMIM_LEAF}.pins.json").read_text()
+        cls.report = inspect_leaf(cls.out, CMIM_LEAF, "cmim", CMIM_PARAMETERS)
+
+    def test_pin_table_figures(self):
+        self.assertEqual(json.loads(self.pins_text), EXPECTED_CMIM_PINS)
+        self.assertEqual(list(json.loads(self.pins_text)["terminals"]), ["PLUS", "MINUS"])
+
+    def test_top_plate_inside_bottom_plate(self):
+        terminals = EXPECTED_CMIM_PINS["terminals"]
+        plus, minus = terminals["PLUS"][0]["box"], terminals["MINUS"][0]["box"]
+        print(f"cmim: PLUS {plus} on TopMetal1 inside MINUS {minus} on Metal5")
+        self.assertTrue(minus[0] < plus[0] and minus[1] < plus[1] and plus[2] < minus[2] and plus[3] < minus[3])
+
+    def test_vmim_array(self):
+        self.assertEqual(self.report["top_cells"], [CMIM_LEAF])
+        self.assertEqual(self.report["cells"], [CMIM_LEAF, "cut_129_0_420x420"])
+        self.assertEqual(len(self.report["instances"]), 1)
+        array = self.report["instances"][0]
+        steps = sorted([(array["a"], array["na"]), (array["b"], array["nb"])])
+        self.assertEqual(steps, [([0, 1260], 3), ([1260, 0], 3)])
+        self.assertEqual(self.report["cuts"]["129/0"], [9, 9])
+
+    def test_no_shape_lost(self):
+        self.assertEqual(self.report["differing_layers"], [])
+
+
 class RefusedBuild(unittest.TestCase):
     def assertRefused(self, out, run, *words):
         lines = run.stderr.strip().splitlines()
@@ -255,6 +303,22 @@ class RefusedBuild(unittest.TestCase):
     def test_finger_off_grid(self):
         out, run = build_leaf("finger_off_grid", leaf="nmos_w1u_l0u13_ng3")
         self.assertRefused(out, run, "nmos_w1u_l0u13_ng3", "off the 5 nm grid")
+
+    def test_deleted_top_plate(self):
+        out, run = build_leaf("delete_top_plate", leaf=CMIM_LEAF, edit=CASES / "delete_top_plate.py")
+        self.assertRefused(out, run, CMIM_LEAF, "terminal PLUS of cap_cmim has no shape")
+
+    def test_garbled_cmim_name(self):
+        out, run = build_leaf("garbled_cmim_name", leaf="cmim_w4u03_lQu")
+        self.assertRefused(out, run, "cmim_w4u03_lQu", "does not parse", "cmim_wXuY_lXuY")
+
+    def test_mim_under_minimum_width(self):
+        out, run = build_leaf("mim_too_narrow", leaf="cmim_w1u1_l4u")
+        self.assertRefused(out, run, "cmim_w1u1_l4u", "1100 nm is under MIM.a = 1140 nm")
+
+    def test_mim_under_minimum_area(self):
+        out, run = build_leaf("mim_too_small", leaf="cmim_w1u14_l1u14")
+        self.assertRefused(out, run, "cmim_w1u14_l1u14", "under MIM.f = 1.3 um2")
 
     def test_missing_name(self):
         out, run = build_leaf("missing_name", leaf=None)

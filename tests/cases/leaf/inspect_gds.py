@@ -9,7 +9,7 @@ import json
 
 import pya
 
-CUT_LAYERS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0)]
+CUT_LAYERS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (129, 0)]
 
 
 def flat_region(layout, cell, layer):
