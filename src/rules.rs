@@ -33,6 +33,21 @@ pub const VN_B1_NR: i32 = 3;
 pub const VN_C: i32 = 5;
 pub const VN_C1: i32 = 50;
 
+// MIM capacitor and top metal rules
+pub const V1_B1: i32 = 290;
+pub const MIM_C: i32 = 600;
+pub const MIM_E: i32 = 600;
+pub const TV1_A: i32 = 420;
+pub const TV1_C: i32 = 100;
+pub const TV1_D: i32 = 420;
+pub const TM1_A: i32 = 1640;
+pub const TM1_B: i32 = 1640;
+pub const TV2_A: i32 = 900;
+pub const TV2_C: i32 = 500;
+pub const TV2_D: i32 = 500;
+pub const TM2_A: i32 = 2000;
+pub const TM2_B: i32 = 2000;
+
 /// Round up to the manufacturing grid
 pub fn snap_up(value: i32) -> i32 {
     value.div_euclid(GRID) * GRID + if value.rem_euclid(GRID) == 0 { 0 } else { GRID }

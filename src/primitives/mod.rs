@@ -1,5 +1,6 @@
 //! Primitive generators
 
+pub mod cap_array;
 pub mod guard_ring;
 pub mod hbt_mirror;
 pub mod hbt_pair;
@@ -27,6 +28,7 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         "hbt_pair" => hbt_pair::build(cell, leaf, source),
         "hbt_mirror" => hbt_mirror::build(cell, leaf, source),
         "mos_mirror" => mos_mirror::build(cell, leaf, source),
+        "cap_array" => cap_array::build(cell, leaf, source),
         other => Err(format!("cell {}: unknown primitive {other}", cell.name)),
     }
 }

@@ -1,0 +1,711 @@
+//! Common-centroid array of cap_cmim units
+//!
+//! Unit: the leaf cmim_w4u03_l4u03, a MIM of 4.03 x 4.03 um. The kit's cmim_core model has
+//! CJ = cap_carea = 1.5 fF/um2 and CJSW = 40 aF/um (capacitors_mod.lib, cornerCAP.lib at
+//! typical), so one unit is 1.5 x 4.03 x 4.03 + 0.04 x 2 x (4.03 + 4.03) = 24.361 + 0.645
+//! = 25.006 fF. The next grid sizes give 24.884 fF (4.02 um) and 25.128 fF (4.04 um).
+//!
+//! Placement: the units of each group of `groups` are placed on an inner grid of R rows and
+//! C columns so that every group has its centroid at the grid's centre. Slot i of the grid,
+//! in row-major order, and slot N - 1 - i are point images about the centre, so each group
+//! takes such pairs. An odd grid has a centre slot, which takes the unit of a one-unit group,
+//! or else one unit of the smallest odd group. Any other odd groups are paired, and each
+//! pair takes a triple of slots whose offsets from the centre add up to zero and the point
+//! image of that triple. The pairs are given out from the centre outwards, each to the group
+//! that lacks the largest share of its pairs, so every group spreads over the grid.
+//! Two one-unit groups, or a one-unit group beside an even number of other odd groups, have
+//! no common centroid, and the planner refuses them with the reason.
+//!
+//! Dummy rule: the inner grid is the one of fewest slots N = R x C that holds all T units,
+//! with R <= C <= 2 R and both R and C odd when any group is odd, the squarest one on a tie.
+//! Its D = N - T spare slots are inner dummies: the first D / 2 slots in row-major order,
+//! their point images, and the centre slot when D is odd. A full ring of dummy units
+//! surrounds the inner grid, so the cell holds (R + 2) x (C + 2) units. Slot (row 0,
+//! column 0) has its lower-left corner at the cell's origin, and slots repeat at the pitch P
+//! along both axes. Both plates of every dummy are tied to VSS.
+//!
+//! Wiring: the bottom plates (MINUS, Metal5) sit P - 5.23 um apart, and a Metal5 grid on VSS
+//! runs between them, so every unit sees the same plate edges. Each dummy's Metal5 joins the
+//! grid, and its TopMetal1 plate reaches the grid through a TopVia1 on a pad at its right.
+//! Under every row of units runs one Metal4 track per group, and each unit drops a row of
+//! Via4 from its bottom plate onto its own group's track. Metal3 verticals, even groups on
+//! the left and odd groups on the right, gather the tracks and run down to the group ports
+//! below the array. The top plates (PLUS, TopMetal1) are the common port: each unit has one
+//! TopVia2 up to a TopMetal2 strap over its column, and a TopMetal2 bar above the array joins
+//! the straps. Below that bar a stack from Metal5 down to Metal1 ties the grid to VSS and to
+//! the Metal1 frame of the closed ptap guard ring.
+//!
+//! Ports: the common port first, one port per group in the order of `groups`, then VSS, as
+//! the description's `ports` names them.
+
+use super::{Built, add_leaf, wrap};
+use crate::describe::{CellDescription, Mode};
+use crate::geom::{
+    METAL1, METAL2, METAL3, METAL4, METAL5, Rect, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4,
+};
+use crate::layout::{Cell, CutGrid, Library};
+use crate::leaf::Leaf;
+use crate::netlist::{Device, subckt_of};
+use crate::plan::{Orientation, Plan, Role, Slot};
+use crate::rules::{
+    GRID, MIM_C, MIM_E, MN_A, MN_E, TM1_A, TM1_B, TM2_A, TM2_B, TV1_A, TV1_C, TV1_D, TV2_A, V1_A, V1_B, V1_B1, V1_C1,
+    VN_A, VN_B, VN_B1, VN_B1_NR, VN_C1, snap_up,
+};
+
+/// Space from a bottom plate to the VSS grid beside it (Mn.e)
+const PLATE_SPACE: i32 = MN_E;
+/// Metal4 track width and space under the plates
+const TRACK_WIDTH: i32 = 300;
+const TRACK_SPACE: i32 = 300;
+/// Metal3 verticals beside the array
+const VERTICAL_WIDTH: i32 = 500;
+const VERTICAL_SPACE: i32 = 300;
+const SIDE_CLEARANCE: i32 = 300;
+/// Length of the verticals below the array, where the group ports are labelled
+const PORT_REACH: i32 = 1500;
+/// Height of the VSS stack and of the TopMetal2 bar above the array
+const STACK_HEIGHT: i32 = TM2_A;
+const STRAP_WIDTH: i32 = TM2_A;
+/// Space from a dummy's MIM to the TopVia1 that ties its top plate, the kit's MIM.d kept outside too
+const TIE_CLEARANCE: i32 = 360;
+/// Widest Metal5 without slits (Slt.c.M5)
+const SLIT_WIDTH: i32 = 30_000;
+
+/// Terminal geometry of a cmim leaf, in the leaf's coordinates
+#[derive(Clone, Debug)]
+pub struct CapUnit {
+    pub leaf: String,
+    pub boundary: Rect,
+    pub plus: Rect,
+    pub minus: Rect,
+    pub mim: Rect,
+}
+
+impl CapUnit {
+    pub fn new(leaf: &Leaf) -> Result<CapUnit, String> {
+        if leaf.model != "cap_cmim" {
+            return Err(format!("leaf {} has the model {}, and a cap_array needs cap_cmim", leaf.name, leaf.model));
+        }
+        let plus = leaf.shape_on("PLUS", TOPMETAL1)?;
+        let minus = leaf.shape_on("MINUS", METAL5)?;
+
+        // Take the MIM as the PCell draws it, Mim.c inside the bottom plate
+        let mim = minus.shrink(MIM_C);
+        if !mim.contains(&plus) || leaf.boundary != minus {
+            return Err(format!("leaf {}: the top plate {plus:?} and bottom plate {minus:?} are not a cmim's", leaf.name));
+        }
+        Ok(CapUnit { leaf: leaf.name.clone(), boundary: leaf.boundary, plus, minus, mim })
+    }
+
+    /// TopVia1 of a dummy's tie, right of its MIM at mid-height
+    fn tie_via(&self) -> Rect {
+        let x = snap_up(self.mim.x1 + TIE_CLEARANCE);
+        Rect::new(x, self.mim.centre_y() - TV1_A / 2, x + TV1_A, self.mim.centre_y() + TV1_A / 2)
+    }
+
+    /// TopMetal1 pad of a dummy's tie, joined to its top plate
+    fn tie_pad(&self) -> Rect {
+        let via = self.tie_via();
+        let half = TM1_A / 2;
+        Rect::new(self.plus.x1 - TM1_A, via.centre_y() - half, via.x1 + TV1_D, via.centre_y() + half)
+    }
+
+    /// Slot pitch that keeps a dummy's tie clear of its neighbours, with half the gap on the grid
+    pub fn pitch(&self) -> i32 {
+        let via = self.tie_via();
+        let pad = self.tie_pad();
+        let needed = [
+            pad.x1 + TM1_B - self.plus.x0,
+            pad.x1 + MIM_E - self.mim.x0,
+            via.x1 + TV1_C + PLATE_SPACE - self.minus.x0,
+            self.boundary.width() + 2 * PLATE_SPACE + MN_A,
+            STRAP_WIDTH + TM2_B,
+        ];
+        let pitch = snap_up(*needed.iter().max().expect("constraints"));
+        let gap = pitch - self.boundary.width();
+        pitch + gap % (2 * GRID)
+    }
+
+    /// Groups whose tracks fit under one bottom plate
+    pub fn max_groups(&self) -> usize {
+        ((self.minus.height() + TRACK_SPACE) / (TRACK_WIDTH + TRACK_SPACE)) as usize
+    }
+}
+
+/// Rows and columns of the inner grid for T units, both odd when a group is odd
+pub fn grid(units: usize, odd: bool) -> (usize, usize) {
+    let mut best: Option<(usize, usize)> = None;
+    for rows in 1..=units.max(1) {
+        let fits = (rows..=2 * rows).find(|&cols| rows * cols >= units && !(odd && (rows % 2 == 0 || cols % 2 == 0)));
+        if let Some(cols) = fits {
+            let key = (rows * cols, cols - rows);
+            if best.is_none_or(|(r, c)| key < (r * c, c - r)) {
+                best = Some((rows, cols));
+            }
+        }
+    }
+    best.expect("a square grid always fits")
+}
+
+/// Slots of the inner grid that the dummy rule leaves to dummies
+pub fn inner_dummies(slots: usize, units: usize) -> Vec<usize> {
+    let spare = slots - units;
+    let mut dummies: Vec<usize> = (0..spare / 2).flat_map(|i| [i, slots - 1 - i]).collect();
+    if spare % 2 == 1 {
+        dummies.push(slots / 2);
+    }
+    dummies.sort();
+    dummies
+}
+
+/// Doubled offset of slot i from the centre of an R x C grid
+fn offset(i: usize, rows: usize, cols: usize) -> (i64, i64) {
+    (2 * (i / cols) as i64 - (rows as i64 - 1), 2 * (i % cols) as i64 - (cols as i64 - 1))
+}
+
+fn distance(i: usize, rows: usize, cols: usize) -> i64 {
+    let (dr, dc) = offset(i, rows, cols);
+    dr * dr + dc * dc
+}
+
+/// Three free slots whose offsets add up to zero, with their images free too, nearest the centre
+fn triple(free: &[bool], rows: usize, cols: usize) -> Option<[usize; 3]> {
+    let n = rows * cols;
+    let index = |(dr, dc): (i64, i64)| -> Option<usize> {
+        let (r, c) = ((dr + rows as i64 - 1) / 2, (dc + cols as i64 - 1) / 2);
+        (0..rows as i64).contains(&r).then_some(())?;
+        (0..cols as i64).contains(&c).then_some((r * cols as i64 + c) as usize)
+    };
+    let mut order: Vec<usize> = (0..n).filter(|&i| free[i] && free[n - 1 - i] && 2 * i + 1 != n).collect();
+    order.sort_by_key(|&i| (distance(i, rows, cols), i));
+    let mut best: Option<(i64, [usize; 3])> = None;
+    for (k, &a) in order.iter().enumerate() {
+        for &b in &order[k + 1..] {
+            let (pa, pb) = (offset(a, rows, cols), offset(b, rows, cols));
+            let Some(c) = index((-pa.0 - pb.0, -pa.1 - pb.1)) else { continue };
+            if c == a || c == b || !free[c] || !free[n - 1 - c] || 2 * c + 1 == n {
+                continue;
+            }
+            let reach = [a, b, c].iter().map(|&i| distance(i, rows, cols)).max().expect("three slots");
+            if best.is_none_or(|(r, _)| reach < r) {
+                best = Some((reach, [a, b, c]));
+            }
+        }
+    }
+    best.map(|(_, slots)| slots)
+}
+
+/// Place the groups' units on the inner grid with the dummies of the dummy rule and their ring
+pub fn plan(groups: &[usize]) -> Result<Plan, String> {
+    if groups.is_empty() {
+        return Err("cap_array: groups is empty".to_string());
+    }
+    if let Some(g) = groups.iter().position(|&count| count == 0) {
+        return Err(format!("cap_array: group {g} has no units"));
+    }
+    let units: usize = groups.iter().sum();
+    let odd: Vec<usize> = (0..groups.len()).filter(|&g| groups[g] % 2 == 1).collect();
+    let singles: Vec<usize> = (0..groups.len()).filter(|&g| groups[g] == 1).collect();
+    if singles.len() > 1 {
+        return Err(format!(
+            "cap_array: no common-centroid placement of {groups:?}, because groups {singles:?} have one unit each \
+             and only the centre slot puts a lone unit at the centre"
+        ));
+    }
+    if singles.len() == 1 && odd.len() % 2 == 0 {
+        return Err(format!(
+            "cap_array: no common-centroid placement of {groups:?}, because group {} takes the centre slot with its \
+             one unit and the other odd groups are odd in number, so their triples cannot be paired",
+            singles[0]
+        ));
+    }
+    let (rows, cols) = grid(units, !odd.is_empty());
+    let n = rows * cols;
+
+    // Reserve the inner dummies
+    let mut roles: Vec<Option<Role>> = vec![None; n];
+    for i in inner_dummies(n, units) {
+        roles[i] = Some(Role::Dummy);
+    }
+    let mut pairs_needed: Vec<usize> = groups.iter().map(|&count| count / 2).collect();
+
+    // Give the centre slot to the lone or smallest odd group
+    let mut paired_odd = odd.clone();
+    if n % 2 == 1 && roles[n / 2].is_none() {
+        let centre = *singles.first().unwrap_or_else(|| odd.iter().min_by_key(|&&g| (groups[g], g)).expect("an odd total has an odd group"));
+        roles[n / 2] = Some(Role::Group(centre));
+        paired_odd.retain(|&g| g != centre);
+    }
+
+    // Give each two remaining odd groups a zero-sum triple and its image
+    for two in paired_odd.chunks(2) {
+        let [a, b] = [two[0], two[1]];
+        let free: Vec<bool> = roles.iter().map(Option::is_none).collect();
+        let slots = triple(&free, rows, cols)
+            .ok_or_else(|| format!("cap_array: no free zero-sum triple of slots for odd groups {a} and {b} of {groups:?}"))?;
+        for i in slots {
+            roles[i] = Some(Role::Group(a));
+            roles[n - 1 - i] = Some(Role::Group(b));
+        }
+        pairs_needed[a] -= 1;
+        pairs_needed[b] -= 1;
+    }
+
+    // Hand out the point-symmetric pairs from the centre outwards
+    let mut lower: Vec<usize> = (0..n / 2).filter(|&i| roles[i].is_none()).collect();
+    lower.sort_by_key(|&i| (distance(i, rows, cols), i));
+    let total = pairs_needed.clone();
+    for i in lower {
+        let g = (0..groups.len())
+            .filter(|&g| pairs_needed[g] > 0)
+            .max_by(|&x, &y| {
+                // Compare the shares still lacking, x/X against y/Y, then favour fewer pairs and the earlier group
+                let (lx, ly) = (pairs_needed[x] * total[y], pairs_needed[y] * total[x]);
+                lx.cmp(&ly).then(total[y].cmp(&total[x])).then(y.cmp(&x))
+            })
+            .expect("as many pairs as groups need");
+        roles[i] = Some(Role::Group(g));
+        roles[n - 1 - i] = Some(Role::Group(g));
+        pairs_needed[g] -= 1;
+    }
+
+    // Surround the inner grid with the dummy ring
+    let (all_rows, all_cols) = (rows + 2, cols + 2);
+    let mut slots = Vec::with_capacity(all_rows * all_cols);
+    for r in 0..all_rows {
+        for c in 0..all_cols {
+            let inside = (1..=rows).contains(&r) && (1..=cols).contains(&c);
+            let role = if inside { roles[(r - 1) * cols + c - 1].expect("every slot given") } else { Role::Dummy };
+            slots.push(Slot { role, orientation: Orientation::R0 });
+        }
+    }
+    let plan = Plan::new(all_rows, all_cols, slots);
+    let counts: Vec<usize> = (0..groups.len()).map(|g| plan.count(Role::Group(g))).collect();
+    if counts != groups || !plan.common_centroid(groups.len()) {
+        return Err(format!("cap_array: the plan of {groups:?} lost its common centroid"));
+    }
+    Ok(plan)
+}
+
+/// Fill an area with cuts, at the wider array spacing where the array is large
+fn cut_fill(area: Rect, size: i32, space: i32, wide_space: i32, enclosure: i32) -> Option<CutGrid> {
+    let grid = CutGrid::fill(area, size, space, enclosure, GRID)?;
+    if grid.cols > VN_B1_NR && grid.rows > VN_B1_NR {
+        return CutGrid::fill(area, size, wide_space, enclosure, GRID);
+    }
+    Some(grid)
+}
+
+/// Centre line of the Metal4 track of group g, from a slot's centre, for k groups
+fn track_offset(g: usize, k: usize) -> i32 {
+    (2 * g as i32 - (k as i32 - 1)) * (TRACK_WIDTH + TRACK_SPACE) / 2
+}
+
+/// Draw the cell of one role: the leaf and the role's own vias or tie
+fn role_cell(library: &mut Library, unit: &CapUnit, name: &str, role: Role, groups: usize) -> Result<(), String> {
+    let mut cell = Cell::new(name);
+    cell.place(&unit.leaf, 0, 0, Orientation::R0);
+    match role {
+        Role::Group(g) => {
+            // Drop a row of Via4 onto the group's track
+            let y = unit.minus.centre_y() + track_offset(g, groups);
+            let area = Rect::new(unit.minus.x0, y - TRACK_WIDTH / 2, unit.minus.x1, y + TRACK_WIDTH / 2);
+            let vias = CutGrid::fill(area, VN_A, VN_B, VN_C1, GRID).ok_or_else(|| format!("{name}: no room for Via4 on the track"))?;
+            cell.cuts(library, VIA4, &vias);
+
+            // Raise the top plate to TopMetal2
+            cell.rect(TOPVIA2, Rect::centred(unit.plus.centre_x(), unit.plus.centre_y(), TV2_A, TV2_A));
+        }
+        Role::Dummy => {
+            // Join the bottom plate to the grid and the top plate to the bottom plate
+            cell.rect(METAL5, unit.minus.shrink(-PLATE_SPACE));
+            cell.rect(TOPMETAL1, unit.tie_pad());
+            cell.rect(TOPVIA1, unit.tie_via());
+        }
+    }
+    library.add(cell.finish());
+    Ok(())
+}
+
+/// Check the description's keys and ports against the groups
+fn check_description(cell: &CellDescription) -> Result<Vec<usize>, String> {
+    let groups = cell.groups.as_ref().ok_or_else(|| format!("cell {}: cap_array needs groups = [units of each group]", cell.name))?;
+    if cell.ratio.is_some() || cell.rows.is_some() || !cell.connection.is_empty() || cell.mode != Mode::Pair {
+        return Err(format!("cell {}: cap_array takes groups alone, not ratio, rows, mode or connection", cell.name));
+    }
+    let wanted = groups.len() + 2;
+    let mut names: Vec<&String> = cell.ports.iter().collect();
+    names.sort();
+    names.dedup();
+    if cell.ports.len() != wanted || names.len() != wanted || cell.ports.last().map(String::as_str) != Some("VSS") {
+        return Err(format!(
+            "cell {}: ports {:?} are not the cap_array's {wanted} distinct names: the common port, one port for each of \
+             the {} groups, then VSS",
+            cell.name,
+            cell.ports,
+            groups.len()
+        ));
+    }
+    Ok(groups.iter().map(|&count| count as usize).collect())
+}
+
+pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
+    let groups = check_description(cell)?;
+    let unit = CapUnit::new(leaf).map_err(|e| format!("cell {}: {e}", cell.name))?;
+    if groups.len() > unit.max_groups() {
+        return Err(format!(
+            "cell {}: {} groups need {} Metal4 tracks, and only {} fit under a bottom plate of {}",
+            cell.name,
+            groups.len(),
+            groups.len(),
+            unit.max_groups(),
+            leaf.name
+        ));
+    }
+    let plan = plan(&groups).map_err(|e| format!("cell {}: {e}", cell.name))?;
+    let pitch = unit.pitch();
+    let gap = pitch - unit.boundary.width();
+    let grid_width = gap - 2 * PLATE_SPACE;
+    let (width, height) = (plan.cols as i32 * pitch, plan.rows as i32 * pitch);
+    let k = groups.len();
+
+    // Refuse a clump of dummies whose Metal5, with the ring and the stack, would need slits
+    let (inner_rows, inner_cols) = (plan.rows - 2, plan.cols - 2);
+    let below = inner_dummies(inner_rows * inner_cols, groups.iter().sum()).len() / 2;
+    let dummy_rows = below.div_ceil(inner_cols) + 1;
+    if dummy_rows as i32 * pitch + grid_width + STACK_HEIGHT > SLIT_WIDTH {
+        return Err(format!(
+            "cell {}: the dummies stack {dummy_rows} rows deep at the array's edge, wider than Metal5 may be without slits (Slt.c.M5)",
+            cell.name
+        ));
+    }
+
+    // Draw the role cells
+    let mut library = Library::new();
+    add_leaf(&mut library, leaf);
+    let role_name = |role: Role| match role {
+        Role::Group(g) => format!("{}_unit_{g}", cell.name),
+        Role::Dummy => format!("{}_dummy", cell.name),
+    };
+    for role in (0..k).map(Role::Group).chain([Role::Dummy]) {
+        role_cell(&mut library, &unit, &role_name(role), role, k)?;
+    }
+
+    // Place the slots, equal slots at regular steps as one array reference
+    let mut top = Cell::new(&cell.name);
+    let inset = gap / 2;
+    for lattice in plan.lattices() {
+        let origin = (lattice.col as i32 * pitch + inset - unit.boundary.x0, lattice.row as i32 * pitch + inset - unit.boundary.y0);
+        let count = (lattice.cols as i32, lattice.rows as i32);
+        let step = (lattice.col_step as i32 * pitch, lattice.row_step as i32 * pitch);
+        top.place_array(&role_name(lattice.slot.role), origin, count, step, Orientation::R0);
+    }
+
+    // Run the VSS grid between the bottom plates and around the array
+    let half = grid_width / 2;
+    for c in 0..=plan.cols as i32 {
+        top.rect(METAL5, Rect::new(c * pitch - half, -half, c * pitch + half, height + half));
+    }
+    for r in 0..=plan.rows as i32 {
+        top.rect(METAL5, Rect::new(-half, r * pitch - half, width + half, r * pitch + half));
+    }
+
+    // Lay out the verticals, even groups on the left and odd groups on the right
+    let port_bottom = -half - PORT_REACH;
+    let verticals: Vec<Rect> = (0..k)
+        .map(|g| {
+            let j = (g / 2) as i32;
+            let x1 = -half - SIDE_CLEARANCE - j * (VERTICAL_WIDTH + VERTICAL_SPACE);
+            let left = Rect::new(x1 - VERTICAL_WIDTH, 0, x1, 0);
+            if g % 2 == 0 { left } else { left.mirror_x().shift(width, 0) }
+        })
+        .collect();
+
+    // Draw each inner row's tracks, with a Via3 onto the group's vertical
+    let slot_centre = |r: usize| r as i32 * pitch + pitch / 2;
+    let mut track_top = vec![0; k];
+    for r in 1..plan.rows - 1 {
+        for g in 0..k {
+            let y = slot_centre(r) + track_offset(g, k);
+            let (y0, y1) = (y - TRACK_WIDTH / 2, y + TRACK_WIDTH / 2);
+            let vertical = verticals[g];
+            let span = if g % 2 == 0 { (vertical.x0, width + half) } else { (-half, vertical.x1) };
+            top.rect(METAL4, Rect::new(span.0, y0, span.1, y1));
+            let cut = CutGrid::fill(Rect::new(vertical.x0, y0, vertical.x1, y1), VN_A, VN_B, VN_C1, GRID).expect("a Via3 on a crossing");
+            top.cuts(&mut library, VIA3, &cut);
+            track_top[g] = y1;
+        }
+    }
+    for g in 0..k {
+        let vertical = Rect::new(verticals[g].x0, port_bottom, verticals[g].x1, track_top[g]);
+        top.rect(METAL3, vertical);
+        top.label(&cell.ports[1 + g], METAL3.label(), vertical.centre_x(), port_bottom + VERTICAL_WIDTH / 2);
+    }
+
+    // Stack VSS from the grid down to Metal1 above the array
+    let stack = Rect::new(-half, height + half, width + half, height + half + STACK_HEIGHT);
+    for layer in [METAL1, METAL2, METAL3, METAL4, METAL5] {
+        top.rect(layer, stack);
+    }
+    let v1 = cut_fill(stack, V1_A, V1_B, V1_B1, V1_C1).expect("a stack holds Via1");
+    top.cuts(&mut library, VIA1, &v1);
+    for layer in [VIA2, VIA3, VIA4] {
+        let cuts = cut_fill(stack, VN_A, VN_B, VN_B1, VN_C1).expect("a stack holds vias");
+        top.cuts(&mut library, layer, &cuts);
+    }
+    top.label("VSS", METAL1.label(), stack.centre_x(), stack.centre_y());
+
+    // Join the top plates on TopMetal2 straps over the columns and a bar above the array
+    for c in 0..plan.cols as i32 {
+        let x = c * pitch + pitch / 2;
+        top.rect(TOPMETAL2, Rect::new(x - STRAP_WIDTH / 2, -half, x + STRAP_WIDTH / 2, stack.y1));
+    }
+    top.rect(TOPMETAL2, stack);
+    top.label(&cell.ports[0], TOPMETAL2.label(), stack.centre_x(), stack.centre_y());
+
+    // Wrap it all in the guard ring
+    let left = verticals.iter().map(|v| v.x0).min().expect("a group").min(-half);
+    let right = verticals.iter().map(|v| v.x1).max().expect("a group").max(width + half);
+    let core = Rect::new(left, port_bottom, right, stack.y1);
+    let extent = wrap(&mut library, &mut top, cell, core, core)?;
+    library.add(top.finish());
+
+    // Netlist the plan, top plate first
+    let device = Device { prefix: "XC", model: &leaf.model, params: &leaf.params, terminals: leaf.terminals.len() };
+    let common = cell.ports[0].clone();
+    let netlist = subckt_of(&cell.name, &cell.ports, source, &plan, &device, |role| match role {
+        Role::Group(g) => vec![common.clone(), cell.ports[1 + g].clone()],
+        Role::Dummy => vec!["VSS".to_string(), "VSS".to_string()],
+    });
+    Ok(Built { library, netlist, extent })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::describe::Description;
+
+    fn roles(plan: &Plan) -> String {
+        (0..plan.rows)
+            .rev()
+            .map(|r| {
+                (0..plan.cols)
+                    .map(|c| match plan.slot(r, c).role {
+                        Role::Group(g) => char::from(b'A' + g as u8),
+                        Role::Dummy => '.',
+                    })
+                    .collect::<String>()
+            })
+            .collect::<Vec<_>>()
+            .join("/")
+    }
+
+    fn unit() -> (Leaf, CapUnit) {
+        let leaf = Leaf::from_pin_table(crate::leaf::CMIM_PIN_TABLE).unwrap();
+        let unit = CapUnit::new(&leaf).unwrap();
+        (leaf, unit)
+    }
+
+    fn described(name: &str, groups: &[u32], ports: &[&str]) -> CellDescription {
+        CellDescription {
+            name: name.to_string(),
+            primitive: "cap_array".to_string(),
+            leaf: "cmim_w4u03_l4u03".to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            groups: Some(groups.to_vec()),
+            rings: vec!["guard_ring".to_string()],
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn grid_takes_the_fewest_slots_then_the_squarest() {
+        assert_eq!(grid(8, false), (2, 4));
+        assert_eq!(grid(4, false), (2, 2));
+        assert_eq!(grid(15, true), (3, 5));
+        assert_eq!(grid(41, true), (5, 9));
+        assert_eq!(grid(9, true), (3, 3));
+        assert_eq!(grid(1, true), (1, 1));
+        assert_eq!(grid(2, false), (1, 2));
+        assert_eq!(grid(3, true), (3, 3));
+    }
+
+    #[test]
+    fn inner_dummies_take_the_corners_and_the_centre() {
+        assert_eq!(inner_dummies(45, 41), [0, 1, 43, 44]);
+        assert_eq!(inner_dummies(9, 8), [4]);
+        assert_eq!(inner_dummies(15, 15), Vec::<usize>::new());
+        assert_eq!(inner_dummies(9, 6), [0, 4, 8]);
+    }
+
+    #[test]
+    fn equal_groups_cross_in_two_rows() {
+        let plan = plan(&[4, 4]).unwrap();
+        assert_eq!(roles(&plan), "....../.BBAA./.AABB./......");
+    }
+
+    #[test]
+    fn trim_groups_fill_three_by_five_with_the_lone_unit_in_the_centre() {
+        let plan = plan(&[1, 2, 4, 8]).unwrap();
+        assert_eq!((plan.rows, plan.cols), (5, 7));
+        assert_eq!(plan.slot(2, 3).role, Role::Group(0));
+        assert_eq!(plan.count(Role::Dummy), 20);
+        println!("cap_array: 1:2:4:8 is {}", roles(&plan));
+    }
+
+    #[test]
+    fn feedback_array_keeps_four_inner_dummies() {
+        let plan = plan(&[26, 1, 2, 4, 8]).unwrap();
+        assert_eq!((plan.rows, plan.cols), (7, 11));
+        assert_eq!(plan.slot(3, 5).role, Role::Group(1));
+        for (r, c) in [(1, 1), (1, 2), (5, 8), (5, 9)] {
+            assert_eq!(plan.slot(r, c).role, Role::Dummy, "slot ({r}, {c})");
+        }
+        println!("cap_array: the feedback array is {}", roles(&plan));
+    }
+
+    #[test]
+    fn two_odd_groups_take_a_triple_and_its_image() {
+        let plan = plan(&[3, 5]).unwrap();
+        assert_eq!(roles(&plan), "...../.BBA./.A.B./.BAB./.....");
+        assert!(plan.common_centroid(2));
+    }
+
+    #[test]
+    fn sizes_without_a_common_centroid_are_refused_with_the_reason() {
+        let error = plan(&[1, 1, 1, 1]).unwrap_err();
+        assert!(error.contains("groups [0, 1, 2, 3] have one unit each"), "{error}");
+        let error = plan(&[1, 3]).unwrap_err();
+        assert!(error.contains("other odd groups are odd in number"), "{error}");
+        assert!(plan(&[4, 0]).unwrap_err().contains("group 1 has no units"));
+        assert!(plan(&[]).unwrap_err().contains("groups is empty"));
+    }
+
+    /// Groups of one to three members of 1 to 9 units
+    fn sizes() -> Vec<Vec<usize>> {
+        let mut sizes: Vec<Vec<usize>> = (1..=9).map(|a| vec![a]).collect();
+        for a in 1..=9 {
+            for b in 1..=9 {
+                sizes.push(vec![a, b]);
+                sizes.extend((1..=9).map(|c| vec![a, b, c]));
+            }
+        }
+        sizes
+    }
+
+    #[test]
+    fn every_size_builds_to_the_dummy_rule_or_is_refused_for_its_odd_groups() {
+        let (mut built, mut refused) = (0, 0);
+        for groups in sizes() {
+            let odd = groups.iter().filter(|&&n| n % 2 == 1).count();
+            let singles = groups.iter().filter(|&&n| n == 1).count();
+            let result = plan(&groups);
+            if singles > 1 || (singles == 1 && odd % 2 == 0) {
+                assert!(result.is_err(), "{groups:?} has no common centroid");
+                refused += 1;
+                continue;
+            }
+            let plan = result.unwrap_or_else(|e| panic!("{groups:?}: {e}"));
+            assert!(plan.common_centroid(groups.len()), "{groups:?}");
+
+            // Check the dummy rule
+            let units: usize = groups.iter().sum();
+            let (rows, cols) = grid(units, odd > 0);
+            assert_eq!((plan.rows, plan.cols), (rows + 2, cols + 2), "{groups:?}");
+            let inner = inner_dummies(rows * cols, units);
+            for (r, c, slot) in plan.iter() {
+                let ring = r == 0 || c == 0 || r == plan.rows - 1 || c == plan.cols - 1;
+                let spare = !ring && inner.contains(&((r - 1) * cols + c - 1));
+                assert_eq!(slot.role == Role::Dummy, ring || spare, "{groups:?}, slot ({r}, {c})");
+            }
+            built += 1;
+        }
+        println!("cap_array: {built} sizes built, {refused} refused");
+        assert!(built > 0 && refused > 0);
+    }
+
+    #[test]
+    fn matrix_cases_build_with_one_instance_per_slot() {
+        let (leaf, _) = unit();
+        let description = Description::parse(include_str!("../../tests/cases/primitives.toml")).unwrap();
+        for cell in description.cells.iter().filter(|c| c.primitive == "cap_array") {
+            let built = build(cell, &leaf, "test").unwrap();
+            let groups: Vec<usize> = cell.groups.as_ref().unwrap().iter().map(|&n| n as usize).collect();
+            let plan = plan(&groups).unwrap();
+            let lines: Vec<&str> = built.netlist.lines().filter(|l| l.starts_with("XC")).collect();
+            assert_eq!(lines.len(), plan.slots.len(), "{}", cell.name);
+            let dummies = lines.iter().filter(|l| l.contains(" VSS VSS cap_cmim ")).count();
+            assert_eq!(dummies, plan.count(Role::Dummy), "{}", cell.name);
+            for (g, port) in cell.ports[1..cell.ports.len() - 1].iter().enumerate() {
+                let wanted = format!(" {} {port} cap_cmim w=4.03u l=4.03u", cell.ports[0]);
+                assert_eq!(lines.iter().filter(|l| l.ends_with(&wanted)).count(), groups[g], "{} group {g}", cell.name);
+            }
+            println!("cap_array: {} has {} instances, {dummies} of them dummies", cell.name, lines.len());
+        }
+    }
+
+    #[test]
+    fn pitch_keeps_the_dummy_tie_clear_of_its_neighbours() {
+        let (_, unit) = unit();
+        let pitch = unit.pitch();
+        assert_eq!(pitch, 6750);
+        let pad = unit.tie_pad();
+        assert!(unit.plus.x0 + pitch - pad.x1 >= TM1_B);
+        assert!(unit.mim.x0 + pitch - pad.x1 >= MIM_E);
+        assert!(unit.tie_via().x0 - unit.mim.x1 >= TIE_CLEARANCE);
+        assert!(pad.enclosure(&unit.tie_via()) >= TV1_D);
+        assert!(pad.height() >= TM1_A);
+        assert_eq!((pitch - unit.boundary.width()) % (2 * GRID), 0);
+        assert_eq!(unit.max_groups(), 9);
+    }
+
+    #[test]
+    fn tracks_fit_under_the_plate() {
+        let (_, unit) = unit();
+        let k = unit.max_groups();
+        let reach = track_offset(k - 1, k) + TRACK_WIDTH / 2;
+        assert!(reach <= unit.minus.height() / 2, "{reach}");
+        assert_eq!(track_offset(0, 2), -300);
+        assert_eq!(track_offset(1, 2), 300);
+    }
+
+    #[test]
+    fn descriptions_the_array_cannot_take_are_refused() {
+        let (leaf, _) = unit();
+        let ports = ["TOP", "A", "B", "VSS"];
+        let error = |cell: CellDescription| match build(&cell, &leaf, "test") {
+            Ok(_) => panic!("{} built", cell.name),
+            Err(error) => error,
+        };
+        let wrong_ports = described("c", &[4, 4], &["TOP", "A", "VSS"]);
+        assert!(error(wrong_ports).contains("are not the cap_array's 4 distinct names"));
+        let twice = described("c", &[4, 4], &["TOP", "A", "A", "VSS"]);
+        assert!(error(twice).contains("distinct"));
+        let mut with_ratio = described("c", &[4, 4], &ports);
+        with_ratio.ratio = Some([4, 4]);
+        assert!(error(with_ratio).contains("takes groups alone"));
+        let mut without = described("c", &[4, 4], &ports);
+        without.groups = None;
+        assert!(error(without).contains("needs groups"));
+        let many: Vec<u32> = vec![2; 10];
+        let names: Vec<String> = (0..10).map(|g| format!("G{g}")).collect();
+        let mut all: Vec<&str> = vec!["TOP"];
+        all.extend(names.iter().map(String::as_str));
+        all.push("VSS");
+        let error_many = error(described("c", &many, &all));
+        assert!(error_many.contains("10 groups need 10 Metal4 tracks, and only 9 fit"), "{error_many}");
+        let refused = error(described("c", &[1, 1, 1, 1], &["TOP", "A", "B", "C", "D", "VSS"]));
+        assert!(refused.starts_with("cell c: cap_array: no common-centroid placement"), "{refused}");
+        assert_eq!(refused.lines().count(), 1);
+    }
+
+    #[test]
+    fn wrong_leaf_is_refused() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap();
+        let error = match build(&described("c", &[4, 4], &["TOP", "A", "B", "VSS"]), &leaf, "test") {
+            Ok(_) => panic!("an npn13G2 array built"),
+            Err(error) => error,
+        };
+        assert!(error.contains("has the model npn13G2, and a cap_array needs cap_cmim"), "{error}");
+    }
+}
