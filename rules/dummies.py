@@ -1,4 +1,4 @@
-# Dummy check of the hbt_pair, hbt_mirror and mos_mirror cells
+# Dummy check of the hbt_pair, hbt_mirror, mos_mirror and cap_array cells
 
 import argparse
 import json
@@ -20,6 +20,7 @@ NAME = re.compile(r"^[A-Za-z0-9_]+$")
 ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
 FINGER_PRIMITIVES = ("mos_mirror",)
 LEAF_PRIMITIVE = "leaf"
+CAP_PRIMITIVES = ("cap_array",)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICE_MODEL = "npn13G2"
 
@@ -52,6 +53,13 @@ EMWIHV = (156, 0)
 EMITTER_WIDTH = 70
 EMITTER_LENGTH = 900
 EMITTER_AREA = EMITTER_WIDTH * EMITTER_LENGTH
+
+# Layers of a cap_cmim as the kit's deck derives cmim (rule_decks/sg13g2_maximal.drc)
+CAP_MODEL = "cap_cmim"
+MIM = (36, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
 
 
 
@@ -118,6 +126,43 @@ def finger_dummies(cell, m, n):
     return fingers, (0, fingers - 1)
 
 
+def cap_grid(cell, groups):
+    """Dummy rule of cap_array (header of src/primitives/cap_array.rs)
+
+    The inner grid is the one of fewest slots N = R x C that holds all T units, with R <= C <= 2 R
+    and both R and C odd when any group is odd, the squarest one on a tie. Its D = N - T spare slots
+    are inner dummies: the first D / 2 slots in row-major order, their point images, and the centre
+    slot when D is odd. A full ring of dummies surrounds the inner grid, so the cell holds
+    (R + 2) x (C + 2) slots at one pitch along both axes, given as (row, column) from the origin.
+    """
+    units = sum(groups)
+    odd = any(count % 2 for count in groups)
+    best = None
+    for rows in range(1, units + 1):
+        for columns in range(rows, 2 * rows + 1):
+            if rows * columns >= units and not (odd and (rows % 2 == 0 or columns % 2 == 0)):
+                key = (rows * columns, columns - rows)
+                if best is None or key < best[0]:
+                    best = (key, rows, columns)
+                break
+    _, rows, columns = best
+
+    # Take the spare slots from the corner and their point images, and the centre
+    slots = rows * columns
+    spare = slots - units
+    inner = {index for first in range(spare // 2) for index in (first, slots - 1 - first)}
+    if spare % 2:
+        inner.add(slots // 2)
+    dummies = {
+        (row, column)
+        for row in range(rows + 2)
+        for column in range(columns + 2)
+        if row in (0, rows + 1) or column in (0, columns + 1)
+    }
+    dummies |= {(index // columns + 1, index % columns + 1) for index in inner}
+    return Grid(columns + 2, rows + 2, frozenset(dummies), units)
+
+
 def read_description(path):
     try:
         text = path.read_text()
@@ -142,7 +187,7 @@ def read_description(path):
         names.add(name)
         if not isinstance(cell.get("primitive"), str):
             raise CheckError(f"{path}: {name} names no primitive")
-        if cell["primitive"] not in ARRAY_PRIMITIVES + FINGER_PRIMITIVES + (LEAF_PRIMITIVE,):
+        if cell["primitive"] not in ARRAY_PRIMITIVES + FINGER_PRIMITIVES + CAP_PRIMITIVES + (LEAF_PRIMITIVE,):
             continue
         if not isinstance(cell.get("leaf"), str) or not NAME.match(cell["leaf"]):
             raise CheckError(f"{path}: {name} names no leaf")
@@ -158,6 +203,11 @@ def read_description(path):
             if not (isinstance(ratio, list) and len(ratio) == 2 and all(type(part) is int and part > 0 for part in ratio)):
                 raise CheckError(f"{path}: {name} needs ratio = [m, n] with m and n above zero")
             cell["fingers"] = finger_dummies(name, ratio[0], ratio[1])
+        if cell["primitive"] in CAP_PRIMITIVES:
+            groups = cell.get("groups")
+            if not (isinstance(groups, list) and groups and all(type(count) is int and count > 0 for count in groups)):
+                raise CheckError(f"{path}: {name} needs groups = [units of each group] with every count above zero")
+            cell["grid"] = cap_grid(name, groups)
     return cells
 
 
@@ -334,6 +384,115 @@ def check_array(cell, grid, leaf, emitters):
     return faults
 
 
+def read_cap_leaf(folder, name):
+    path = folder / f"{name}.pins.json"
+    try:
+        pins = json.loads(path.read_text())
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the leaf pin table ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: the leaf pin table does not parse ({error})")
+    try:
+        x0, y0, x1, y1 = pins["boundary"]
+        model = pins["model"]
+    except KeyError as error:
+        raise CheckError(f"{path}: the leaf pin table has no {error.args[0]}")
+    except (TypeError, ValueError):
+        raise CheckError(f"{path}: the leaf pin table needs a boundary [x0, y0, x1, y1] and a model")
+    if not all(type(value) is int for value in (x0, y0, x1, y1)) or x1 <= x0 or y1 <= y0:
+        raise CheckError(f"{path}: boundary {pins['boundary']} is not a leaf size")
+    return Leaf(name, model, 1, x1 - x0, y1 - y0)
+
+
+def find_caps(layout, top):
+    """cap_cmim devices as the kit's deck derives cmim: MIM over Metal5 and under TopMetal1, with Vmim"""
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    caps = region(MIM).not_outside(region(METAL5)).not_outside(region(TOPMETAL1)).not_outside(region(VMIM))
+    return [polygon.bbox() for polygon in caps.each_merged()]
+
+
+def slot_pitch(boxes, leaf):
+    """The one pitch of the slot lattice, the least step between device centres along either axis"""
+    steps = set()
+    for axis in (0, 1):
+        values = sorted({(box.center().x, box.center().y)[axis] for box in boxes})
+        steps |= {b - a for a, b in zip(values, values[1:])}
+    if not steps:
+        return None
+    pitch = min(steps)
+    return pitch if pitch > max(leaf.width, leaf.height) else None
+
+
+def check_caps(cell, grid, leaf, boxes):
+    name = cell["name"]
+    pitch = slot_pitch(boxes, leaf)
+    if pitch is None:
+        report(name, f"{len(boxes)} cap_cmim found, too few to give a slot pitch wider than the leaf {leaf.name}")
+        return [f"{len(boxes)} devices and no slot pitch"]
+    report(
+        name,
+        f"grid {grid.columns} x {grid.rows} slots (columns x rows) at a pitch of {pitch} nm, "
+        f"{len(grid.dummies)} dummies, {grid.devices} units, slots named (row, column) from the origin",
+    )
+
+    # Place each device in the slot whose centre it shares
+    counts = {}
+    problems = []
+    for box in boxes:
+        centre = box.center()
+        row, column = centre.y // pitch, centre.x // pitch
+        if (centre.x - pitch // 2) % pitch or (centre.y - pitch // 2) % pitch:
+            problems.append(f"device at ({centre.x}, {centre.y}) nm is off the centre of slot ({row}, {column})")
+        elif not (0 <= row < grid.rows and 0 <= column < grid.columns):
+            problems.append(f"device in slot ({row}, {column}), outside the grid")
+        else:
+            counts[(row, column)] = counts.get((row, column), 0) + 1
+    for slot, count in sorted(counts.items()):
+        if count != 1:
+            problems.append(f"slot {slot} holds {count} devices")
+
+    # Compare with the rule
+    missing = sorted(grid.dummies - counts.keys())
+    unit_slots = {(row, column) for row in range(grid.rows) for column in range(grid.columns)} - grid.dummies
+    found_units = unit_slots & counts.keys()
+    report(name, f"dummies expected {len(grid.dummies)}, found {len(grid.dummies) - len(missing)}")
+    for row, column in missing:
+        report(name, f"missing dummy in slot ({row}, {column})")
+    report(name, f"unit slots found {len(found_units)}, units in the groups {grid.devices}")
+    for row, column in sorted(unit_slots - counts.keys()):
+        report(name, f"empty unit slot ({row}, {column})")
+    for problem in problems:
+        report(name, problem)
+
+    faults = []
+    if missing:
+        faults.append(f"{len(missing)} missing {'dummy' if len(missing) == 1 else 'dummies'}")
+    if len(found_units) != grid.devices:
+        faults.append(f"{len(found_units)} of {grid.devices} units")
+    if problems:
+        faults.append(f"{len(problems)} misplaced")
+    return faults
+
+
+def check_cap_array(cell, arguments, leaves):
+    name = cell["name"]
+    if cell["leaf"] not in leaves:
+        leaves[cell["leaf"]] = read_cap_leaf(arguments.leaf, cell["leaf"])
+    leaf = leaves[cell["leaf"]]
+    if leaf.model != CAP_MODEL:
+        report(name, f"not checked, leaf {leaf.name} has the model {leaf.model}, and a cap_array holds {CAP_MODEL}")
+        return None
+    progress(f"reading {arguments.gds / (name + '.gds')}")
+    layout, top = read_layout(arguments.gds, name)
+    boxes = find_caps(layout, top)
+    progress(f"{name}: {CAP_MODEL} recognised {len(boxes)}")
+    return check_caps(cell, cell["grid"], leaf, boxes)
+
+
 def check_leaf(cell, leaf, emitters):
     report(cell["name"], f"the leaf {leaf.name} alone, no dummies")
     report(cell["name"], f"device emitters found {len(emitters)}, one device of {leaf.name} has {leaf.emitters}")
@@ -346,6 +505,12 @@ def check_cell(cell, arguments, leaves):
     name, primitive = cell["name"], cell["primitive"]
     if primitive in FINGER_PRIMITIVES:
         faults = check_fingers(cell, arguments)
+        report(name, "FAIL" if faults else "pass")
+        return Result(name, not faults, ", ".join(faults))
+    if primitive in CAP_PRIMITIVES:
+        faults = check_cap_array(cell, arguments, leaves)
+        if faults is None:
+            return Result(name, False, "not checked")
         report(name, "FAIL" if faults else "pass")
         return Result(name, not faults, ", ".join(faults))
     if primitive not in ARRAY_PRIMITIVES + (LEAF_PRIMITIVE,):
@@ -375,7 +540,7 @@ def check_cell(cell, arguments, leaves):
 def main():
     parser = argparse.ArgumentParser(
         prog=PROGRAM,
-        description="Check that every dummy that the description and the primitive's dummy rule call for holds an npn13G2",
+        description="Check that every dummy that the description and the primitive's dummy rule call for holds a device",
     )
     parser.add_argument("description", type=Path, help="TOML description of the cells")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds (default build/gds)")

@@ -21,6 +21,7 @@ LEAVES = ROOT / "build" / "leaf"
 WORK = ROOT / "build" / "test" / "dummies"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 ARRAY_PRIMITIVES = ("hbt_pair", "hbt_mirror")
+CAP_PRIMITIVES = ("cap_array",)
 
 MISSING = re.compile(r"^(\S+): missing dummy in slot \((\d+), (\d+)\)$", re.M)
 DUMMIES = re.compile(r"^(\S+): dummies expected (\d+), found (\d+)$", re.M)
@@ -143,10 +144,10 @@ class CasesMatchTheMatrix(unittest.TestCase):
     def test_fixed_cases_copy_the_matrix(self):
         matrix = read_cells(MATRIX)
         for path in sorted(CASES.glob("dummies_*.toml")):
-            if path.name in ("dummies_garbled.toml", "dummies_no_rows.toml"):
+            if path.name in ("dummies_garbled.toml", "dummies_no_rows.toml", "dummies_cap_no_groups.toml", "dummies_cap_npn_leaf.toml"):
                 continue
             for name, cell in read_cells(path).items():
-                if cell["primitive"] in ARRAY_PRIMITIVES:
+                if cell["primitive"] in ARRAY_PRIMITIVES + CAP_PRIMITIVES:
                     print(f"cases: {path.name} {name} as in the matrix")
                     self.assertEqual(cell, matrix.get(name), f"{path.name}: {name} differs from {MATRIX.name}")
 
@@ -316,8 +317,8 @@ class NotChecked(unittest.TestCase):
         print(f"not checked: {results}, exit {run.returncode}")
         self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
         self.assertEqual(results["hbt_pair_4x4"], "pass")
-        self.assertTrue(results["cap_array_4"].startswith("not checked"))
-        self.assertIn("cap_array_4 (not checked)", run.stderr)
+        self.assertTrue(results["diode_array_4"].startswith("not checked"))
+        self.assertIn("diode_array_4 (not checked)", run.stderr)
 
 
 class Refused(unittest.TestCase):
@@ -360,3 +361,133 @@ class Refused(unittest.TestCase):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "npn13G2_nx1.pins.json").write_text('{"boundary": [0, 0,')
         self.assertRefused(check(CASES / "dummies_pair.toml", leaf=folder), "npn13G2_nx1.pins.json", "does not parse")
+
+
+CAP_MISSING = MISSING
+CAP_DUMMIES = DUMMIES
+CAP_UNITS = re.compile(r"^(\S+): unit slots found (\d+), units in the groups (\d+)$", re.M)
+CAP_EMPTY = re.compile(r"^(\S+): empty unit slot \((\d+), (\d+)\)$", re.M)
+CAP_PITCH = re.compile(r"^(\S+): grid (\d+) x (\d+) slots \(columns x rows\) at a pitch of (\d+) nm", re.M)
+CAP_CASE = CASES / "dummies_cap.toml"
+CAP_LEAF = "cmim_w4u03_l4u03"
+
+
+def mim_pitch(name):
+    """The least step between MIM centres of a built cap array, read apart from the check"""
+    layout, top = open_built(name)
+    region = db.Region(top.begin_shapes_rec(layout.find_layer(36, 0)))
+    centres = [polygon.bbox().center() for polygon in region.each_merged()]
+    steps = set()
+    for values in ({point.x for point in centres}, {point.y for point in centres}):
+        ordered = sorted(values)
+        steps |= {b - a for a, b in zip(ordered, ordered[1:])}
+    return min(steps)
+
+
+def remove_caps(name, slots, folder):
+    """Copy a built cap array with the cmim leaf of each slot (row, column) deleted"""
+    pitch = mim_pitch(name)
+    layout, top = open_built(name)
+    for instance in [instance for instance in top.each_inst() if instance.is_regular_array()]:
+        instance.explode()
+    for row, column in slots:
+        box = db.Box(column * pitch, row * pitch, (column + 1) * pitch, (row + 1) * pitch)
+        holders = [
+            instance
+            for instance in top.each_inst()
+            if box.contains(instance.bbox().center()) and any(child.cell.name == CAP_LEAF for child in instance.cell.each_inst())
+        ]
+        if len(holders) != 1:
+            raise AssertionError(f"{name}: {len(holders)} placements hold {CAP_LEAF} in slot ({row}, {column}), expected one")
+
+        # Delete the leaf in a copy of the slot's role cell
+        copy = holders[0].cell.dup()
+        for child in list(copy.each_inst()):
+            if child.cell.name == CAP_LEAF:
+                child.delete()
+        holders[0].cell_index = copy.cell_index()
+    out = write(layout, name, folder)
+
+    # Keep the other arrays of the case as built, so that each run checks both
+    for cell in read_cells(CAP_CASE):
+        if not (out / f"{cell}.gds").exists():
+            shutil.copy(BUILT / f"{cell}.gds", out / f"{cell}.gds")
+    return out
+
+
+class CapArrays(unittest.TestCase):
+    cells = ("cap_array_trim", "cap_array_feedback")
+
+    def setUp(self):
+        require_built(self, self.cells)
+
+    def assertMissing(self, name, slots, label):
+        out = remove_caps(name, slots, Path("cap") / label)
+        run = check(CAP_CASE, gds=out)
+        found = missing_slots(run)
+        print(f"cap: {label} gives missing {found.get(name, [])}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertEqual(found, {name: sorted(slots)})
+        self.assertEqual(verdicts(run), {cell: "FAIL" if cell == name else "pass" for cell in read_cells(CAP_CASE)})
+        count = len(slots)
+        self.assertIn(f"{name} ({count} missing {'dummy' if count == 1 else 'dummies'})", run.stderr)
+
+    def test_clean_arrays_pass(self):
+        run = check(CAP_CASE)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        dummies = {cell: (int(expected), int(found)) for cell, expected, found in CAP_DUMMIES.findall(run.stdout)}
+        units = {cell: (int(found), int(total)) for cell, found, total in CAP_UNITS.findall(run.stdout)}
+        pitches = {cell: int(pitch) for cell, _, _, pitch in CAP_PITCH.findall(run.stdout)}
+        print(f"cap: clean dummies {dummies}, units {units}, pitches {pitches}")
+        self.assertEqual(dummies, {"cap_array_trim": (20, 20), "cap_array_feedback": (36, 36)})
+        self.assertEqual(units, {"cap_array_trim": (15, 15), "cap_array_feedback": (41, 41)})
+        self.assertEqual(pitches, {cell: mim_pitch(cell) for cell in self.cells})
+        self.assertEqual(verdicts(run), {cell: "pass" for cell in self.cells})
+
+    def test_row_end_dummies_removed(self):
+        self.assertMissing("cap_array_trim", [(2, 0)], "left_end")
+        self.assertMissing("cap_array_trim", [(2, 6)], "right_end")
+
+    def test_side_dummies_removed(self):
+        self.assertMissing("cap_array_trim", [(0, 3)], "bottom_side")
+        self.assertMissing("cap_array_trim", [(4, 3)], "top_side")
+        self.assertMissing("cap_array_trim", [(0, 0), (4, 6)], "corners")
+
+    def test_inner_dummies_removed(self):
+        self.assertMissing("cap_array_feedback", [(1, 1)], "inner_low")
+        self.assertMissing("cap_array_feedback", [(5, 9)], "inner_high")
+
+    def test_unit_removed(self):
+        out = remove_caps("cap_array_trim", [(2, 3)], Path("cap") / "unit")
+        run = check(CAP_CASE, gds=out)
+        found = CAP_UNITS.findall(run.stdout)
+        print(f"cap: centre unit removed gives unit slots {found}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertIn(("cap_array_trim", "14", "15"), found)
+        self.assertEqual(CAP_EMPTY.findall(run.stdout), [("cap_array_trim", "2", "3")])
+        self.assertEqual(MISSING.findall(run.stdout), [])
+
+    def test_npn_leaf_is_not_checked(self):
+        run = check(CASES / "dummies_cap_npn_leaf.toml")
+        results = verdicts(run)
+        print(f"cap: npn13G2 leaf gives {results}, exit {run.returncode}")
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertTrue(results["cap_array_trim"].startswith("not checked"))
+
+
+class CapRefused(unittest.TestCase):
+    assertRefused = Refused.assertRefused
+
+    def test_description_without_groups(self):
+        self.assertRefused(check(CASES / "dummies_cap_no_groups.toml"), "cap_array_trim", "needs groups")
+
+    def test_missing_cap_gds(self):
+        empty = WORK / "empty"
+        empty.mkdir(parents=True, exist_ok=True)
+        self.assertRefused(check(CAP_CASE, gds=empty), "cap_array_trim.gds", "no such file")
+
+    def test_garbled_cap_leaf_table(self):
+        folder = WORK / "garbled_cap_leaf"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{CAP_LEAF}.pins.json").write_text('{"boundary": [0, 0,')
+        self.assertRefused(check(CAP_CASE, leaf=folder), f"{CAP_LEAF}.pins.json", "does not parse")

@@ -12,8 +12,8 @@ ports = ["CA", "BA", "CB", "BB", "E", "VSS"]
 rings = ["guard_ring"]
 
 [[cell]]
-name = "cap_array_4"
-primitive = "cap_array"
-leaf = "cmim_w5u_l5u"
+name = "diode_array_4"
+primitive = "diode_array"
+leaf = "dantenna_w1u_l1u"
 ports = ["A", "B", "VSS"]
 rings = ["guard_ring"]
