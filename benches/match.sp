@@ -94,6 +94,28 @@ Eout_p1x2 drive_p1x2 0 in_p1x2 0 1
 Vout_p1x2 out_p1x2 drive_p1x2 0
 Xp1x2 in_p1x2 out_p1x2 vdd vdd 0 mos_mirror_p1x2
 
+* Cap arrays: the common port carries 1 V AC and every group port is held at AC ground, so
+* each group port's current is that group's capacitance to the common plate, wiring included
+Vtop_1x1 top_1x1 0 dc 0 ac 1
+Vg0_1x1 g0_1x1 0 0
+Vg1_1x1 g1_1x1 0 0
+Xcap1x1 top_1x1 g0_1x1 g1_1x1 0 cap_array_1x1
+
+Vtop_trim top_trim 0 dc 0 ac 1
+Vg0_trim g0_trim 0 0
+Vg1_trim g1_trim 0 0
+Vg2_trim g2_trim 0 0
+Vg3_trim g3_trim 0 0
+Xcaptrim top_trim g0_trim g1_trim g2_trim g3_trim 0 cap_array_trim
+
+Vtop_feedback top_feedback 0 dc 0 ac 1
+Vg0_feedback g0_feedback 0 0
+Vg1_feedback g1_feedback 0 0
+Vg2_feedback g2_feedback 0 0
+Vg3_feedback g3_feedback 0 0
+Vg4_feedback g4_feedback 0 0
+Xcapfeedback top_feedback g0_feedback g1_feedback g2_feedback g3_feedback g4_feedback 0 cap_array_feedback
+
 .control
 op
 
@@ -146,6 +168,67 @@ echo "hbt_mirror_1x8_ratio_error = $&mirror_1x8"
 echo "hbt_mirror_ratio_error = $&mirror_1x8"
 let deviation_1x1 = (i(Vout_1x1) / 20u / (2 / 2) - 1) * 100
 echo "hbt_mirror_deviation = $&deviation_1x1"
+
+* Read each group's capacitance in fF at 1 MHz, then its share per unit against the array's
+ac lin 1 1e6 1e6
+let omega = 2 * pi * 1e6
+let c0_1x1 = mag(i(Vg0_1x1)) / omega * 1e15
+let c1_1x1 = mag(i(Vg1_1x1)) / omega * 1e15
+let unit_1x1 = (c0_1x1 + c1_1x1) / 8
+let e0_1x1 = abs(c0_1x1 / 4 / unit_1x1 - 1) * 100
+let e1_1x1 = abs(c1_1x1 / 4 / unit_1x1 - 1) * 100
+let error_1x1 = (e0_1x1 + e1_1x1 + abs(e0_1x1 - e1_1x1)) / 2
+let deviation_1x1 = ((c0_1x1 / 4) / (c1_1x1 / 4) - 1) * 100
+echo "cap_array_1x1_unit_fF = $&unit_1x1"
+echo "cap_array_1x1_A_fF = $&c0_1x1"
+echo "cap_array_1x1_B_fF = $&c1_1x1"
+echo "cap_array_1x1_ratio_error = $&error_1x1"
+echo "cap_array_ratio_error = $&error_1x1"
+echo "cap_array_deviation = $&deviation_1x1"
+
+let c0_trim = mag(i(Vg0_trim)) / omega * 1e15
+let c1_trim = mag(i(Vg1_trim)) / omega * 1e15
+let c2_trim = mag(i(Vg2_trim)) / omega * 1e15
+let c3_trim = mag(i(Vg3_trim)) / omega * 1e15
+let unit_trim = (c0_trim + c1_trim + c2_trim + c3_trim) / 15
+let e0_trim = abs(c0_trim / 1 / unit_trim - 1) * 100
+let e1_trim = abs(c1_trim / 2 / unit_trim - 1) * 100
+let e2_trim = abs(c2_trim / 4 / unit_trim - 1) * 100
+let e3_trim = abs(c3_trim / 8 / unit_trim - 1) * 100
+let e01_trim = (e0_trim + e1_trim + abs(e0_trim - e1_trim)) / 2
+let e23_trim = (e2_trim + e3_trim + abs(e2_trim - e3_trim)) / 2
+let error_trim = (e01_trim + e23_trim + abs(e01_trim - e23_trim)) / 2
+echo "cap_array_trim_unit_fF = $&unit_trim"
+echo "cap_array_trim_B0_fF = $&c0_trim"
+echo "cap_array_trim_B1_fF = $&c1_trim"
+echo "cap_array_trim_B2_fF = $&c2_trim"
+echo "cap_array_trim_B3_fF = $&c3_trim"
+echo "cap_array_trim_ratio_error = $&error_trim"
+echo "cap_array_ratio_error = $&error_trim"
+
+let c0_feedback = mag(i(Vg0_feedback)) / omega * 1e15
+let c1_feedback = mag(i(Vg1_feedback)) / omega * 1e15
+let c2_feedback = mag(i(Vg2_feedback)) / omega * 1e15
+let c3_feedback = mag(i(Vg3_feedback)) / omega * 1e15
+let c4_feedback = mag(i(Vg4_feedback)) / omega * 1e15
+let unit_feedback = (c0_feedback + c1_feedback + c2_feedback + c3_feedback + c4_feedback) / 41
+let e0_feedback = abs(c0_feedback / 26 / unit_feedback - 1) * 100
+let e1_feedback = abs(c1_feedback / 1 / unit_feedback - 1) * 100
+let e2_feedback = abs(c2_feedback / 2 / unit_feedback - 1) * 100
+let e3_feedback = abs(c3_feedback / 4 / unit_feedback - 1) * 100
+let e4_feedback = abs(c4_feedback / 8 / unit_feedback - 1) * 100
+let e01_feedback = (e0_feedback + e1_feedback + abs(e0_feedback - e1_feedback)) / 2
+let e23_feedback = (e2_feedback + e3_feedback + abs(e2_feedback - e3_feedback)) / 2
+let e234_feedback = (e23_feedback + e4_feedback + abs(e23_feedback - e4_feedback)) / 2
+let error_feedback = (e01_feedback + e234_feedback + abs(e01_feedback - e234_feedback)) / 2
+echo "cap_array_feedback_unit_fF = $&unit_feedback"
+echo "cap_array_feedback_A_fF = $&c0_feedback"
+echo "cap_array_feedback_TRIM0_fF = $&c1_feedback"
+echo "cap_array_feedback_TRIM1_fF = $&c2_feedback"
+echo "cap_array_feedback_TRIM2_fF = $&c3_feedback"
+echo "cap_array_feedback_TRIM3_fF = $&c4_feedback"
+echo "cap_array_feedback_ratio_error = $&error_feedback"
+echo "cap_array_ratio_error = $&error_feedback"
 
 dc Vb 0.55 0.95 0.0005
 

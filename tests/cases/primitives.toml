@@ -159,3 +159,30 @@ leaf = "pmos_w4u_l1u_ng8"
 ratio = [1, 2]
 ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
 rings = ["guard_ring"]
+
+# Cap arrays of 25 fF cmim units: the common top plate port first, one bottom plate port per group, then VSS
+[[cell]]
+name = "cap_array_1x1"
+primitive = "cap_array"
+leaf = "cmim_w4u03_l4u03"
+groups = [4, 4]
+ports = ["TOP", "A", "B", "VSS"]
+rings = ["guard_ring"]
+
+# The binary trim groups
+[[cell]]
+name = "cap_array_trim"
+primitive = "cap_array"
+leaf = "cmim_w4u03_l4u03"
+groups = [1, 2, 4, 8]
+ports = ["TOP", "B0", "B1", "B2", "B3", "VSS"]
+rings = ["guard_ring"]
+
+# The CSA's feedback array: 26 fixed units on A and the trim groups, top plates on IN
+[[cell]]
+name = "cap_array_feedback"
+primitive = "cap_array"
+leaf = "cmim_w4u03_l4u03"
+groups = [26, 1, 2, 4, 8]
+ports = ["IN", "A", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VSS"]
+rings = ["guard_ring"]
