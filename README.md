@@ -42,12 +42,13 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | Key | Meaning |
 |---|---|
 | `name` | cell name, also the GDS top cell and the subcircuit |
-| `primitive` | `leaf`, `hbt_pair`, `hbt_mirror` or `mos_mirror` |
+| `primitive` | `leaf`, `hbt_pair`, `hbt_mirror`, `mos_mirror` or `cap_array` |
 | `leaf` | leaf name, which encodes its parameters, such as `npn13G2_nx1` or `pmos_w68u_l1u_ng34` |
 | `ports` | port order of the subcircuit |
 | `ratio` | units of groups A and B |
 | `rows` | rows of devices, for `hbt_pair` and `hbt_mirror` |
 | `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS), for `hbt_pair` |
+| `groups` | units of each group in port order, for `cap_array` |
 | `rings` | the rings drawn around the cell, `["guard_ring"]` for every primitive that holds devices |
 
 The primitives, their ports, the own checks and the planted faults are described in `doc/primitives.rst`. You build one description with `target/release/latisk build FILE --leaves build/leaf --out build`, or one cell of it with `--cell NAME`.
