@@ -87,7 +87,7 @@ A ``cap_array`` holds cap_cmim units of one leaf in the groups that ``groups`` l
      - Metal1, on the stack above the array
      - both plates of every dummy, the Metal5 grid between the plates, and the guard ring
 
-Every group has its centroid at the centre of the inner grid. Slot i and slot N − 1 − i, in row-major order, are point images about the centre, so the groups take such pairs, handed out from the centre outwards to the group that lacks the largest share of its pairs. The centre slot of an odd grid takes the unit of a one-unit group, or else one unit of the smallest odd group. Two further odd groups share a triple of slots whose offsets from the centre add up to zero, one group taking the triple and the other its point image, so 3:5 builds. Two one-unit groups, as in 1:1:1:1, or a one-unit group beside an even number of other odd groups, as in 1:3, have no common centroid, and latisk refuses them with the reason.
+Every group has its centroid at the centre of the inner grid. Slot i and slot N − 1 − i, in row-major order, are point images about the centre, so the groups take such pairs, handed out from the centre outwards to the group that lacks the largest share of its pairs. The centre slot of an odd grid takes the unit of a one-unit group, or else one unit of the smallest odd group. Two further odd groups share a triple of slots whose offsets from the centre add up to zero, one group taking the triple and the other its point image, so 3:5 builds. Two one-unit groups, as in 1:1:1:1, or a one-unit group beside an even number of other odd groups, as in 1:3, have no common centroid. Nor has 3:3:3:3, whose 3 × 5 grid leaves no room for two such triples. latisk refuses these sizes with the reason.
 
 The dummy rule sets the grid and its dummies from ``groups`` alone. The inner grid is the one of fewest slots N = R × C that holds all T units, with R ≤ C ≤ 2R, and with R and C both odd when any group is odd. Of two such grids the squarer one wins. Its D = N − T spare slots are inner dummies: the first D / 2 slots in row-major order, their point images, and the centre slot when D is odd. A full ring of dummy units surrounds the inner grid, so the cell holds (R + 2) × (C + 2) units. Slot (row 0, column 0) starts at the cell's origin, and slots repeat at one pitch along both axes. Both plates of every dummy are on VSS, so LVS drops the dummies as shorted devices, while ``rules/dummies.py`` finds each one by its MIM, plates and Vmim.
 

@@ -13,8 +13,10 @@
 //! pair takes a triple of slots whose offsets from the centre add up to zero and the point
 //! image of that triple. The pairs are given out from the centre outwards, each to the group
 //! that lacks the largest share of its pairs, so every group spreads over the grid.
-//! Two one-unit groups, or a one-unit group beside an even number of other odd groups, have
-//! no common centroid, and the planner refuses them with the reason.
+//! The triples are searched from the centre outwards, backtracking when a choice leaves no room
+//! for the next. Two one-unit groups, or a one-unit group beside an even number of other odd
+//! groups, have no common centroid, nor has 3:3:3:3 on its 3 x 5 grid, and the planner refuses
+//! such sizes with the reason.
 //!
 //! Dummy rule: the inner grid is the one of fewest slots N = R x C that holds all T units,
 //! with R <= C <= 2 R and both R and C odd when any group is odd, the squarest one on a tie.
@@ -168,31 +170,67 @@ fn distance(i: usize, rows: usize, cols: usize) -> i64 {
     dr * dr + dc * dc
 }
 
-/// Three free slots whose offsets add up to zero, with their images free too, nearest the centre
-fn triple(free: &[bool], rows: usize, cols: usize) -> Option<[usize; 3]> {
+/// Free slots nearest the centre that a triple may take, which bounds the search on a large grid
+const TRIPLE_REACH: usize = 64;
+/// Triples tried before the search gives up
+const TRIPLE_BUDGET: usize = 100_000;
+
+/// Triples of free slots whose offsets add up to zero, their images free too, nearest the centre first
+fn triple_candidates(free: &[bool], rows: usize, cols: usize) -> Vec<[usize; 3]> {
     let n = rows * cols;
     let index = |(dr, dc): (i64, i64)| -> Option<usize> {
         let (r, c) = ((dr + rows as i64 - 1) / 2, (dc + cols as i64 - 1) / 2);
-        (0..rows as i64).contains(&r).then_some(())?;
-        (0..cols as i64).contains(&c).then_some((r * cols as i64 + c) as usize)
+        ((0..rows as i64).contains(&r) && (0..cols as i64).contains(&c)).then_some((r * cols as i64 + c) as usize)
     };
-    let mut order: Vec<usize> = (0..n).filter(|&i| free[i] && free[n - 1 - i] && 2 * i + 1 != n).collect();
-    order.sort_by_key(|&i| (distance(i, rows, cols), i));
-    let mut best: Option<(i64, [usize; 3])> = None;
-    for (k, &a) in order.iter().enumerate() {
-        for &b in &order[k + 1..] {
+    let usable = |i: usize| free[i] && free[n - 1 - i] && 2 * i + 1 != n;
+    let mut near: Vec<usize> = (0..n).filter(|&i| usable(i)).collect();
+    near.sort_by_key(|&i| (distance(i, rows, cols), i));
+    near.truncate(TRIPLE_REACH);
+    let mut found = Vec::new();
+    for (k, &a) in near.iter().enumerate() {
+        for &b in &near[k + 1..] {
             let (pa, pb) = (offset(a, rows, cols), offset(b, rows, cols));
             let Some(c) = index((-pa.0 - pb.0, -pa.1 - pb.1)) else { continue };
-            if c == a || c == b || !free[c] || !free[n - 1 - c] || 2 * c + 1 == n {
-                continue;
-            }
-            let reach = [a, b, c].iter().map(|&i| distance(i, rows, cols)).max().expect("three slots");
-            if best.is_none_or(|(r, _)| reach < r) {
-                best = Some((reach, [a, b, c]));
+            if c != a && c != b && usable(c) {
+                let mut slots = [a, b, c];
+                slots.sort();
+                found.push(slots);
             }
         }
     }
-    best.map(|(_, slots)| slots)
+    found.sort_by_key(|t| (t.iter().map(|&i| distance(i, rows, cols)).max(), *t));
+    found.dedup();
+    found
+}
+
+/// Choose one triple for each of count pairs of odd groups, backtracking where a choice leaves too little room
+fn triples(free: &mut [bool], rows: usize, cols: usize, count: usize, budget: &mut usize) -> Option<Vec<[usize; 3]>> {
+    if count == 0 {
+        return Some(Vec::new());
+    }
+    let n = rows * cols;
+    for slots in triple_candidates(free, rows, cols) {
+        if *budget == 0 {
+            return None;
+        }
+        *budget -= 1;
+        if slots.iter().any(|&i| !free[i] || !free[n - 1 - i]) {
+            continue;
+        }
+        for &i in &slots {
+            free[i] = false;
+            free[n - 1 - i] = false;
+        }
+        if let Some(mut rest) = triples(free, rows, cols, count - 1, budget) {
+            rest.insert(0, slots);
+            return Some(rest);
+        }
+        for &i in &slots {
+            free[i] = true;
+            free[n - 1 - i] = true;
+        }
+    }
+    None
 }
 
 /// Place the groups' units on the inner grid with the dummies of the dummy rule and their ring
@@ -238,17 +276,18 @@ pub fn plan(groups: &[usize]) -> Result<Plan, String> {
     }
 
     // Give each two remaining odd groups a zero-sum triple and its image
-    for two in paired_odd.chunks(2) {
-        let [a, b] = [two[0], two[1]];
-        let free: Vec<bool> = roles.iter().map(Option::is_none).collect();
-        let slots = triple(&free, rows, cols)
-            .ok_or_else(|| format!("cap_array: no free zero-sum triple of slots for odd groups {a} and {b} of {groups:?}"))?;
+    let mut free: Vec<bool> = roles.iter().map(Option::is_none).collect();
+    let pairs: Vec<&[usize]> = paired_odd.chunks(2).collect();
+    let chosen = triples(&mut free, rows, cols, pairs.len(), &mut TRIPLE_BUDGET.clone()).ok_or_else(|| {
+        format!("cap_array: no zero-sum triples of free slots near the centre for the odd groups {paired_odd:?} of {groups:?}")
+    })?;
+    for (two, slots) in pairs.iter().zip(chosen) {
         for i in slots {
-            roles[i] = Some(Role::Group(a));
-            roles[n - 1 - i] = Some(Role::Group(b));
+            roles[i] = Some(Role::Group(two[0]));
+            roles[n - 1 - i] = Some(Role::Group(two[1]));
         }
-        pairs_needed[a] -= 1;
-        pairs_needed[b] -= 1;
+        pairs_needed[two[0]] -= 1;
+        pairs_needed[two[1]] -= 1;
     }
 
     // Hand out the point-symmetric pairs from the centre outwards
@@ -565,9 +604,17 @@ mod tests {
     }
 
     #[test]
+    fn four_odd_groups_take_two_triples_after_a_search() {
+        let plan = plan(&[3, 3, 5, 5]).unwrap();
+        assert!(plan.common_centroid(4));
+        assert_eq!((plan.rows, plan.cols), (7, 7));
+        println!("cap_array: 3:3:5:5 is {}", roles(&plan));
+    }
+
+    #[test]
     fn two_odd_groups_take_a_triple_and_its_image() {
         let plan = plan(&[3, 5]).unwrap();
-        assert_eq!(roles(&plan), "...../.BBA./.A.B./.BAB./.....");
+        assert_eq!(roles(&plan), "...../.BAB./.B.A./.ABB./.....");
         assert!(plan.common_centroid(2));
     }
 
@@ -577,11 +624,13 @@ mod tests {
         assert!(error.contains("groups [0, 1, 2, 3] have one unit each"), "{error}");
         let error = plan(&[1, 3]).unwrap_err();
         assert!(error.contains("other odd groups are odd in number"), "{error}");
+        let error = plan(&[3, 3, 3, 3]).unwrap_err();
+        assert!(error.contains("no zero-sum triples of free slots near the centre"), "{error}");
         assert!(plan(&[4, 0]).unwrap_err().contains("group 1 has no units"));
         assert!(plan(&[]).unwrap_err().contains("groups is empty"));
     }
 
-    /// Groups of one to three members of 1 to 9 units
+    /// One to three groups of 1 to 9 units, and four groups of 1 to 5 units
     fn sizes() -> Vec<Vec<usize>> {
         let mut sizes: Vec<Vec<usize>> = (1..=9).map(|a| vec![a]).collect();
         for a in 1..=9 {
@@ -590,12 +639,63 @@ mod tests {
                 sizes.extend((1..=9).map(|c| vec![a, b, c]));
             }
         }
+        for a in 1..=5 {
+            for b in 1..=5 {
+                for c in 1..=5 {
+                    sizes.extend((1..=5).map(|d| vec![a, b, c, d]));
+                }
+            }
+        }
         sizes
+    }
+
+    /// True when some set of disjoint triples and their images serves the odd groups, by exhaustive search
+    fn triples_exist(groups: &[usize]) -> bool {
+        let units: usize = groups.iter().sum();
+        let odd = groups.iter().filter(|&&n| n % 2 == 1).count();
+        let (rows, cols) = grid(units, odd > 0);
+        let n = rows * cols;
+        let spare = inner_dummies(n, units);
+        let centre_free = n % 2 == 1 && !spare.contains(&(n / 2));
+        let needed = (odd - usize::from(centre_free)) / 2;
+        let free: Vec<usize> = (0..n).filter(|i| !spare.contains(i) && 2 * i + 1 != n).collect();
+        let mut hexads: Vec<Vec<usize>> = Vec::new();
+        for &a in &free {
+            for &b in &free {
+                for &c in &free {
+                    let (pa, pb, pc) = (offset(a, rows, cols), offset(b, rows, cols), offset(c, rows, cols));
+                    if a < b && b < c && pa.0 + pb.0 + pc.0 == 0 && pa.1 + pb.1 + pc.1 == 0 {
+                        let mut hexad = vec![a, b, c, n - 1 - a, n - 1 - b, n - 1 - c];
+                        hexad.sort();
+                        hexad.dedup();
+                        if hexad.len() == 6 {
+                            hexads.push(hexad);
+                        }
+                    }
+                }
+            }
+        }
+        fn search(hexads: &[Vec<usize>], used: &mut Vec<bool>, left: usize) -> bool {
+            if left == 0 {
+                return true;
+            }
+            for hexad in hexads {
+                if hexad.iter().all(|&i| !used[i]) {
+                    hexad.iter().for_each(|&i| used[i] = true);
+                    if search(hexads, used, left - 1) {
+                        return true;
+                    }
+                    hexad.iter().for_each(|&i| used[i] = false);
+                }
+            }
+            false
+        }
+        search(&hexads, &mut vec![false; n], needed)
     }
 
     #[test]
     fn every_size_builds_to_the_dummy_rule_or_is_refused_for_its_odd_groups() {
-        let (mut built, mut refused) = (0, 0);
+        let (mut built, mut refused, mut crowded) = (0, 0, 0);
         for groups in sizes() {
             let odd = groups.iter().filter(|&&n| n % 2 == 1).count();
             let singles = groups.iter().filter(|&&n| n == 1).count();
@@ -603,6 +703,14 @@ mod tests {
             if singles > 1 || (singles == 1 && odd % 2 == 0) {
                 assert!(result.is_err(), "{groups:?} has no common centroid");
                 refused += 1;
+                continue;
+            }
+
+            // Confirm that a grid too crowded for the triples has none
+            if let Err(error) = &result {
+                assert!(error.contains("no zero-sum triples"), "{groups:?}: {error}");
+                assert!(!triples_exist(&groups), "{groups:?} has triples the planner missed");
+                crowded += 1;
                 continue;
             }
             let plan = result.unwrap_or_else(|e| panic!("{groups:?}: {e}"));
@@ -620,7 +728,7 @@ mod tests {
             }
             built += 1;
         }
-        println!("cap_array: {built} sizes built, {refused} refused");
+        println!("cap_array: {built} sizes built, {refused} refused for one-unit groups, {crowded} for want of triples");
         assert!(built > 0 && refused > 0);
     }
 
