@@ -91,7 +91,7 @@ Every group has its centroid at the centre of the inner grid. Slot i and slot N 
 
 The dummy rule sets the grid and its dummies from ``groups`` alone. The inner grid is the one of fewest slots N = R × C that holds all T units, with R ≤ C ≤ 2R, and with R and C both odd when any group is odd. Of two such grids the squarer one wins. Its D = N − T spare slots are inner dummies: the first D / 2 slots in row-major order, their point images, and the centre slot when D is odd. A full ring of dummy units surrounds the inner grid, so the cell holds (R + 2) × (C + 2) units. Slot (row 0, column 0) starts at the cell's origin, and slots repeat at one pitch along both axes. Both plates of every dummy are on VSS, so LVS drops the dummies as shorted devices, while ``rules/dummies.py`` finds each one by its MIM, plates and Vmim.
 
-The bottom plates sit 1.52 µm apart, at a pitch of 6.75 µm for this unit, and a Metal5 grid on VSS runs between them, so every unit sees the same plate edges. Each dummy's Metal5 joins that grid, and its top plate reaches the grid through a TopVia1 on a pad at its right. One Metal4 track per group runs under every row of units, and each unit drops a row of Via4 onto its own group's track. Metal3 verticals, even groups on the left and odd groups on the right, gather the tracks and run down to the group ports. Each unit's top plate has one TopVia2 to a TopMetal2 strap over its column, and a TopMetal2 bar above the array joins the straps. A stack from Metal5 down to Metal1 below that bar ties the grid to VSS and to the guard ring.
+The bottom plates sit 1.52 µm apart, at a pitch of 6.75 µm for this unit, and a Metal5 grid on VSS runs between them, so every unit sees the same plate edges. Each dummy's Metal5 joins that grid, and its top plate reaches the grid through a TopVia1 on a pad at its right. One Metal4 track per group runs under every row of units, and each unit drops a row of Via4 onto its own group's track. Metal3 verticals, even groups on the left and odd groups on the right, gather the tracks and run down to the group ports. Each unit's top plate has one TopVia2 to a TopMetal2 strap over its column, and a TopMetal2 bar above the array joins the straps. Under that bar, a stack from Metal5 down to Metal1 ties the grid to VSS and to the guard ring.
 
 latisk refuses a ``cap_array`` with the reason when the groups have no common centroid, when they need more Metal4 tracks than fit under one bottom plate (nine for this unit), when the dummies at the array's edge would make Metal5 wide enough to need slits, and when the description gives ``ratio``, ``rows``, ``mode`` or ``connection``, or ports other than the common port, one per group and VSS.
 
