@@ -152,6 +152,11 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - low
      - ``rules/wide_metal.py`` measures the space from every wide part to any facing metal of the layer, its own shape included. The kit's deck is not ours to change. No matrix cell has such a space today.
      - ``tests/rules/test_wide_metal.py``, whose cases ``both_wide``, ``notch_wide_arms`` and ``notch_narrow_arm`` fail the own check and pass the deck.
+   * - B6
+     - The plan's 5.47 µm pitch for a 25 fF cap_cmim unit leaves no room for a VSS grid between the bottom plates and for the dummies' ties. Built at that budget, the feedback array would not be clean, and its units would see unequal plate edges.
+     - low
+     - ``cap_array`` places its units at 6.75 µm. The feedback array of 26 + 15 units takes 4,454 µm² against the plan's 2,800 µm², which raises the CSA's area estimate from about 11,900 to about 13,550 µm², still under the 20,000 µm² limit. ``res_array_rf`` came out at 509 µm² against 900 µm².
+     - signoff's ``cap_array_feedback.area_um2`` in the signoff run of commit 15c2ad6, and ``csa.area_um2`` once the CSA layout exists.
 
 Findings from the first built primitives
 ----------------------------------------

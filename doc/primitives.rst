@@ -251,7 +251,7 @@ Planted faults
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` and ``make test`` on commit a2fad10, with every cell extracted with ``parasitics = "rc"``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. All 18 cells are clean in drc and lvs, every guard ring is closed with no gap, and every dummy was found.
+The figures below come from ``signoff run signoff/primitives.toml`` and ``make test`` on commit 15c2ad6, which ended SIGNOFF PASS, with every cell extracted with ``parasitics = "rc"``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. All 25 cells are clean in drc and lvs, their 75 LEF items pass signoff's lef check, every guard ring is closed with no gap, every dummy was found, and every wide-metal space keeps its rule (the cap arrays' Metal5 at exactly the 0.24 µm of M5.e).
 
 .. list-table::
    :header-rows: 1
@@ -370,13 +370,57 @@ The figures below come from ``signoff run signoff/primitives.toml`` and ``make t
      - 0.031
      - 0.027
      - no N+ outside NWell
+   * - ``res_array_1x1``
+     - 110
+     - 0.0053
+     - 0.0048
+     - 0.0058
+     - no N+ outside NWell
+   * - ``res_array_1x5``
+     - 131
+     - 0.016
+     - 0.014
+     - 0.017
+     - no N+ outside NWell
+   * - ``res_array_rf``
+     - 509
+     - none
+     - none
+     - none
+     - no N+ outside NWell
+   * - ``res_array_filter``
+     - 1,684
+     - none
+     - none
+     - none
+     - no N+ outside NWell
+   * - ``cap_array_1x1``
+     - 1,562
+     - 0.0003
+     - 0.0003
+     - 0.0003
+     - no N+ outside NWell
+   * - ``cap_array_trim``
+     - 2,212
+     - 0.294
+     - 0.268
+     - 0.325
+     - no N+ outside NWell
+   * - ``cap_array_feedback``
+     - 4,454
+     - 0.623
+     - 0.569
+     - 0.689
+     - no N+ outside NWell
 
 The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold identical units and Magic writes no resistance in the wires to their terminals. ``rules/strap_resistance.py`` puts the strap share at 0.138 % for ``hbt_pair_q1`` and ``hbt_pair_6x10_parallel`` and under 0.009 % for the other pairs and the mirrors. The MOS errors now include wire resistance. With ``parasitics = "c"`` the worst was 0.0036 % (``mos_mirror_p15x1`` at fast_hot), and with ``"rc"`` it is 0.149 % (the same cell at slow_cold).
+
+The ``cap_array`` errors come from the smallest group of each case, whose share of the wiring to the common plate is largest: the one-unit groups of ``cap_array_trim`` and ``cap_array_feedback``. The matched 4 + 4 case stays at 0.0003 %. The measured unit is 25.40 fF at tt against the 25.006 fF of the kit's area and fringe coefficients, the rest being wiring. The ``res_array`` errors stay under 0.02 %. The strings measured 247.8 kΩ (``res_array_rf``) and 996.9 kΩ (``res_array_filter``) at tt, 270.4 and 1,088 kΩ at slow_cold and 225.8 and 907.6 kΩ at fast_hot. ``res_array_rf`` takes 509 µm² against the plan's 900 µm². ``res_array_filter`` takes 1,684 µm² of the 2,000 µm² that the plan gives the load's gate filter, which leaves 316 µm² for its 2 pF, enough for a MOS gate capacitor but not for cap_cmim.
 
 Mismatch
 ~~~~~~~~
 
-The kit's mismatch models vary each device on its own. Every npn13G2 instance gets a 10 % sigma on its area factor whatever its size, so an HBT group of N units matches only as 1/√N. The table gives the sigma of the signed ratio deviation of each reference case over 20 fixed-seed samples at tt, as the reported-only mismatch rows of the primitive matrix measure it, from the same run.
+The kit's mismatch models vary each device on its own. Every npn13G2 instance gets a 10 % sigma on its area factor whatever its size, so an HBT group of N units matches only as 1/√N. A cap_cmim gets 1 % divided by the square root of its area in µm², 0.248 % for the 16.24 µm² unit. The table gives the sigma of the signed ratio deviation of each reference case over 20 fixed-seed samples at tt, as the reported-only mismatch rows of the primitive matrix measure it, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +440,14 @@ The kit's mismatch models vary each device on its own. Every npn13G2 instance ge
    * - ``mos_mirror_n1x1``, 20 µm at 1 µm in each group
      - ``mos_mirror_mismatch``
      - 2.42
+     - none
+   * - ``cap_array_1x1``, 4 + 4 units
+     - ``cap_array_mismatch``
+     - 0.174
+     - 1 / √16.24 × √(1/4 + 1/4) = 0.175
+   * - ``res_array_1x1``, 2 + 2 units
+     - ``res_array_mismatch``
+     - 0.900
      - none
 
 ``tests/bench/test_mismatch.py`` runs the match testbench with its own 20 seeds on the schematic netlists and holds both HBT sigmas within a factor of 1.5 of the hand figure. It gave 5.93 % and 12.33 %.

@@ -42,13 +42,14 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | Key | Meaning |
 |---|---|
 | `name` | cell name, also the GDS top cell and the subcircuit |
-| `primitive` | `leaf`, `hbt_pair`, `hbt_mirror`, `mos_mirror` or `cap_array` |
+| `primitive` | `leaf`, `hbt_pair`, `hbt_mirror`, `mos_mirror`, `res_array` or `cap_array` |
 | `leaf` | leaf name, which encodes its parameters, such as `npn13G2_nx1` or `pmos_w68u_l1u_ng34` |
 | `ports` | port order of the subcircuit |
 | `ratio` | units of groups A and B |
-| `rows` | rows of devices, for `hbt_pair` and `hbt_mirror` |
+| `rows` | rows of devices, for `hbt_pair`, `hbt_mirror` and `res_array` |
 | `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS), for `hbt_pair` |
-| `groups` | units of each group in port order, for `cap_array` |
+| `groups` | units of each group in port order, for `res_array` and `cap_array` |
+| `connection` | `series` or `parallel` for each group of a `res_array` |
 | `rings` | the rings drawn around the cell, `["guard_ring"]` for every primitive that holds devices |
 
 The LEF view of a cell is one block as large as its guard ring's outer edge, with a pin for each port, in the order of `ports`, on the metal under the port's label, and all other metal as obstruction.
