@@ -50,5 +50,10 @@ check-latchup: cells
 check-wide-metal: cells
 	$(PYTHON_EXE) rules/wide_metal.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
+# Run the sizing study and write its generated tables under doc/sizing
+.PHONY: sizing
+sizing:
+	$(PYTHON_EXE) -m sizing.shot_noise
+
 clean:
 	rm -rf build target
