@@ -458,7 +458,8 @@ def document(results, vcb_results, law, commit, points_per_decade=POINTS_PER_DEC
         f"points a decade. The fit is white + flicker/f^bfn over the points up to {FIT_TOP / 1e6:g} MHz, with "
         f"bfn = {m.ef:g} from the kit's card. Ratio is the fitted white level over 2qIb, with Ib from the operating "
         "point of the same run. Model's corner is the same fit made to the model's own base shot and flicker "
-        "sources.",
+        "sources. In the last table, the model's shot source is the white level of the model's own base shot "
+        "source, set by its internal base-emitter current, against 2qIb with Ib at the base terminal.",
         "",
         ".. table:: Base current noise against 2qIb",
         "",
