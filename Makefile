@@ -14,7 +14,7 @@ RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8 hbt_pair_4x9 hbt_pair_6x10_parallel hbt_mirror_1x1 hbt_mirror_1x4 hbt_mirror_1x8
 CELLS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(MATRIX))
 
-.PHONY: all leaves cells test check-rings check-dummies check-latchup check-wide-metal clean
+.PHONY: all leaves cells test sizing check-rings check-dummies check-latchup check-wide-metal clean
 
 all: cells
 
@@ -36,6 +36,11 @@ test: all
 	$(PYTHON_EXE) rules/strap_resistance.py $(foreach cell,$(HBT_PAIRS),build/gds/$(cell).gds)
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice build/lef
 	$(MAKE) check-rings check-dummies check-latchup check-wide-metal
+
+# Extract npn13G2 and compare the ohmic figure of merit with ngspice, full sweeps
+sizing:
+	$(PYTHON_EXE) -m sizing.extract
+	$(PYTHON_EXE) -m sizing.ohmic
 
 # Run the own ring and dummy checks on the built matrix
 check-rings: cells

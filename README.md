@@ -13,13 +13,15 @@ make test
 
 `make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds`, `build/spice` and `build/lef`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, wide-metal spacing, strap resistance and view size.
 
+`make sizing` runs the sizing study with ngspice. It extracts the per-unit figures of npn13G2, compares the paper's ohmic figure of merit with ngspice noise sweeps and writes the generated tables `doc/sizing/extraction.rst` and `doc/sizing/ohmic.rst`.
+
 You need these tools on the machine.
 
 | Tool | Used for |
 |---|---|
 | KLayout with the SG13G2 PDK under `$PDK_ROOT` | leaf cells, own checks |
 | Rust (Cargo) | the `latisk` command |
-| Python 3 as `$PYTHON_EXE`, with the `klayout`, `numpy` and `pytest` modules | tests and own checks |
+| Python 3 as `$PYTHON_EXE`, with the `klayout`, `numpy`, `scipy` and `pytest` modules | tests, own checks and the sizing study |
 | `signoff` | the project's sign-off, with ngspice, Magic and Netgen |
 
 `.ci/run` installs what is missing, runs both commands, then `signoff run` on `signoff/primitives.toml` and `signoff/csa.toml`, and prints `signoff/pending`.
