@@ -297,6 +297,12 @@ def study(extraction, sources, quick, folder=BUILD):
     return rows
 
 
+def largest_step(currents):
+    """Largest relative step between neighbouring currents of a grid"""
+    ordered = sorted(currents)
+    return max((high / low - 1 for low, high in zip(ordered, ordered[1:])), default=0.0)
+
+
 def write_table(extraction, rows, path, command):
     first = rows[0]
     process = Process(**first["process"])
@@ -335,7 +341,13 @@ def write_table(extraction, rows, path, command):
             )
         )
     grid = [
-        (f"{row['prediction']['source']:g}", ", ".join(map(str, row["counts"])), f"{min(row['currents']) * 1e3:.3g} to {max(row['currents']) * 1e3:.3g}", str(len(row["currents"])))
+        (
+            f"{row['prediction']['source']:g}",
+            ", ".join(map(str, row["counts"])),
+            f"{min(row['currents']) * 1e3:.3g} to {max(row['currents']) * 1e3:.3g}",
+            str(len(row["currents"])),
+            f"{largest_step(row['currents']):.0%}",
+        )
         for row in rows
     ]
     verdict = "within" if met else "MISS: outside"
@@ -367,7 +379,7 @@ def write_table(extraction, rows, path, command):
         "The overall best point carries " + density(winner["ic_unit"]) + ".",
         "The sweep covers these grids, one deck per count, widened until the best point lies inside.",
         "",
-        rst_table(("R_s (ohm)", "Units", "Ic per unit (mA)", "Currents"), grid),
+        rst_table(("R_s (ohm)", "Units", "Ic per unit (mA)", "Currents", "Largest current step"), grid),
         "",
     ]
     path = Path(path)
