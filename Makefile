@@ -39,10 +39,11 @@ test: all
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice build/lef
 	$(MAKE) check-rings check-dummies check-latchup check-wide-metal
 
-# Extract npn13G2 and compare the ohmic figure of merit with ngspice, full sweeps
+# Run the sizing study with full sweeps, writing its tables under doc/sizing
 sizing:
 	$(PYTHON_EXE) -m sizing.extract
 	$(PYTHON_EXE) -m sizing.ohmic
+	$(PYTHON_EXE) -m sizing.shot_noise
 
 # Run the own ring and dummy checks on the built matrix
 check-rings: cells
@@ -56,11 +57,6 @@ check-latchup: cells
 
 check-wide-metal: cells
 	$(PYTHON_EXE) rules/wide_metal.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-
-# Run the sizing study and write its generated tables under doc/sizing
-.PHONY: sizing
-sizing:
-	$(PYTHON_EXE) -m sizing.shot_noise
 
 clean:
 	rm -rf build target
