@@ -34,6 +34,17 @@ pub enum Connection {
     Parallel,
 }
 
+/// Where a mos_mirror takes the gates of its output group
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Gate {
+    /// Both groups' gates on IN
+    #[default]
+    Joined,
+    /// The output group's gates on their own port GATE, the reference's on IN
+    Split,
+}
+
 /// One cell to build
 #[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -51,6 +62,9 @@ pub struct CellDescription {
     /// How each group of a res_array joins its units, in the order of groups
     #[serde(default)]
     pub connection: Vec<Connection>,
+    /// Gate wiring of a mos_mirror
+    #[serde(default)]
+    pub gate: Gate,
     /// Rings drawn around the cell, which the ring check looks for
     #[serde(default)]
     pub rings: Vec<String>,
@@ -154,6 +168,17 @@ mod tests {
     fn wrong_kit_fails() {
         let err = Description::parse("kit = \"nokit\"\n").unwrap_err();
         assert_eq!(err, "unknown kit nokit: latisk draws only for ihp-sg13g2");
+    }
+
+    #[test]
+    fn gate_defaults_to_joined_and_reads_split() {
+        let joined = Description::parse(&one_cell("a", "")).unwrap();
+        assert_eq!(joined.cells[0].gate, Gate::Joined);
+        let split = Description::parse(&one_cell("a", "gate = \"split\"\n")).unwrap();
+        assert_eq!(split.cells[0].gate, Gate::Split);
+        let err = Description::parse(&one_cell("a", "gate = \"apart\"\n")).unwrap_err();
+        assert!(err.starts_with("garbled description") && err.contains("apart"), "{err}");
+        assert_eq!(err.lines().count(), 1, "{err}");
     }
 
     #[test]

@@ -9,7 +9,7 @@ pub mod leaf_cell;
 pub mod mos_mirror;
 pub mod res_array;
 
-use crate::describe::CellDescription;
+use crate::describe::{CellDescription, Gate};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library};
 use crate::plan::Orientation;
@@ -24,6 +24,9 @@ pub struct Built {
 
 /// Draw one described cell from its leaf
 pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built, String> {
+    if cell.gate == Gate::Split && cell.primitive != "mos_mirror" {
+        return Err(format!("cell {}: gate = \"split\" is a key of mos_mirror, not of {}", cell.name, cell.primitive));
+    }
     match cell.primitive.as_str() {
         "leaf" => leaf_cell::build(cell, leaf, source),
         "hbt_pair" => hbt_pair::build(cell, leaf, source),
@@ -66,4 +69,28 @@ pub fn wrap(library: &mut Library, top: &mut Cell, cell: &CellDescription, core:
     top.place(&name, 0, 0, Orientation::R0);
     guard_ring::tie(top, mesh, core);
     Ok(outer)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::describe::Description;
+
+    fn pair() -> CellDescription {
+        let text = "kit = \"ihp-sg13g2\"\n[[cell]]\nname = \"t\"\nprimitive = \"hbt_pair\"\nleaf = \"npn13G2_nx1\"\n\
+                    ratio = [4, 4]\nrows = 2\nports = [\"CA\", \"BA\", \"CB\", \"BB\", \"E\", \"VSS\"]\nrings = [\"guard_ring\"]\n";
+        Description::parse(text).unwrap().cells.remove(0)
+    }
+
+    #[test]
+    fn split_gate_is_refused_on_other_primitives() {
+        let leaf = Leaf::from_pin_table(crate::leaf::NPN_PIN_TABLE).unwrap().with_drawn_terminals();
+        assert!(build(&pair(), &leaf, "test").is_ok());
+        for primitive in ["leaf", "hbt_pair", "hbt_mirror", "res_array", "cap_array"] {
+            let cell = CellDescription { primitive: primitive.to_string(), gate: Gate::Split, ..pair() };
+            let err = build(&cell, &leaf, "test").err().unwrap();
+            println!("primitives: {err}");
+            assert_eq!(err, format!("cell t: gate = \"split\" is a key of mos_mirror, not of {primitive}"));
+        }
+    }
 }
