@@ -22,13 +22,22 @@
 //! Metal1 past it to the gate metal, whose bar the device gates reach through longer poly.
 //! The IN track runs over the gate metal, with a Via1 above each IN drain.
 //!
+//! Split gate: with gate = "split", group B stays diode-connected on IN and group A takes
+//! its gates from the port GATE, so a filter can sit between the two. The bar and its gate
+//! metal are cut between runs of neighbouring fingers of one group, at the source strip where
+//! the groups meet. On wide fingers, each B drain rises on Metal1 to its run's gate metal, and
+//! a GATE track on Metal2 runs over the whole bar with a Via1 on each A run. On narrow
+//! fingers, the B drains already reach their gate metal, and each A run rises on Metal1 past
+//! the IN track to a GATE track above it. Either way the GATE track crosses the B runs, so
+//! it joins group A on both sides of group B. Placement and dummies are as for the joined gate.
+//!
 //! An NMOS mirror has its sources and bulk on VSS, and its source track drops onto the
 //! Metal1 frame of its guard ring. A PMOS mirror has its sources on VDD and its bulk on the
 //! port WELL, through an n+ tap 1 um wide below the fingers inside a widened NWell
 //! (review finding 3). A ptap guard ring on VSS surrounds both.
 
 use super::{Built, add_leaf, check_ports, wrap};
-use crate::describe::CellDescription;
+use crate::describe::{CellDescription, Gate};
 use crate::geom::{ACTIV, CONT, GATPOLY, Layer, METAL1, METAL2, NWELL, Rect, VIA1};
 use crate::layout::{Cell, CutGrid, Library};
 use crate::leaf::Leaf;
@@ -100,6 +109,18 @@ pub fn plan(m: usize, n: usize) -> Result<Plan, String> {
     Ok(Plan::new(1, fingers, slots))
 }
 
+/// Runs of neighbouring device fingers of one group, as the role and the first and last finger
+fn runs(plan: &Plan) -> Vec<(Role, usize, usize)> {
+    let mut runs: Vec<(Role, usize, usize)> = Vec::new();
+    for (_, finger, slot) in plan.iter().filter(|(_, _, slot)| slot.role != Role::Dummy) {
+        match runs.last_mut() {
+            Some((role, _, last)) if *role == slot.role && *last + 1 == finger => *last = finger,
+            _ => runs.push((slot.role, finger, finger)),
+        }
+    }
+    runs
+}
+
 /// True when the three tracks fit over fingers of this height, with M1.b from the rail pads to the dummy ties below
 fn tracks_fit_over(height: i32) -> bool {
     snap_down((height - TRACK_SPAN) / 2) + (TRACK_WIDTH - PAD_HEIGHT) / 2 >= M1_B
@@ -138,11 +159,16 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         Kind::Nmos => ("VSS", "VSS"),
         Kind::Pmos => ("VDD", "WELL"),
     };
-    let ports: &[&str] = match kind {
-        Kind::Nmos => &["IN", "OUT", "VSS"],
-        Kind::Pmos => &["IN", "OUT", "VDD", "WELL", "VSS"],
-    };
-    check_ports(cell, ports)?;
+    let split = cell.gate == Gate::Split;
+    let mut ports = vec!["IN", "OUT"];
+    if split {
+        ports.push("GATE");
+    }
+    ports.extend_from_slice(match kind {
+        Kind::Nmos => &["VSS"],
+        Kind::Pmos => &["VDD", "WELL", "VSS"],
+    });
+    check_ports(cell, &ports)?;
     let [m, n] = cell.ratio.ok_or_else(|| format!("cell {}: mos_mirror needs ratio = [m, n]", cell.name))?;
     let plan = plan(m as usize, n as usize).map_err(|e| format!("cell {}: {e}", cell.name))?;
     let fingers = plan.cols;
@@ -212,15 +238,29 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     if gate_metal.y0 - top_edge < M1_B {
         return Err(format!("cell {}: the gate metal is too close to the strips", cell.name));
     }
-    top.rect(GATPOLY, bar);
+
+    // Cut the bar and its metal between the runs of the two groups when the gates are split
+    let runs = if split { runs(&plan) } else { vec![(Role::Group(1), 1, fingers - 2)] };
+    if let Some(gap) = runs.windows(2).map(|pair| gates[pair[1].1].x0 - gates[pair[0].2].x1).min()
+        && gap < GAT_B.max(M1_B)
+    {
+        return Err(format!("cell {}: gates {gap} nm apart leave less than Gat.b and M1.b between the split gate bars", cell.name));
+    }
+    let pieces: Vec<(Role, Rect)> =
+        runs.iter().map(|&(role, first, last)| (role, Rect::new(gates[first].x0, gate_metal.y0, gates[last].x1, gate_metal.y1))).collect();
+    for (_, piece) in &pieces {
+        top.rect(GATPOLY, Rect::new(piece.x0, bar.y0, piece.x1, bar.y1));
+    }
     for gate in gates.iter().take(fingers - 1).skip(1).filter(|gate| gate.y1 < bar.y0) {
         top.rect(GATPOLY, Rect::new(gate.x0, top_edge, gate.x1, bar.y0));
     }
-    top.rect(METAL1, gate_metal);
-    let contact_area = Rect::new(gate_metal.x0, gate_metal.y0 - CNT_C, gate_metal.x1, gate_metal.y1 + CNT_C);
-    let contacts = CutGrid::fill(contact_area, CNT_A, CNT_B, CNT_C, GRID)
-        .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
-    top.cuts(&mut library, CONT, &contacts);
+    for (_, piece) in &pieces {
+        top.rect(METAL1, *piece);
+        let contact_area = Rect::new(piece.x0, piece.y0 - CNT_C, piece.x1, piece.y1 + CNT_C);
+        let contacts = CutGrid::fill(contact_area, CNT_A, CNT_B, CNT_C, GRID)
+            .ok_or_else(|| format!("cell {}: no room for gate contacts", cell.name))?;
+        top.cuts(&mut library, CONT, &contacts);
+    }
 
     // Join each strip to its track, through a Metal1 extension when the track is beside the diffusion
     for (k, strip) in strips.iter().enumerate() {
@@ -238,20 +278,38 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
             top.rect(METAL1, Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT));
         }
         top.rect(VIA1, Rect::centred(x, y, V1_A, V1_A));
+
+        // Join a split reference's drains to its gate metal, as the narrow fingers' IN drains already are
+        if over && split && drain_of == Some(Role::Group(1)) {
+            top.rect(METAL1, Rect::new(strip.x0, top_edge, strip.x1, gate_metal.y0));
+        }
     }
     let (left, right) = (diffusion.x0 - TRACK_OVERHANG, diffusion.x1 + TRACK_OVERHANG);
     for (t0, t1) in [out_track, in_track] {
         top.rect(METAL2, Rect::new(left, t0, right, t1));
     }
 
-    // Rise from the IN track to the gate metal, or run the Metal1 rail under the source track
-    if over {
+    // Run the Metal1 rail under the source track, or rise from the IN track to a joined gate metal
+    if !over {
+        let (x0, x1) = (strips[0].centre_x() - RAIL_ENDCAP, strips[fingers].centre_x() + RAIL_ENDCAP);
+        top.rect(METAL1, Rect::new(x0, rail_track.0, x1, rail_track.1));
+    } else if !split {
         let riser_x = gates[fingers / 2].centre_x();
         top.rect(METAL2, Rect::new(riser_x - TRACK_WIDTH / 2, in_track.0, riser_x + TRACK_WIDTH / 2, gate_metal.y1));
         top.rect(VIA1, Rect::centred(riser_x, gate_metal.centre_y(), V1_A, V1_A));
-    } else {
-        let (x0, x1) = (strips[0].centre_x() - RAIL_ENDCAP, strips[fingers].centre_x() + RAIL_ENDCAP);
-        top.rect(METAL1, Rect::new(x0, rail_track.0, x1, rail_track.1));
+    }
+
+    // Join the output group's gate metal on the GATE track, over the bar or above the IN track
+    let gate_track = if over { track_at(gate_metal.centre_y() - TRACK_WIDTH / 2) } else { track_at(in_track.1 + TRACK_SPACE) };
+    if split {
+        for (_, piece) in pieces.iter().filter(|(role, _)| *role == Role::Group(0)) {
+            let (x, y) = (snap_down(piece.centre_x()), centre(gate_track));
+            if !over {
+                top.rect(METAL1, Rect::new(x - PAD_WIDTH / 2, piece.y0, x + PAD_WIDTH - PAD_WIDTH / 2, y + PAD_HEIGHT - PAD_HEIGHT / 2));
+            }
+            top.rect(VIA1, Rect::centred(x, y, V1_A, V1_A));
+        }
+        top.rect(METAL2, Rect::new(left, gate_track.0, right, gate_track.1));
     }
 
     // Tie each dummy gate to the source strips below the diffusion, or to the Metal1 rail
@@ -268,6 +326,9 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
         }
     }
     let mut body = diffusion.union(&bar).union(&Rect::new(diffusion.x0, floor, diffusion.x1, bottom));
+    if split {
+        body = body.union(&Rect::new(diffusion.x0, gate_track.0, diffusion.x1, gate_track.1));
+    }
 
     // Tap the well of a PMOS mirror
     if kind == Kind::Pmos {
@@ -303,6 +364,9 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     top.label("IN", METAL2.label(), diffusion.centre_x(), (in_track.0 + in_track.1) / 2);
     top.label("OUT", METAL2.label(), diffusion.centre_x(), (out_track.0 + out_track.1) / 2);
     top.label(rail, METAL2.label(), diffusion.centre_x(), (rail_track.0 + rail_track.1) / 2);
+    if split {
+        top.label("GATE", METAL2.label(), diffusion.centre_x(), centre(gate_track));
+    }
     if kind == Kind::Pmos {
         top.label("VSS", METAL1.label(), core.centre_x(), core.y0 - 150);
     }
@@ -313,10 +377,11 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
     let w = nanometres(&parameter("w")?)? / fingers as i64;
     let params = vec![("w".to_string(), micrometres(w)), ("l".to_string(), parameter("l")?), ("ng".to_string(), "1".to_string())];
     let device = Device { prefix: "XM", model: &leaf.model, params: &params, terminals: 4 };
+    let output_gate = if split { "GATE" } else { "IN" };
     let nets = |role: Role| {
         let names = match role {
             Role::Dummy => [rail, rail, rail, bulk],
-            Role::Group(0) => ["OUT", "IN", rail, bulk],
+            Role::Group(0) => ["OUT", output_gate, rail, bulk],
             Role::Group(_) => ["IN", "IN", rail, bulk],
         };
         names.iter().map(|s| s.to_string()).collect()
@@ -328,6 +393,9 @@ pub fn build(cell: &CellDescription, leaf: &Leaf, source: &str) -> Result<Built,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::flatten::flatten;
+    use crate::region::Region;
+    use std::collections::BTreeSet;
 
     fn roles(plan: &Plan) -> String {
         plan.slots
@@ -377,38 +445,158 @@ mod tests {
         assert!(plan(0, 3).is_err());
     }
 
-    /// An nmos leaf of six fingers 0.5 um wide, its strips gap nm apart and its gates length nm long
-    fn narrow_leaf(gap: i32, length: i32) -> Leaf {
+    /// An nmos leaf of six fingers height nm wide, its strips gap nm apart and its gates length nm long
+    fn finger_leaf(gap: i32, length: i32, height: i32) -> Leaf {
         let pitch = 160 + gap;
-        let strip = |k: i32| format!(r#"{{"layer": [8, 0], "box": [{}, 0, {}, 500]}}"#, 70 + k * pitch, 230 + k * pitch);
+        let strip = |k: i32| format!(r#"{{"layer": [8, 0], "box": [{}, 0, {}, {height}]}}"#, 70 + k * pitch, 230 + k * pitch);
         let gate = |k: i32| {
             let x0 = 230 + k * pitch + (gap - length) / 2;
-            format!(r#"{{"layer": [5, 0], "box": [{x0}, -180, {}, 680]}}"#, x0 + length)
+            format!(r#"{{"layer": [5, 0], "box": [{x0}, -180, {}, {}]}}"#, x0 + length, height + 180)
         };
         let list = |ks: &[i32], shape: &dyn Fn(i32) -> String| ks.iter().map(|&k| shape(k)).collect::<Vec<_>>().join(", ");
         let width = 300 + 6 * pitch;
         let text = format!(
             r#"{{"leaf": "nmos_test", "pcell": "nmos", "model": "sg13_lv_nmos",
-               "params": {{"w": "3u", "l": "0.13u", "ng": "6"}}, "boundary": [0, -180, {width}, 680],
-               "terminals": {{"d": [{}], "g": [{}], "s": [{}], "b": [{{"layer": [1, 0], "box": [0, 0, {width}, 500]}}]}}}}"#,
+               "params": {{"w": "{}", "l": "0.13u", "ng": "6"}}, "boundary": [0, -180, {width}, {}],
+               "terminals": {{"d": [{}], "g": [{}], "s": [{}], "b": [{{"layer": [1, 0], "box": [0, 0, {width}, {height}]}}]}}}}"#,
+            micrometres(6 * height as i64),
+            height + 180,
             list(&[1, 3, 5], &strip),
             list(&[0, 1, 2, 3, 4, 5], &gate),
             list(&[0, 2, 4, 6], &strip)
         );
-        Leaf::from_pin_table(&text).unwrap()
+        Leaf::from_pin_table(&text).unwrap().with_drawn_terminals()
+    }
+
+    fn narrow_leaf(gap: i32, length: i32) -> Leaf {
+        finger_leaf(gap, length, 500)
+    }
+
+    /// A 1:1 mirror of the six-finger test leaf, .AABB.
+    fn mirror(gate: Gate, ports: &[&str]) -> CellDescription {
+        CellDescription {
+            name: "t".to_string(),
+            primitive: "mos_mirror".to_string(),
+            leaf: "nmos_test".to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ratio: Some([1, 1]),
+            gate,
+            rings: vec!["guard_ring".to_string()],
+            ..Default::default()
+        }
     }
 
     fn build_on(leaf: &Leaf) -> Result<Built, String> {
-        let cell = CellDescription {
-            name: "t".to_string(),
-            primitive: "mos_mirror".to_string(),
-            leaf: leaf.name.clone(),
-            ports: ["IN", "OUT", "VSS"].map(String::from).to_vec(),
-            ratio: Some([1, 1]),
-            rings: vec!["guard_ring".to_string()],
-            ..Default::default()
+        build(&mirror(Gate::Joined, &["IN", "OUT", "VSS"]), leaf, "test")
+    }
+
+    fn build_split(leaf: &Leaf) -> Result<Built, String> {
+        build(&mirror(Gate::Split, &["IN", "OUT", "GATE", "VSS"]), leaf, "test")
+    }
+
+    fn devices(built: &Built) -> Vec<&str> {
+        built.netlist.lines().filter(|line| line.starts_with("XM")).collect()
+    }
+
+    /// Fingers whose gates a port's label reaches through Metal2, Via1, Metal1, Cont and GatPoly
+    fn fingers_reached(built: &Built, leaf: &Leaf, port: &str) -> Vec<usize> {
+        let flat = flatten(built.library.structs(), "t", &|layer| [METAL2, VIA1, METAL1, CONT, GATPOLY].contains(&layer)).unwrap();
+        let on = |layer: Layer| flat.shapes.get(&layer.0).cloned().unwrap_or_default();
+        let (metal2, metal1, poly) = (Region::new(&on(METAL2)), Region::new(&on(METAL1)), Region::new(&on(GATPOLY)));
+        let Some(label) = flat.labels.iter().find(|label| label.text == port && label.layer == METAL2.0) else {
+            return Vec::new();
         };
-        build(&cell, leaf, "test")
+
+        // Step down from the label's Metal2 to the gate poly
+        let track = metal2.piece_at(label.x, label.y);
+        let down = |cuts: Vec<Rect>, upper: &Region, pieces: &BTreeSet<Option<usize>>, lower: &Region| -> BTreeSet<Option<usize>> {
+            cuts.iter()
+                .filter(|cut| pieces.contains(&upper.piece_at(cut.centre_x(), cut.centre_y())))
+                .map(|cut| lower.piece_at(cut.centre_x(), cut.centre_y()))
+                .collect()
+        };
+        let metal1_pieces = down(on(VIA1), &metal2, &BTreeSet::from([track]), &metal1);
+        let poly_pieces = down(on(CONT), &metal1, &metal1_pieces, &poly);
+        let gates = shapes(leaf, "g", GATPOLY);
+        (0..gates.len()).filter(|&k| poly_pieces.contains(&poly.piece_at(gates[k].centre_x(), gates[k].centre_y()))).collect()
+    }
+
+    #[test]
+    fn runs_follow_the_plan() {
+        let (a, b) = (Role::Group(0), Role::Group(1));
+        assert_eq!(runs(&plan(15, 1).unwrap()), [(a, 1, 14), (b, 15, 16), (a, 17, 32)]);
+        assert_eq!(runs(&plan(2, 2).unwrap()), [(a, 1, 2), (b, 3, 6), (a, 7, 8)]);
+        assert_eq!(runs(&plan(1, 4).unwrap()), [(b, 1, 4), (a, 5, 6), (b, 7, 10)]);
+        assert_eq!(runs(&plan(4, 4).unwrap()).len(), 5);
+    }
+
+    #[test]
+    fn split_netlist_puts_the_output_gates_on_gate() {
+        for height in [500, 2000] {
+            let built = build_split(&finger_leaf(235, 130, height)).unwrap();
+            println!("mos_mirror: split on {height} nm fingers\n{}", built.netlist);
+            let width = micrometres(height as i64);
+            assert_eq!(built.netlist.lines().nth(1), Some(".subckt t IN OUT GATE VSS"));
+            assert_eq!(
+                devices(&built),
+                [
+                    format!("XM1 VSS VSS VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                    format!("XM2 OUT GATE VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                    format!("XM3 OUT GATE VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                    format!("XM4 IN IN VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                    format!("XM5 IN IN VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                    format!("XM6 VSS VSS VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"),
+                ]
+            );
+        }
+    }
+
+    #[test]
+    fn split_layout_takes_each_groups_gates_to_its_port() {
+        for height in [500, 2000] {
+            let leaf = finger_leaf(235, 130, height);
+            let joined = build_on(&leaf).unwrap();
+            assert_eq!(fingers_reached(&joined, &leaf, "IN"), [1, 2, 3, 4], "joined on {height} nm fingers");
+            assert_eq!(fingers_reached(&joined, &leaf, "GATE"), [0usize; 0], "joined on {height} nm fingers");
+            let split = build_split(&leaf).unwrap();
+            assert_eq!(fingers_reached(&split, &leaf, "GATE"), [1, 2], "split on {height} nm fingers");
+            assert_eq!(fingers_reached(&split, &leaf, "IN"), [3, 4], "split on {height} nm fingers");
+        }
+    }
+
+    #[test]
+    fn split_ports_name_gate_in_any_order() {
+        let leaf = narrow_leaf(235, 130);
+        let error = build(&mirror(Gate::Split, &["IN", "OUT", "VSS"]), &leaf, "test").err().unwrap();
+        assert_eq!(error, r#"cell t: ports ["IN", "OUT", "VSS"] are not the primitive's ["IN", "OUT", "GATE", "VSS"]"#);
+        let error = build(&mirror(Gate::Joined, &["IN", "OUT", "GATE", "VSS"]), &leaf, "test").err().unwrap();
+        assert!(error.ends_with(r#"are not the primitive's ["IN", "OUT", "VSS"]"#), "{error}");
+        let built = build(&mirror(Gate::Split, &["GATE", "VSS", "OUT", "IN"]), &leaf, "test").unwrap();
+        assert_eq!(built.netlist.lines().nth(1), Some(".subckt t GATE VSS OUT IN"));
+    }
+
+    #[test]
+    fn split_ports_of_a_pmos_mirror() {
+        let mut leaf = narrow_leaf(235, 130);
+        leaf.model = "sg13_lv_pmos".to_string();
+        let error = build(&mirror(Gate::Split, &["IN", "OUT", "GATE", "VSS"]), &leaf, "test").err().unwrap();
+        assert_eq!(error, r#"cell t: ports ["IN", "OUT", "GATE", "VSS"] are not the primitive's ["IN", "OUT", "GATE", "VDD", "WELL", "VSS"]"#);
+    }
+
+    #[test]
+    fn split_bars_closer_than_gatb_are_refused() {
+        // Widen the last A gate towards the first B gate, to 180 nm and then 175 nm from it
+        let widened = |space: i32| {
+            let mut leaf = narrow_leaf(235, 130);
+            let gate = leaf.terminals.iter_mut().find(|terminal| terminal.name == "g").unwrap();
+            gate.shapes.sort_by_key(|shape| shape.rect.x0);
+            gate.shapes[2].rect.x1 = gate.shapes[3].rect.x0 - space;
+            leaf.with_drawn_terminals()
+        };
+        assert!(build_split(&widened(180)).is_ok());
+        assert!(build_on(&widened(175)).is_ok());
+        let error = build_split(&widened(175)).err().unwrap();
+        assert_eq!(error, "cell t: gates 175 nm apart leave less than Gat.b and M1.b between the split gate bars");
     }
 
     #[test]
