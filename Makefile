@@ -1,6 +1,8 @@
 # latisk: leaves, primitives and tests
 
 LEAVES = npn13G2_nx1 nmos_w20u_l1u_ng10 nmos_w24u_l1u_ng12 pmos_w20u_l1u_ng10 pmos_w24u_l1u_ng12 pmos_w68u_l1u_ng34 nmos_w50u_l0u13_ng10 pmos_w18u_l0u5_ng12 nmos_w8u_l1u_ng8 pmos_w4u_l1u_ng8
+# The sink of the split gate case, 5 um fingers at 1 um
+LEAVES += nmos_w70u_l1u_ng14
 LEAVES += rppd_w0u5_l10u rppd_w0u5_l20u rppd_w0u5_l50u
 # The 25 fF MIM unit of the cap arrays
 LEAVES += cmim_w4u03_l4u03

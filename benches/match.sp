@@ -94,6 +94,17 @@ Eout_p1x2 drive_p1x2 0 in_p1x2 0 1
 Vout_p1x2 out_p1x2 drive_p1x2 0
 Xp1x2 in_p1x2 out_p1x2 vdd vdd 0 mos_mirror_p1x2
 
+* Split gates, GATE tied to IN so that each output copies its reference as a joined mirror does
+Iin_p15x1s in_p15x1s 0 10u
+Eout_p15x1s drive_p15x1s 0 in_p15x1s 0 1
+Vout_p15x1s out_p15x1s drive_p15x1s 0
+Xp15x1s in_p15x1s out_p15x1s in_p15x1s vdd vdd 0 mos_mirror_p15x1_split
+
+Iin_n5x1s vdd in_n5x1s 10u
+Eout_n5x1s drive_n5x1s 0 in_n5x1s 0 1
+Vout_n5x1s drive_n5x1s out_n5x1s 0
+Xn5x1s in_n5x1s out_n5x1s in_n5x1s 0 mos_mirror_n5x1_split
+
 * Resistor arrays, 100 nA per series group into end 1, end 2 of every group at ground
 Ia_r1x1 0 a_r1x1 100n
 Ib_r1x1 0 b_r1x1 100n
@@ -172,6 +183,8 @@ let mos_n1x3 = abs(i(Vout_n1x3) / 30u / (1 / 3) - 1) * 100
 let mos_p3x2 = abs(i(Vout_p3x2) / 20u / (3 / 2) - 1) * 100
 let mos_n2x1 = abs(i(Vout_n2x1) / 10u / (2 / 1) - 1) * 100
 let mos_p1x2 = abs(i(Vout_p1x2) / 20u / (1 / 2) - 1) * 100
+let mos_p15x1s = abs(i(Vout_p15x1s) / 10u / (15 / 1) - 1) * 100
+let mos_n5x1s = abs(i(Vout_n5x1s) / 10u / (5 / 1) - 1) * 100
 let gate_p15x1 = v(vdd) - v(in_p15x1)
 echo "mos_mirror_n1x1_ratio_error = $&mos_n1x1"
 echo "mos_mirror_ratio_error = $&mos_n1x1"
@@ -192,6 +205,10 @@ echo "mos_mirror_n2x1_ratio_error = $&mos_n2x1"
 echo "mos_mirror_ratio_error = $&mos_n2x1"
 echo "mos_mirror_p1x2_ratio_error = $&mos_p1x2"
 echo "mos_mirror_ratio_error = $&mos_p1x2"
+echo "mos_mirror_p15x1_split_ratio_error = $&mos_p15x1s"
+echo "mos_mirror_ratio_error = $&mos_p15x1s"
+echo "mos_mirror_n5x1_split_ratio_error = $&mos_n5x1s"
+echo "mos_mirror_ratio_error = $&mos_n5x1s"
 
 * Give the signed deviation of the reference case, which the mismatch row samples
 let deviation_n1x1 = (i(Vout_n1x1) / 20u / (2 / 2) - 1) * 100

@@ -160,6 +160,25 @@ ratio = [1, 2]
 ports = ["IN", "OUT", "VDD", "WELL", "VSS"]
 rings = ["guard_ring"]
 
+# Split gates, the outputs on GATE behind the CSA's gate filters: the load, and the follower's 50 uA sink
+[[cell]]
+name = "mos_mirror_p15x1_split"
+primitive = "mos_mirror"
+leaf = "pmos_w68u_l1u_ng34"
+ratio = [15, 1]
+gate = "split"
+ports = ["IN", "OUT", "GATE", "VDD", "WELL", "VSS"]
+rings = ["guard_ring"]
+
+[[cell]]
+name = "mos_mirror_n5x1_split"
+primitive = "mos_mirror"
+leaf = "nmos_w70u_l1u_ng14"
+ratio = [5, 1]
+gate = "split"
+ports = ["IN", "OUT", "GATE", "VSS"]
+rings = ["guard_ring"]
+
 # Resistor arrays of rppd units, each group's ports in turn, then VSS
 [[cell]]
 name = "res_array_1x1"

@@ -287,6 +287,8 @@ class FingerDummies(unittest.TestCase):
         "mos_mirror_n4x1": ("nmos_w24u_l1u_ng12", 11),
         "mos_mirror_p15x1": ("pmos_w68u_l1u_ng34", 33),
         "mos_mirror_p1x2": ("pmos_w4u_l1u_ng8", 7),
+        "mos_mirror_p15x1_split": ("pmos_w68u_l1u_ng34", 33),
+        "mos_mirror_n5x1_split": ("nmos_w70u_l1u_ng14", 13),
     }
 
     def setUp(self):
