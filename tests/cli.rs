@@ -80,6 +80,20 @@ fn oversized_view_is_refused() {
 }
 
 #[test]
+fn split_gate_on_a_pair_is_refused_and_writes_nothing() {
+    require_built_leaves();
+    let out = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli_split_pair");
+    let _ = std::fs::remove_dir_all(out);
+    let output = run_latisk(&["build", "tests/cases/bad/split_gate_pair.toml"], BUILT_LEAVES, out);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("cli: split gate on hbt_pair -> {}", stderr.trim_end());
+    assert!(!output.status.success());
+    assert_eq!(stderr.lines().count(), 1, "one line: {stderr}");
+    assert!(stderr.contains(r#"cell hbt_pair_4x4_split: gate = "split" is a key of mos_mirror, not of hbt_pair"#), "{stderr}");
+    assert!(!Path::new(out).exists(), "{out} was written");
+}
+
+#[test]
 fn one_cell_needs_only_its_own_leaf() {
     require_built_leaves();
     let out = concat!(env!("CARGO_TARGET_TMPDIR"), "/cli_one_cell");
