@@ -60,6 +60,12 @@ Primitives
    * - ``mos_mirror``, PMOS
      - IN OUT VDD WELL VSS
      - as NMOS, with an n+ well tap 1 µm wide on WELL
+   * - ``mos_mirror``, NMOS with ``gate = "split"``
+     - IN OUT GATE VSS
+     - as NMOS, with the gate bar cut between the groups. Group B stays diode-connected on IN, and group A's gates are on GATE, a Metal2 track over the gate bar, or above the IN track on narrow fingers
+   * - ``mos_mirror``, PMOS with ``gate = "split"``
+     - IN OUT GATE VDD WELL VSS
+     - as PMOS, with the gates split as for NMOS
    * - ``res_array``
      - A1 A2, B1 B2 and so on for each group, then VSS
      - rppd units in rows, point-symmetric pairs dealt from the centre out in proportion to each group. One dummy unit at each row end, both contacts on VSS
@@ -70,6 +76,45 @@ Primitives
 A ratio ``[m, n]`` gives m units to group A and n to group B. The drawn current ratio of a mirror, OUT to IN, is m:n.
 
 Every ``hbt_pair`` and ``hbt_mirror`` has its groups' centroids at the array's centre. When m + n is odd, the centre slot goes to the odd group. When both groups are odd, the centre lies between slots, so no common centroid exists and latisk refuses the size. Equal groups whose rows are odd in length, such as 2:2 in 4 rows, take ABBA in the lower half of the array and its point image in the upper half. A single column of devices has its emitter vertical over the units.
+
+MOS mirrors with a split gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A split gate lets you place a filter between the reference and the outputs, as the CSA does for its PMOS load and for its follower's NMOS sink. You drive IN with the reference current, feed GATE from IN through your RC low-pass, and take the output current from OUT. Tied to IN, GATE gives the joined mirror back. Only ``mos_mirror`` takes ``gate = "split"``, and latisk refuses it on any other primitive. The default is ``gate = "joined"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connects
+   * - IN
+     - the drains and gates of group B
+   * - OUT
+     - the drains of group A
+   * - GATE
+     - the gates of group A
+   * - VSS, and VDD and WELL on a PMOS mirror
+     - as for the joined gate
+
+The gate bar and its Metal1 are cut at the source strip between the groups, one piece for each run of fingers of one group. A Via1 joins each group A piece to the GATE track, which crosses group B's pieces, so the outer units of group A on both sides of group B meet over it on Metal2. On fingers of 1.71 µm and wider, the GATE track lies over the gate bar and the group B drains rise on Metal1 to their own gate metal, so the cell keeps the size of the joined mirror. On narrower fingers, group A's pieces rise on Metal1 under the IN track to a GATE track above it. That makes an NMOS mirror 0.48 µm taller, and a PMOS mirror, whose widened NWell already reaches past the gate bar, 0.08 µm taller. The placement and the dummy rule are the same as for the joined gate, so ``rules/dummies.py`` checks a split mirror unchanged.
+
+The matrix holds two split mirrors. The match testbench ties GATE to IN and measures each as it measures the joined mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Leaf
+     - Ratio
+     - Stands for
+   * - ``mos_mirror_p15x1_split``
+     - ``pmos_w68u_l1u_ng34``
+     - 15:1
+     - the CSA's load, 150 µA from the 10 µA reference, behind the load's gate filter
+   * - ``mos_mirror_n5x1_split``
+     - ``nmos_w70u_l1u_ng14``
+     - 5:1
+     - the follower's 50 µA sink, 5 µm fingers at 1 µm, behind its own gate filter to VSS
 
 Resistor arrays
 ~~~~~~~~~~~~~~~
@@ -462,7 +507,7 @@ Departures from the plan
 
 The primitives keep to the plan's array compiler, with a few small departures that you should know of.
 
-* The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, or through the Via1 under the IN track on narrow fingers, so this primitive has no Metal3.
+* The gates of a ``mos_mirror`` reach IN through a short Metal2 riser, or through the Via1 under the IN track on narrow fingers, and split gates reach GATE through a Via1 onto its Metal2 track, so this primitive has no Metal3.
 * ``hbt_pair`` and ``hbt_mirror`` join their Metal3 verticals with Metal3 bars above and below the array.
 * The strap resistance of the HBT cells is computed by ``rules/strap_resistance.py``, not extracted, for the reason given under Own checks.
 * A ``cap_array`` places its units at a pitch of 6.75 µm, not the plan's 5.47 µm, to make room for the Metal5 grid between the plates and for the dummies' ties. Its feedback array is larger than the plan's estimate for that reason.

@@ -50,6 +50,7 @@ A cell description is a TOML file with the kit and a `[[cell]]` table per cell. 
 | `mode` | `pair` (ports CA BA CB BB E VSS) or `parallel` (ports C B E VSS), for `hbt_pair` |
 | `groups` | units of each group in port order, for `res_array` and `cap_array` |
 | `connection` | `series` or `parallel` for each group of a `res_array` |
+| `gate` | `joined` (the default) or `split` for a `mos_mirror`, which puts group A's gates on their own port GATE |
 | `rings` | the rings drawn around the cell, `["guard_ring"]` for every primitive that holds devices |
 
 The LEF view of a cell is one block as large as its guard ring's outer edge, with a pin for each port, in the order of `ports`, on the metal under the port's label, and all other metal as obstruction.
