@@ -39,11 +39,14 @@ test: all
 	$(PYTHON_EXE) tests/sizes.py build/gds build/spice build/lef
 	$(MAKE) check-rings check-dummies check-latchup check-wide-metal
 
-# Run the sizing study with full sweeps, writing its tables under doc/sizing
+# Run the sizing study with full sweeps, writing its tables and the ENC plot under doc/sizing
 sizing:
+	$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
 	$(PYTHON_EXE) -m sizing.extract
 	$(PYTHON_EXE) -m sizing.ohmic
 	$(PYTHON_EXE) -m sizing.shot_noise
+	$(PYTHON_EXE) -m sizing.enc
+	$(PYTHON_EXE) -m sizing.plot_enc
 
 # Run the own ring and dummy checks on the built matrix
 check-rings: cells

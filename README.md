@@ -13,7 +13,7 @@ make test
 
 `make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds`, `build/spice` and `build/lef`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, wide-metal spacing, strap resistance and view size.
 
-`make sizing` runs the sizing study with ngspice. It extracts the per-unit figures of npn13G2, compares the paper's ohmic figure of merit with ngspice noise sweeps and writes the generated tables `doc/sizing/extraction.rst` and `doc/sizing/ohmic.rst`.
+`make sizing` runs the sizing study with ngspice. It extracts the per-unit figures of npn13G2, compares the paper's ohmic figure of merit with ngspice noise sweeps, measures the base shot noise, and sweeps the ENC of the CSA's input stage against the paper's capacitive-source optimum. It writes the generated tables under `doc/sizing` and the plot `doc/sizing/enc.png`, and installs matplotlib into `$PYTHON_EXE` when it is missing.
 
 You need these tools on the machine.
 
@@ -22,6 +22,7 @@ You need these tools on the machine.
 | KLayout with the SG13G2 PDK under `$PDK_ROOT` | leaf cells, own checks |
 | Rust (Cargo) | the `latisk` command |
 | Python 3 as `$PYTHON_EXE`, with the `klayout`, `numpy`, `scipy` and `pytest` modules | tests, own checks and the sizing study |
+| `matplotlib` in `$PYTHON_EXE` | the ENC plot of `make sizing` only |
 | `signoff` | the project's sign-off, with ngspice, Magic and Netgen |
 
 `.ci/run` installs what is missing, runs both commands, then `signoff run` on `signoff/primitives.toml` and `signoff/csa.toml`, and prints `signoff/pending`.
