@@ -346,7 +346,8 @@ def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise ExtractionError("the commit of the tree cannot be read")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    # Leave out the generated tables, which make sizing rewrites one after another
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/sizing"], cwd=ROOT, capture_output=True, text=True)
     return done.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
