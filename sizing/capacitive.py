@@ -35,7 +35,9 @@ class Stage:
     """One emitter unit of the paper's reference transistor and the source it sees
 
     rb, cte and ctc are per unit (L_e = 1), source is C_s of eq. 23: the detector and the
-    feedback capacitance, which both stay fixed while L_e and r_e move.
+    feedback capacitance, which both stay fixed while L_e and r_e move. Q1's own base-emitter and
+    base-collector capacitances scale with L_e, so they go into C_T = c_TE + c_TC, and its
+    diffusion capacitance into tau_0. Its collector-substrate capacitance sits at A and enters neither.
     """
 
     beta: float

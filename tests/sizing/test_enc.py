@@ -26,8 +26,9 @@ def point(units=16, target=150e-6, noise=1.0, noise_quiet=0.8, height=1.0):
 
 # Judgement
 
-@pytest.mark.parametrize("excess, held", [(0.0499, True), (0.0501, False)])
+@pytest.mark.parametrize("excess, held", [(0.0499, True), (0.0501, False), (-0.0501, True)])
 def test_enc_test_just_inside_and_past_its_bound(excess, held):
+    # A prediction between grid points can lie below the grid's least ENC, which holds
     tests = enc.judge(20, 170e-6, 400 * (1 + excess), 24, 150e-6, 400)
     assert tests[0].name == "ENC" and tests[0].held == held
     assert tests[0].figure == pytest.approx(excess)
