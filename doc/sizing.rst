@@ -14,7 +14,7 @@ You run the whole study with full sweeps, and write its tables under ``doc/sizin
 
    make sizing
 
-It takes about 15 seconds. ``make test`` runs the study's tests with small sweeps. The tables below are generated. Each names the command and the commit that wrote it in its first line, and each figure in them names its run folder.
+It takes about 6 minutes, most of it the ENC sweep of 208 runs. ``make test`` runs the study's tests with small sweeps. The tables below are generated. Each names the command and the commit that wrote it in its first line, and each figure in them names its run folder.
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +31,12 @@ It takes about 15 seconds. ``make test`` runs the study's tests with small sweep
    * - base current noise against 2qIb
      - ``python -m sizing.shot_noise``
      - ``doc/sizing/shot_noise.rst``
+   * - capacitive-source optimum against ngspice ENC sweeps
+     - ``python -m sizing.enc``
+     - ``doc/sizing/enc.rst``
+   * - plot of the ENC surface
+     - ``python -m sizing.plot_enc``
+     - ``doc/sizing/enc.png``
 
 Extraction
 ----------
@@ -52,6 +58,20 @@ Base shot noise
 ``sizing/shot_noise.py`` builds the common-feedback measurement circuit of *Bipolar Junction Transistor 1/f Noise Simulation and Parameter Extraction Technique* (Zeltins, Slaidins), section "Measurement circuits and measurement conditions", with a source resistance far above r_π. Its input-referred current noise above the 1/f corner is the base current noise, which it compares with 2qIb. The same run gives the 1/f corner of the base current noise, which the CSA's ``flicker_corner`` row will be compared with.
 
 .. include:: sizing/shot_noise.rst
+
+.. include:: sizing/shaper.rst
+
+Capacitive-source optimum against simulated ENC
+-----------------------------------------------
+
+``sizing/capacitive.py`` puts the extraction into eq. 23 of the paper with A.1 for the optimum r_e, A.2 and A.3 for the optimum emitter length, and eq. 24 for the optimized noise current, with C_s = 5 pF of detector plus the 0.85 pF of C_f, and the shaper mapped to the paper's band as derived above. ``sizing/enc.py`` sweeps ngspice ``.noise`` runs of the CSA's input stage over collector current and emitter count, with and without R_f's noise, and judges the prediction against the simulated minimum: the simulated ENC at the predicted point within 5 % of the minimum, and the predicted current and emitter count each within a factor of 1.5 of the minimum's.
+
+.. include:: sizing/enc.rst
+
+.. image:: sizing/enc.png
+   :alt: ENC against Q1's collector current, one curve for each emitter count, with the prediction, the minimum and the plan marked
+
+.. include:: sizing/choice.rst
 
 Misses and limits
 -----------------
@@ -76,6 +96,12 @@ These results fall outside what the paper or the issue expects, and they are kep
    * - the paper's lower bound
      - Table I itself puts eq. 16 at -6.2 % for its process B
      - kept as an expected failure in ``tests/sizing/test_ohmic.py``
+   * - emitter count of the capacitive optimum with r_b from Re(Zin)
+     - 18.7 units against the minimum's 32, a factor of 1.715 over the bound of 1.5
+     - Re(Zin) at high frequency, 61.6 Ω a unit, is half the base path's noise resistance in the shaper's band, 126 Ω. With the noise resistance, which the judged case uses, all three tests hold. The count test rests on small differences, since 28 and 32 units differ by 0.1 e-.
+   * - eq. 24 as the stored copy prints it
+     - adds a time to a pure number
+     - putting A.3 into A.2 gives τ_0(1 + X) + 2√(r_b C_T τ_0 (1 + X)) in the bracket, and the code uses that form
    * - base noise ratio at Vcb = 0.47 V
      - 1.055, outside 5 %
      - the model's own base shot source shows 1.054 there. The avalanche current, which carries no noise in ngspice, lowers the terminal Ib. This is an estimate from the card's parameters, not a measurement. The CSA's Q1 runs with Vcb near Ib·Rf, about 50 mV, below the 0.1 V where the ratio is 1.002.
