@@ -10,7 +10,7 @@ from typing import NamedTuple
 import klayout.db as db
 import numpy
 
-from gds_input import CheckError, read_gds
+from gds_input import CheckError, read_layout
 
 PROGRAM = "latchup.py"
 RULE = "LU.b"
@@ -63,16 +63,6 @@ def read_limit():
         raise CheckError(f"{path}: drc_rules.{RULE_KEY} = {value!r} is not a distance in um")
     return path, float(value)
 
-
-def read_layout(path):
-    layout = read_gds(path)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path}: holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise CheckError(f"{path}: holds {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
 
 
 def layer_region(layout, cell, layer):

@@ -13,7 +13,7 @@ from typing import NamedTuple
 import klayout.db as db
 import numpy
 
-from gds_input import CheckError, read_gds
+from gds_input import CheckError, read_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "strap_resistance.py"
@@ -133,13 +133,6 @@ def read_kit(res):
     except ValueError:
         raise CheckError(f"{path}: Metal2 or Via2 resistance '{sheets[0]}', '{vias[0]}' is not a number")
 
-
-def read_layout(path):
-    layout = read_gds(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
 
 
 def read_plate(path):

@@ -24,7 +24,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from gds_input import CheckError, read_gds
+from gds_input import CheckError, read_layout
 
 PROGRAM = "wide_metal.py"
 TECH = Path("ihp-sg13g2", "libs.tech", "klayout", "tech")
@@ -139,16 +139,6 @@ def read_layers():
         raise CheckError(f"{path}: the kit's layer table has no {', '.join(missing)}")
     return path, found
 
-
-def read_layout(path):
-    layout = read_gds(path)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path}: holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise CheckError(f"{path}: holds {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
 
 
 def units(layout, value, what, cell):
