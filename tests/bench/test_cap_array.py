@@ -4,8 +4,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,16 +11,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import match_deck
+
 ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches" / "match.sp"
 MATRIX = ROOT / "tests" / "cases" / "primitives.toml"
-CONFIG = ROOT / "signoff" / "primitives.toml"
 SPICE = ROOT / "build" / "spice"
 LEAVES = ROOT / "build" / "leaf"
 WORK = ROOT / "build" / "test" / "cap_array"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 LEAF = "cmim_w4u03_l4u03"
 MIM = (36, 0)
@@ -121,32 +118,7 @@ def stand_in(cell, units_fF):
 
 def run_bench(name, replacements):
     """Run the match testbench at tt on the built netlists, the cap arrays replaced where given"""
-    folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
-    netlists = [replacements.get(cell) or (SPICE / f"{cell}.spice").read_text() for cell in cells]
-    (folder / "cells.spice").write_text("".join(netlists))
-
-    # Put the kit's typical models ahead of the bench, and keep ngspice to one thread
-    title, body = DECK.read_text().split("\n", 1)
-    libraries = [
-        ("cornerMOSlv.lib", "mos_tt"),
-        ("cornerMOShv.lib", "mos_tt"),
-        ("cornerRES.lib", "res_typ"),
-        ("cornerCAP.lib", "cap_typ"),
-        ("cornerHBT.lib", "hbt_typ"),
-        ("cornerDIO.lib", "dio_tt"),
-    ]
-    head = [title] + [f".lib {MODELS / lib} {section}" for lib, section in libraries]
-    head += [".temp 27", ".param vdd=1.2", ".include cells.spice"]
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    env = {**os.environ, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=300)
-    (folder / "run.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {folder / 'run.out'}")
-    return run.stdout
+    return match_deck.run(WORK / name, match_deck.netlists(replacements))
 
 
 # Capacitance per unit of each group, in fF, in two orders: the largest error falls on an early
@@ -161,13 +133,6 @@ SCENARIOS = {
 
 @pytest.fixture(scope="module")
 def runs():
-    # Gather the netlists that the bench instantiates
-    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
-    missing = [cell for cell in cells if not (SPICE / f"{cell}.spice").exists()]
-    if missing:
-        pytest.fail(f"no netlist for {', '.join(missing)} in {SPICE}: run make first")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     described = matrix_cells()
 
     # Run the built arrays and both orders of stand-ins, two at a time

@@ -1,25 +1,17 @@
 # Mismatch of the HBT reference cases against the hand figure
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import match_deck
+
 ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches" / "match.sp"
-CONFIG = ROOT / "signoff" / "primitives.toml"
-SPICE = ROOT / "build" / "spice"
 WORK = ROOT / "build" / "test" / "mismatch"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 SAMPLES = 20
 WORKERS = 2
@@ -61,53 +53,17 @@ def within_factor(measured, hand, factor=FACTOR):
     return hand / factor <= measured <= hand * factor
 
 
-def deck_for(seed, netlists):
-    # Put the kit's typical mismatch models ahead of the bench, as for one sample at tt
-    title, body = DECK.read_text().split("\n", 1)
-    libraries = [
-        ("cornerMOSlv.lib", "mos_tt_mismatch"),
-        ("cornerMOShv.lib", "mos_tt_mismatch"),
-        ("cornerRES.lib", "res_typ_mismatch"),
-        ("cornerCAP.lib", "cap_typ_mismatch"),
-        ("cornerHBT.lib", "hbt_typ_mismatch"),
-        ("cornerDIO.lib", "dio_tt"),
-    ]
-    lines = [title]
-    lines += [f".lib {MODELS / name} {section}" for name, section in libraries]
-    lines += [f".option seed={seed}", ".temp 27", ".param vdd=1.2", f".include {netlists}"]
-    return "\n".join(lines) + "\n" + body
-
-
-def run_sample(seed, netlists):
-    folder = WORK / f"seed_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    # Keep ngspice to one thread, where its OpenMP default is two
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck_for(seed, netlists))
-    env = {**os.environ, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=300)
-    (folder / "run.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on seed {seed}, see {folder / 'run.out'}")
-    return read_figures(run.stdout)
+def run_sample(seed, cells):
+    return read_figures(match_deck.run(WORK / f"seed_{seed}", cells, match_deck.MISMATCH, seed))
 
 
 @pytest.fixture(scope="module")
 def samples():
-    # Gather the matrix netlists that the bench instantiates
-    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
-    missing = [cell for cell in cells if not (SPICE / f"{cell}.spice").exists()]
-    if missing:
-        pytest.fail(f"no netlist for {', '.join(missing)} in {SPICE}: run make first")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    WORK.mkdir(parents=True, exist_ok=True)
-    netlists = WORK / "cells.spice"
-    netlists.write_text("".join((SPICE / f"{cell}.spice").read_text() for cell in cells))
+    cells = match_deck.netlists()
 
     # Run the fixed seeds, two at a time
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda seed: run_sample(seed, netlists), range(1, SAMPLES + 1)))
+        runs = list(pool.map(lambda seed: run_sample(seed, cells), range(1, SAMPLES + 1)))
     return {name: [run[name] for run in runs] for name in FIGURES}
 
 

@@ -4,12 +4,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from sizing import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "match.sp"
@@ -19,7 +19,6 @@ MATRIX = ROOT / "tests" / "cases" / "primitives.toml"
 WORK = ROOT / "build" / "test" / "res_array"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # The kit's typical rppd sheet resistance, and how close the unit must come to the hand figure
 SHEET = 260.0
@@ -76,23 +75,12 @@ def micrometres(text):
     return float(text[:-1])
 
 
-def ngspice(name, deck):
-    # Keep ngspice to one thread, where its OpenMP default is two
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    env = {**os.environ, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=120)
-    (folder / "run.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice failed, see {folder / 'run.out'}")
-    figures = {}
-    for key, value in FIGURE.findall(run.stdout):
-        figures[key] = float(value)
-    return figures
+def simulate(name, deck):
+    try:
+        output = ngspice.run(deck, WORK / name)
+    except ngspice.NgspiceError as error:
+        pytest.fail(str(error))
+    return {key: float(value) for key, value in FIGURE.findall(output)}
 
 
 # Pairs of resistances per unit and the error in percent that the formula must give
@@ -113,7 +101,7 @@ def test_spread_formula():
     for name, (a, b, _) in SPREAD_CASES.items():
         lines += [f"let {name} = res_spread({a}, {b})", f'echo "{name} = $&{name}"']
     lines += [".endc", ".end"]
-    figures = ngspice("spread", "\n".join(lines) + "\n")
+    figures = simulate("spread", "\n".join(lines) + "\n")
     for name, (a, b, expected) in SPREAD_CASES.items():
         print(f"spread: {name} {a} against {b} gives {figures.get(name)} %, expected {expected:.4f} %")
         assert figures.get(name) == pytest.approx(expected, abs=1e-4), name
@@ -161,7 +149,7 @@ def test_unit_resistance_against_the_hand_figure():
         ".endc",
         ".end",
     ]) + "\n"
-    unit = ngspice("unit", deck)["unit"]
+    unit = simulate("unit", deck)["unit"]
     print(
         f"unit: {cell['leaf']} {squares:g} squares x {SHEET:g} ohm + 2 ends x {rzspec / (width * 1e-6):g} ohm = {hand:.1f} ohm by hand, "
         f"{unit:.1f} ohm simulated, {100 * (unit / hand - 1):+.2f} %"
