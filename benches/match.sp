@@ -271,8 +271,8 @@ let c1_feedback = mag(i(Vg1_feedback)) / omega * 1e15
 let c2_feedback = mag(i(Vg2_feedback)) / omega * 1e15
 let c3_feedback = mag(i(Vg3_feedback)) / omega * 1e15
 let c4_feedback = mag(i(Vg4_feedback)) / omega * 1e15
-let unit_feedback = (c0_feedback + c1_feedback + c2_feedback + c3_feedback + c4_feedback) / 41
-let e0_feedback = abs(c0_feedback / 26 / unit_feedback - 1) * 100
+let unit_feedback = (c0_feedback + c1_feedback + c2_feedback + c3_feedback + c4_feedback) / 39
+let e0_feedback = abs(c0_feedback / 24 / unit_feedback - 1) * 100
 let e1_feedback = abs(c1_feedback / 1 / unit_feedback - 1) * 100
 let e2_feedback = abs(c2_feedback / 2 / unit_feedback - 1) * 100
 let e3_feedback = abs(c3_feedback / 4 / unit_feedback - 1) * 100

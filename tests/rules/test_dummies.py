@@ -524,8 +524,8 @@ class CapArrays(unittest.TestCase):
         units = {cell: (int(found), int(total)) for cell, found, total in CAP_UNITS.findall(run.stdout)}
         pitches = {cell: int(pitch) for cell, _, _, pitch in CAP_PITCH.findall(run.stdout)}
         print(f"cap: clean dummies {dummies}, units {units}, pitches {pitches}")
-        self.assertEqual(dummies, {"cap_array_trim": (20, 20), "cap_array_feedback": (36, 36)})
-        self.assertEqual(units, {"cap_array_trim": (15, 15), "cap_array_feedback": (41, 41)})
+        self.assertEqual(dummies, {"cap_array_trim": (20, 20), "cap_array_feedback": (38, 38)})
+        self.assertEqual(units, {"cap_array_trim": (15, 15), "cap_array_feedback": (39, 39)})
         self.assertEqual(pitches, {cell: mim_pitch(cell) for cell in self.cells})
         self.assertEqual(verdicts(run), {cell: "pass" for cell in self.cells})
 

@@ -14,6 +14,6 @@ rings = ["guard_ring"]
 name = "cap_array_feedback"
 primitive = "cap_array"
 leaf = "cmim_w4u03_l4u03"
-groups = [26, 1, 2, 4, 8]
+groups = [24, 1, 2, 4, 8]
 ports = ["IN", "A", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VSS"]
 rings = ["guard_ring"]
