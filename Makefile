@@ -3,6 +3,8 @@
 LEAVES = npn13G2_nx1 nmos_w20u_l1u_ng10 nmos_w24u_l1u_ng12 pmos_w20u_l1u_ng10 pmos_w24u_l1u_ng12 pmos_w68u_l1u_ng34 nmos_w50u_l0u13_ng10 pmos_w18u_l0u5_ng12 nmos_w8u_l1u_ng8 pmos_w4u_l1u_ng8
 # The sink of the split gate case, 5 um fingers at 1 um
 LEAVES += nmos_w70u_l1u_ng14
+# The CSA's load, 30:1 on 2 um fingers, and the copy of its reference for the sink
+LEAVES += pmos_w128u_l1u_ng64 pmos_w16u_l1u_ng8
 LEAVES += rppd_w0u5_l10u rppd_w0u5_l20u rppd_w0u5_l50u
 # The 25 fF MIM unit of the cap arrays
 LEAVES += cmim_w4u03_l4u03
@@ -14,9 +16,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYTEST = PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_EXE) -m pytest -v -s -p no:cacheprovider
 LATISK = target/release/latisk
 MATRIX = tests/cases/primitives.toml
+CSA_CELLS = cells/csa.toml
 RUST_SOURCES = Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 HBT_PAIRS = hbt_pair_4x4 hbt_pair_q1 hbt_pair_1x8 hbt_pair_4x9 hbt_pair_6x10_parallel hbt_mirror_1x1 hbt_mirror_1x4 hbt_mirror_1x8
 CELLS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(MATRIX))
+CSA_ONLY = $(filter-out $(CELLS),$(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CSA_CELLS)))
 
 .PHONY: all leaves cells test sizing check-rings check-dummies check-latchup check-wide-metal clean
 
@@ -27,11 +31,16 @@ leaves: $(LEAF_FILES)
 $(LATISK): $(RUST_SOURCES)
 	$(CARGO) build --release --locked
 
-# Build every matrix cell into build/gds, build/spice and build/lef
-cells: build/cells.stamp
+# Build every matrix cell and every cell of the CSA into build/gds, build/spice and build/lef
+cells: build/cells.stamp build/csa.stamp
 
 build/cells.stamp: $(LATISK) $(LEAF_FILES) $(MATRIX)
 	$(LATISK) build $(MATRIX) --leaves $(LEAF_DIR) --out build
+	touch $@
+
+# After the matrix, since both write the cells they share
+build/csa.stamp: build/cells.stamp $(CSA_CELLS)
+	$(LATISK) build $(CSA_CELLS) --leaves $(LEAF_DIR) --out build
 	touch $@
 
 test: all
@@ -47,18 +56,20 @@ sizing:
 	$(PYTHON_EXE) -m sizing.ohmic
 	$(PYTHON_EXE) -m sizing.shot_noise
 
-# Run the own ring and dummy checks on the built matrix
+# Run the own checks on the built matrix and on the CSA's cells
 check-rings: cells
 	$(PYTHON_EXE) rules/rings.py $(MATRIX)
+	$(PYTHON_EXE) rules/rings.py $(CSA_CELLS)
 
 check-dummies: cells
 	$(PYTHON_EXE) rules/dummies.py $(MATRIX)
+	$(PYTHON_EXE) rules/dummies.py $(CSA_CELLS)
 
 check-latchup: cells
-	$(PYTHON_EXE) rules/latchup.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	$(PYTHON_EXE) rules/latchup.py $(foreach cell,$(CELLS) $(CSA_ONLY),build/gds/$(cell).gds)
 
 check-wide-metal: cells
-	$(PYTHON_EXE) rules/wide_metal.py $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	$(PYTHON_EXE) rules/wide_metal.py $(foreach cell,$(CELLS) $(CSA_ONLY),build/gds/$(cell).gds)
 
 clean:
 	rm -rf build target
