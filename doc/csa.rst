@@ -1,9 +1,9 @@
 Charge-sensitive amplifier
 ==========================
 
-The CSA is a bipolar-input charge-sensitive amplifier for a 5 pF detector. It is built from latisk primitives so that you can place it unchanged on several chips. Its schematic, layout and testbenches are not built yet, so this guide describes the CSA as the project will build it, following the sections "The CSA" and "Specification" of *latisk architecture* and the second review in *Design review*.
+The CSA is a bipolar-input charge-sensitive amplifier for a 5 pF detector. It is built from latisk primitives so that you can place it unchanged on several chips. Its schematic is ``csa/csa.spice``, its cells are described in ``cells/csa.toml``, and its step and linearity testbenches run in CI on the schematic. The layout and the noise, PSRR and baseline testbenches are not built yet.
 
-Every figure in this guide is a design estimate from the plan, and some come from the small simulations made for the design review. Each is replaced by a figure from the project's own testbenches once one exists. The limits that the CSA must meet are the CSA configuration's locked limits, and this guide does not repeat them.
+Each figure in this guide names the run that gave it. The limits that the CSA must meet are the CSA configuration's locked limits, and this guide does not repeat them. The second review in *Design review* sets several of the rules below.
 
 Design
 ------
@@ -11,23 +11,23 @@ Design
 Topology
 ~~~~~~~~
 
-The input transistor Q1 is a common-emitter npn13G2 array. Its emitter is at VSS, its base is the input node IN, and its collector is the gain node A. A PMOS load, mirrored from the bias input IBIAS, feeds A. The load's gate is fed through an RC low-pass, an rppd resistor and a capacitor to VDD with a corner at or below 100 kHz. Without it, the 1:15 mirror would multiply the reference device's noise by 15 in current. The feedback network, cap_cmim units in parallel with an rppd resistor Rf, connects A back to IN.
+The input transistor Q1 is a common-emitter npn13G2 array. Its emitter is at VSS, its base is the input node IN, and its collector is the gain node A. A PMOS load, mirrored from the bias input IBIAS, feeds A. The load's gate is fed through an RC low-pass, an rppd resistor and a capacitor to VDD with a corner at or below 100 kHz. Without it, the load mirror would multiply the noise of its reference by the mirror ratio. The feedback network, cap_cmim units in parallel with an rppd resistor Rf, connects A back to IN.
 
-An NMOS source follower buffers A to OUT. Its current sink is mirrored from the same reference at five times the reference current. The sink's gate has an RC low-pass of its own, to VSS, with a corner at or below 100 kHz. The follower sits outside the feedback loop, so without this filter the reference noise would reach OUT unreduced.
+An NMOS source follower buffers A to OUT. Its current sink is mirrored from the same reference at five times the current of its own reference diode. The sink's gate has an RC low-pass of its own, to VSS, with a corner at or below 100 kHz. The follower sits outside the feedback loop, so without this filter the reference noise would reach OUT unreduced.
 
-The follower and its sink are sized so that OUT at 200 fC stays above the sink's saturation voltage at every corner. The follower is 40 µm wide at 0.13 µm, biased near weak inversion, and the sink is wide and long, with a saturation voltage under 0.1 V. This gives an INL of 0.04 to 0.15% in DC transfer. The load must also stay saturated at slow_cold, where only about 0.30 V is left across it.
+The follower and its sink are sized so that OUT at 200 fC stays above the sink's saturation voltage at every corner, and the load stays saturated at slow_cold, where the least voltage is left across it.
 
 Q1 is drawn as one ``hbt_pair`` in parallel mode. Its units are split into two equal groups, each with its own base and collector strap, placed common-centroid and joined at the pair's ports. This keeps the base wiring short and symmetric.
 
 Feedback from A
 ~~~~~~~~~~~~~~~
 
-Feedback is taken from A, not from OUT, to save headroom. Rf carries only the base current, so A rests one Vbe above VSS, about 0.65 V hot to 0.79 V cold at 150 µA in 16 units. A follower inside the loop would need A at Vbe plus an NMOS Vgs, which is more than the lowest supply of the operating range.
+Feedback is taken from A, not from OUT, to save headroom. Rf carries only the base current, so A rests one Vbe above VSS plus Ib·Rf, 0.773 V at tt, 0.848 V at slow_cold and 0.679 V at fast_hot. A follower inside the loop would need A at Vbe plus an NMOS Vgs, which is more than the lowest supply of the operating range.
 
 Positive charge
 ~~~~~~~~~~~~~~~
 
-The CSA is specified for positive input charge, so connect the detector so that IN collects holes. A then steps down by Q/Cf and OUT follows it. The follower's gain G_f is about 0.85 because its bulk is at VSS, so A falls by about 235 mV at 200 fC. That still leaves more than 0.4 V across Q1 at fast_hot, where A rests lowest. Negative charge would drive A up into the PMOS load, which runs out of headroom at the cold corner with low supply.
+The CSA is specified for positive input charge, so connect the detector so that IN collects holes. A then steps down by Q/Cf and OUT follows it. The follower's gain G_f is 0.863 at tt because its bulk is at VSS, so A falls by about 230 mV at 200 fC. Negative charge would drive A up into the PMOS load, which runs out of headroom at the cold corner with low supply.
 
 Ports
 -----
@@ -58,64 +58,196 @@ Ports
      - supply
      - ground and substrate
 
-Operating point
----------------
+In SPICE the subcircuit is ``csa IN OUT IBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS``.
+
+Schematic
+---------
+
+``csa/csa.spice`` holds the subcircuit ``csa``. Every matched device is an instance of a cell of ``cells/csa.toml``, which ``make`` builds with the primitive matrix into ``build/gds``, ``build/spice`` and ``build/lef``, so the layout will place the same cells and LVS can match them. The schematic includes each cell's netlist from ``build/spice``, so run ``make`` before you simulate it. The trim switches, their inverters, the follower and the two filter capacitors are single kit devices, which nothing needs to match. No ideal element is in the block.
+
+The cells that the primitive matrix also holds keep its description, and ``tests/csa/test_cells.py`` fails when the two differ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 20 28 32
+
+   * - Part
+     - Instance
+     - Cell or device
+     - Size
+   * - Q1
+     - ``Xq1``
+     - ``hbt_pair_q1``
+     - 16 npn13G2 units in parallel, 8 + 8 in two rows
+   * - Rf
+     - ``Xrf``
+     - ``res_array_rf``
+     - 24 rppd units of 0.5 × 20 µm in series
+   * - Feedback capacitance
+     - ``Xfeedback``
+     - ``cap_array_feedback``
+     - 25 fF cap_cmim units, 24 fixed on A and trim groups of 1, 2, 4 and 8
+   * - Trim switch to A
+     - ``XMgate0p`` to ``XMgate3n``
+     - sg13_lv pmos and nmos, a transmission gate
+     - 3, 6, 12 and 24 µm each at 0.13 µm for the groups of 1, 2, 4 and 8
+   * - Trim switch to VSS
+     - ``XMground0`` to ``XMground3``
+     - sg13_lv nmos
+     - 1, 2, 4 and 8 µm at 0.13 µm
+   * - Trim inverters
+     - ``XMinvert0p`` to ``XMinvert3n``
+     - sg13_lv pmos and nmos
+     - 1 µm and 0.5 µm at 0.13 µm
+   * - Load
+     - ``Xload``
+     - ``mos_mirror_p30x1_split``
+     - 30 output units and one reference unit, each two fingers of 2 µm at 1 µm
+   * - Load filter
+     - ``Xload_filter``, ``XMload_cap``
+     - ``res_array_filter`` and sg13_lv pmos
+     - 39 rppd units of 0.5 × 50 µm, and a gate of 24 × 10 µm to VDD
+   * - Reference copy
+     - ``Xcopy``
+     - ``mos_mirror_p2x1``
+     - 2 output units and one reference unit, fingers of 2 µm at 1 µm
+   * - Sink
+     - ``Xsink``
+     - ``mos_mirror_n5x1_split``
+     - 5 output units and one reference unit, fingers of 5 µm at 1 µm
+   * - Sink filter
+     - ``Xsink_filter``, ``XMsink_cap``
+     - ``res_array_filter`` and sg13_lv nmos
+     - as the load's resistor, and a gate of 24 × 10 µm to VSS
+   * - Follower
+     - ``XMfollower``
+     - sg13_lv nmos
+     - 160 µm in 32 fingers at 0.5 µm
+
+The inner nets are ``A``, ``LOAD_GATE``, ``SINK_REF``, ``SINK_GATE``, the trim groups' bottom plates ``PLATE0`` to ``PLATE3`` and the inverted bits ``TRIM0_N`` to ``TRIM3_N``. The testbenches probe ``A`` as ``v(xdut.a)``.
+
+Bias
+~~~~
+
+The block's reference is a PMOS diode from VDD to IBIAS, and every current comes from it. A ``mos_mirror`` has one reference group, so the load and the copy for the sink each bring their own, and both reference units sit on IBIAS in parallel. Each carries 5 µA of the 10 µA. The load's 30 units then give Q1 150 µA, and the copy's 2 units give 10 µA into the sink's reference diode on ``SINK_REF``, which the sink's 5 units turn into the follower's 50 µA. The load mirrors 15 times its total reference, as the plan has it, at half the plan's current per finger, which also lowers its saturation voltage.
+
+The load's gates hang on ``LOAD_GATE``, fed from IBIAS through the load filter. The sink's gates hang on ``SINK_GATE``, fed from ``SINK_REF`` through the sink filter. The reference copy itself is not filtered, since the sink's filter follows it.
+
+Operating point
+---------------
+
+The rest levels come from ``tests/csa/test_design.py`` at code 0, and the small-signal figures at tt from ``tests/csa/test_hand.py`` at code 7, both on commit ea1719b. The supply current comes from ``signoff run signoff/csa.toml`` on commit ea1719b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
 
    * - Quantity
-     - Estimate
-   * - Q1 emitter units
-     - 16, with the final count set by the sizing study
-   * - Q1 collector current
-     - 150 µA
-   * - Q1 beta
-     - 753 (tt), 629 (slow_cold), 1,008 (fast_hot)
+     - tt
+     - slow_cold
+     - fast_hot
    * - A at rest
-     - 0.775 V (tt), 0.846 V (slow_cold), 0.683 V (fast_hot)
-   * - Rf
-     - 250 kΩ, so that Ib·Rf stays near 50 mV
-   * - Feedback capacitance
-     - about 0.85 pF, trimmed so that the gain at OUT, follower included, is 1.0 mV/fC
-   * - Follower current
-     - 50 µA
+     - 0.773 V
+     - 0.848 V
+     - 0.679 V
+   * - OUT at rest
+     - 0.489 V
+     - 0.479 V
+     - 0.490 V
+   * - Load, source to drain and saturation voltage
+     - 0.427 V, 0.178 V
+     - 0.292 V, 0.160 V
+     - 0.581 V, 0.199 V
    * - Supply current
-     - about 0.22 mA
+     - 0.226 mA
+     - 0.220 mA
+     - 0.231 mA
+
+At tt, IN rests at 0.724 V, so Ib·Rf is 48.5 mV. Q1's transconductance is 5.49 mS, the capacitance from IN to A at code 7 is 0.799 pF, Q1's collector to base capacitance included, and the follower's gain is 0.863. One npn13G2 unit has a beta of 754 at 10 µA and 27 °C (*Sizing study*), near Q1's 9.4 µA per unit.
 
 Gain trim
 ---------
 
-A cap_cmim corner moves the capacitance by ±10%, which is as wide as the charge gain window. A fixed feedback capacitor would meet the window at the slow and fast cap corners only with a nominal gain of exactly 0.99 mV/fC and no other error, so the feedback capacitance is trimmed.
+A cap_cmim corner moves the capacitance by ±10%, which is as wide as the charge gain window, so the feedback capacitance is trimmed.
 
-It is built from 25 fF units of one ``cap_array``, with a fixed group and four binary trim groups of 1, 2, 4 and 8 units. The top plates of all units connect to IN. Each trim group's bottom plate is switched to A when its bit TRIM<k> is high and to VSS when it is low. An NMOS switch is off at the rest level of A, so the switch to A is a transmission gate or a PMOS, and the switch to VSS is an NMOS. The switch to A is sized so that its on-resistance times its group's capacitance is at most 0.5 ns at the lowest A of every corner.
+It is built from 25 fF units of one ``cap_array``, with a fixed group of 24 units and four binary trim groups of 1, 2, 4 and 8 units. The top plates of all units connect to IN. Each trim group's bottom plate is switched to A when its bit TRIM<k> is high and to VSS when it is low. An NMOS switch is off at the rest level of A, so the switch to A is a transmission gate, and the switch to VSS is an NMOS. One inverter per bit drives the transmission gate's PMOS and the switch to VSS.
 
-The trim range covers at least ±15% around the nominal, in steps of about 2.5%. The untrimmed gain of 0.82 to 1.08 mV/fC over the three corners lies inside it.
+The fixed group sets where the typical gain falls in the range. With 24 units, the calibration at tt gives 1.237 mV/fC at code 0 and 0.803 mV/fC at code 15, so the range reaches 24 % above and 20 % below 1.0 mV/fC, and the typical code is 7. A step of one unit moves the gain by about 2.9 %. The plan's 26 units would shift the range by two units, so the typical code would be 5 and code 0 would reach only 15.4 % above 1.0 mV/fC, at the edge of the ±15 % that the range must cover, and slow_cold would calibrate to code 2. Both sizes take the same grid of 5 × 9 slots, so the array keeps its 4,454 µm².
 
-TRIM<3:0> is static. You trim a chip once, at 27 °C and 1.2 V, and it keeps that code at every other temperature and supply. Choose the code that brings the gain nearest to 1.0 mV/fC at 27 °C and 1.2 V, and hold it. The gain then drifts with temperature and supply, and the testbenches measure that drift instead of retrimming it away.
+TRIM<3:0> is static. You trim a chip once, at 27 °C and 1.2 V, and it keeps that code at every other temperature and supply. The gain then drifts with temperature and supply, and the testbenches measure that drift instead of retrimming it away.
 
-Each testbench that measures a row chooses its code as a calibration on the chip would. With the corner's process models and the mismatch sample at 27 °C and 1.2 V, it measures the gain at two codes, computes the code nearest to 1.0 mV/fC and clamps it to 0 to 15. It then holds that code while it measures at the corner's temperature and supply, and prints the code with the figures.
+Each testbench chooses its code as a calibration on the chip would (second review, case 1). With the corner's process models and the run's mismatch sample, at 27 °C and 1.2 V, it measures the gain at codes 0 and 15. The inverse gain is linear in the feedback capacitance, so it interpolates the code at which the inverse gain is 1, rounds it to the nearest code and clamps that to 0 to 15. It then resets the circuit to the corner's supply and temperature, holds the code, and prints it with the figures.
+
+The calibration fails the run when either step is not positive, and when the gain at code 0 is less than 10 % above the gain at code 15, since such a trim would do nothing useful.
+
+Switches
+~~~~~~~~
+
+The transmission gates are sized so that the on-resistance times the group's capacitance stays at or below 0.5 ns at the lowest A of every corner (finding 10). ``tests/csa/test_design.py`` takes the schematic's own gates, sweeps A from its lowest level at 200 fC with code 0, where the swing is largest, up to its rest level, and multiplies the worst resistance by the group's capacitance to IN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Condition
+     - 1 unit
+     - 2 units
+     - 4 units
+     - 8 units
+   * - tt, A 0.481 to 0.773 V
+     - 0.060 ns
+     - 0.055 ns
+     - 0.055 ns
+     - 0.055 ns
+   * - slow_cold, A 0.580 to 0.848 V
+     - 0.368 ns
+     - 0.301 ns
+     - 0.301 ns
+     - 0.301 ns
+   * - fast_hot, A 0.362 to 0.679 V
+     - 0.021 ns
+     - 0.019 ns
+     - 0.019 ns
+     - 0.019 ns
+   * - ss, bcs, bcs, 1.14 V, 85 °C, A 0.362 to 0.679 V
+     - 0.106 ns
+     - 0.096 ns
+     - 0.096 ns
+     - 0.096 ns
+
+The worst case is slow_cold, where the NMOS and the PMOS of each gate are both weak at the lower end of A's range. These products use the schematic's group capacitance of 25.0 fF per unit at tt, which leaves out the array's wiring.
 
 Testbenches
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 20 25 55
 
    * - Testbench
+     - Deck
      - Prints
    * - step
-     - charge_gain (mV/fC), rise_time (ns), supply_current (mA), trim_code
+     - ``benches/step.sp``
+     - charge_gain (mV/fC), rise_time (ns), supply_current (mA), trim_code, out_rest and out_peak (V), q1_vce_max (V) and q1_vce_of_bvceo_percent
    * - linearity
-     - inl (%)
+     - ``benches/linearity.sp``, then ``benches/inl.py``
+     - inl (%), trim_code, charge_fC and step_mV_at_QfC for each charge, out_rest, out_at_200fC and a_at_200fC (V)
    * - noise
+     - not written yet
      - enc (e-), flicker_corner (Hz)
    * - psrr
+     - not written yet
      - psrr (dB)
    * - baseline
+     - not written yet
      - baseline (mV)
+
+Both testbenches also print the gains of the calibration, ``calibration_gain_code0`` and ``calibration_gain_code15``. The step testbench measures the gain at 20 fC as the peak step of OUT from its rest level, and the rise time from 10 to 90 % of that step. The supply current is drawn from VDD at rest at the held code, and it includes the reference, which flows from VDD to IBIAS.
+
+The linearity testbench steps through the nine charges of the INL row, one transient each at the held code, and prints each charge with its step (finding 8). ``benches/inl.py`` then reads the run's log, fits the least-squares line through the nine points and prints ``inl``, the largest distance from that line in percent of the step at 200 fC, and the charge where it lies. It fails when a charge of the row is missing, doubled or unreadable, or when the step at 200 fC is not positive.
+
+To run a testbench at a code of your choice, skipping the calibration, give it the parameter ``held_code``, such as ``--at held_code=15``. A held code outside 0 to 15 fails the run.
 
 All testbenches share these conventions.
 
@@ -133,6 +265,8 @@ All testbenches share these conventions.
      - 1 pF on OUT
    * - Bias
      - an ideal 10 µA sink on IBIAS
+   * - TRIM inputs
+     - ideal sources at 0 or VDD
    * - Bias in the noise testbench
      - IBIAS driven from a transistor mirror, so that the noise of a real reference reaches the follower's sink and the load as it would on the chip
    * - Trim code
@@ -147,6 +281,112 @@ All testbenches share these conventions.
      - the ratio of a 1 V AC ripple on VDD to its response at OUT at 1 MHz
 
 ENC is the rms noise at the shaper output from ``.noise`` over 1 kHz to 10 GHz, divided by the shaper's peak response per electron from a transient run of the same deck with 10 to 20 fC. The ``s_xfer`` state starts at zero while OUT starts at its rest level, and that start-up step still leaves 25 µV at the shaper output after 300 ns, against 55 nV per electron. The noise testbench therefore injects the charge only after 20τ and takes the peak from the level just before the pulse. It fails unless that level is still within 1% of the peak.
+
+``tests/csa/test_benches.py`` runs both testbenches on a behavioural stand-in of the CSA whose gain follows a known law in the code, the temperature and the supply. It checks the chosen code just past each rounding step and each end of the range, the gain held at another temperature and supply, a held code, the refused calibrations, and the INL of a known bow.
+
+Results
+-------
+
+These figures come from ``signoff run signoff/csa.toml`` on commit ea1719b, on the schematic, since the CSA has no layout yet. Every row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trim_code
+     - 7
+     - 4
+     - 10
+   * - Gain at codes 0 and 15, at 27 °C and 1.2 V
+     - 1.237, 0.803 mV/fC
+     - 1.130, 0.733 mV/fC
+     - 1.361, 0.885 mV/fC
+   * - charge_gain
+     - 0.987 mV/fC
+     - 0.992 mV/fC
+     - 0.991 mV/fC
+   * - rise_time
+     - 3.35 ns
+     - 2.95 ns
+     - 3.88 ns
+   * - supply_current
+     - 0.226 mA
+     - 0.220 mA
+     - 0.231 mA
+   * - inl
+     - 0.069 %
+     - 0.116 %
+     - 0.047 %
+   * - OUT at rest
+     - 0.489 V
+     - 0.479 V
+     - 0.490 V
+   * - OUT at 200 fC
+     - 0.290 V
+     - 0.278 V
+     - 0.291 V
+   * - A at 200 fC
+     - 0.541 V
+     - 0.615 V
+     - 0.446 V
+   * - Q1's largest collector to emitter voltage
+     - 0.773 V
+     - 0.848 V
+     - 0.679 V
+
+Q1's collector to emitter voltage is largest at rest, since positive charge only lowers A. The kit gives npn13G2 a BVceo of 1.4 V at least and 1.6 V typical (*SG13G2 Process Specification*, section 3.1, NPN13G2_BVCEO), so Q1 stays at or below 61 % of the smallest BVceo, which it reaches at slow_cold.
+
+The sink's saturation voltage, from the kit's model at rest, is 0.131 V at tt, 0.112 V at slow_cold and 0.155 V at fast_hot (``tests/csa/test_design.py``), so OUT at 200 fC stays at least 0.13 V above it at the three corners.
+
+Hand checks
+~~~~~~~~~~~
+
+``tests/csa/test_hand.py`` compares the step at tt, code 7, with figures of the same schematic. It holds IN and A at their rest levels and drives one of them at 100 MHz, near the loop's bandwidth. Below some 30 MHz, the model's self-heating turns Q1's transadmittance so that it would read as −130 fF against the feedback capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Hand
+     - Simulated
+   * - Charge gain
+     - G_f / C_f = 0.863 / 0.799 pF = 1.080 mV/fC
+     - 0.987 mV/fC, 0.914 of the hand figure
+   * - Rise time
+     - 2.2 τ = 3.37 ns
+     - 3.35 ns, 0.994 of the estimate
+
+The step falls 9 % short of G_f / C_f through the loop's finite gain and Rf's discharge before the peak. The test fails outside 0.85 to 1.05 of it. The rise time is one pole of the closed loop, τ = (C_D C_f + C_D C_A + C_f C_A) / (g_m C_f), with C_D = 5.265 pF at IN besides the feedback, C_A = 0.414 pF at A besides the feedback and g_m = 5.49 mS. The test fails outside 0.75 to 1.33 of it.
+
+Gate low-passes
+~~~~~~~~~~~~~~~
+
+``tests/csa/test_design.py`` reads the corner of each gate low-pass from an AC run, from IBIAS to ``LOAD_GATE`` and from ``SINK_REF`` to ``SINK_GATE``. The mirrors' own gates add to each filter capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Load filter
+     - Sink filter
+   * - tt
+     - 42.8 kHz
+     - 60.2 kHz
+   * - slow_cold
+     - 39.4 kHz
+     - 54.4 kHz
+   * - fast_hot
+     - 46.8 kHz
+     - 66.7 kHz
+   * - ss, bcs, bcs, 1.14 V, 85 °C
+     - 49.5 kHz
+     - 68.1 kHz
 
 Corners and crossings
 ---------------------
@@ -201,3 +441,90 @@ CI runs the corners tt, slow_cold and fast_hot of the CSA configuration's locked
      - the shortest testbench and the linearity testbench
 
 The last crossing is the worst case for output headroom. There A rests lowest and the follower's Vgs is highest, so OUT at 200 fC comes closest to the sink's saturation voltage.
+
+A crossing splits the MOS models from the HBT and passive ones, which no corner of the locked limits does. ``signoff/csa_crossings.toml`` adds one corner for each crossing, named ``slow_and_cold``, ``fast_hot_low_supply``, ``slow_transistors_fast_passives``, ``fast_transistors_slow_passives`` and ``slow_hot_low_supply``, and CI does not run it. You run a crossing with, for example,
+
+::
+
+   signoff sim signoff/csa_crossings.toml step --corner slow_hot_low_supply --samples 0
+   signoff sim signoff/csa_crossings.toml linearity --corner slow_hot_low_supply --samples 0
+
+The step testbench is the shortest. These figures come from those commands at each crossing on commit ea1719b. Every row is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 12 14 20
+
+   * - Crossing
+     - Code
+     - charge_gain (mV/fC)
+     - rise_time (ns)
+     - supply_current (mA)
+     - OUT at rest (V)
+   * - slow_and_cold
+     - 4
+     - 0.992
+     - 2.95
+     - 0.220
+     - 0.479
+   * - fast_hot_low_supply
+     - 10
+     - 0.979
+     - 3.90
+     - 0.229
+     - 0.486
+   * - slow_transistors_fast_passives
+     - 9
+     - 1.013
+     - 3.37
+     - 0.223
+     - 0.478
+   * - fast_transistors_slow_passives
+     - 4
+     - 1.004
+     - 3.33
+     - 0.228
+     - 0.506
+   * - slow_hot_low_supply
+     - 10
+     - 0.977
+     - 3.94
+     - 0.223
+     - 0.406
+
+Q1's collector to emitter voltage is at most 0.848 V at the crossings, at ``slow_and_cold``, which is the slow_cold corner itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 16 16 16
+
+   * - Crossing
+     - Code
+     - inl (%)
+     - OUT at rest (V)
+     - OUT at 200 fC (V)
+     - A at 200 fC (V)
+   * - fast_hot_low_supply
+     - 10
+     - 0.081
+     - 0.486
+     - 0.289
+     - 0.447
+   * - slow_hot_low_supply
+     - 10
+     - 0.045
+     - 0.406
+     - 0.210
+     - 0.447
+
+At ``slow_hot_low_supply``, the sink's saturation voltage is 0.153 V at rest (``tests/csa/test_design.py``), so OUT at 200 fC stays 57 mV above it. That test also holds OUT at rest less 1.1 mV/fC times 200 fC, the row's largest gain, above the saturation voltage there, with 33 mV to spare.
+
+Finding 10 asks for the linearity testbench at slow_cold with all trim groups on VSS and with all on A. ``signoff sim signoff/csa.toml linearity --corner slow_cold --samples 0 --at held_code=0`` gave an INL of 0.128 % with OUT at 0.249 V and A at 0.580 V at 200 fC, and ``--at held_code=15`` gave 0.093 %, on commit ea1719b.
+
+Departures from the plan
+------------------------
+
+* The load is a 30:1 mirror, not 15:1, because the copy for the sink brings a second reference unit onto IBIAS, as described under Bias.
+* The follower is 160 µm at 0.5 µm, not 40 µm at 0.13 µm. The kit's short devices have the higher threshold, and at the crossing ``slow_hot_low_supply`` a scratch operating point gave a Vgs of 0.424 V for 40 µm at 0.13 µm at 50 µA with the gate at 0.68 V, where the chosen follower needs 0.273 V.
+* The sink's saturation voltage in the kit's model is 0.11 to 0.16 V, not under 0.1 V. OUT at 200 fC keeps above it by the margins given above.
+* The feedback array has 24 fixed units, not 26, as described under Gain trim.
