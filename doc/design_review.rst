@@ -25,7 +25,7 @@ Findings
      - high
      - An RC low-pass on the load's gate, made of an rppd resistor and a capacitor to VDD, with its corner at or below 100 kHz. With 1 MΩ and 2 pF, ENC was 527, 486 and 583 e-. The load is sized from ``.noise`` with each device's contribution printed, and it stays saturated at slow_cold.
      - The noise testbench at the three corners, printing each device's contribution, with the unfiltered load kept as a listed comparison. The load's contribution is checked once by hand against (N+1)·4kTγ·g_m.
-     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+     - Open for ENC, which comes with the noise testbench (``plan:csa:bench:noise``). The schematic has the load's low-pass, ``res_array_filter`` and a 24 × 10 µm PMOS gate to VDD, whose corner ``tests/csa/test_design.py`` puts at 39.4 to 49.5 kHz over the three corners and the crossing ``slow_hot_low_supply``, and the load keeps 133 mV above its saturation voltage at slow_cold, on commit ea1719b.
    * - 2
      - Only npn13G2 writes terminal texts (C, B and E on 63/0). The nmos, pmos, rppd and cmim PCells name none, and the MOS gate sits on GatPoly, so the pin tables would be empty and no primitive could be strapped.
      - high
@@ -55,7 +55,7 @@ Findings
      - high
      - The follower and its sink are sized so that OUT at 200 fC stays above the sink's saturation voltage at every corner. A 40 µm follower at 0.13 µm with a long sink gave 0.04 to 0.15%.
      - The linearity testbench at every corner and at the crossing "fast and hot at low supply", printing OUT at rest and at 200 fC.
-     - Open. Comes with the linearity testbench (``plan:csa:bench:linearity``) and the crossings (``plan:csa:crossings``).
+     - Covered. The follower is 160 µm at 0.5 µm and the sink is ``mos_mirror_n5x1_split``. ``signoff run signoff/csa.toml`` on commit ea1719b gave an INL of 0.069 %, 0.116 % and 0.047 % with OUT at 0.290, 0.278 and 0.291 V at 200 fC (tt, slow_cold, fast_hot), and ``signoff sim signoff/csa_crossings.toml linearity`` gave 0.081 % with OUT at 0.289 V at ``fast_hot_low_supply``. The sink's saturation voltage is 0.112 to 0.155 V at rest (``tests/csa/test_design.py``).
    * - 7
      - A planner change that drops the row-end dummies removes them from both the GDS and the netlist. LVS drops shorted dummies anyway, so neither LVS nor a check built on the plan would fail.
      - medium
@@ -67,7 +67,7 @@ Findings
      - low
      - The fit uses 0, 2, 5, 10, 25, 50, 100, 150 and 200 fC.
      - The linearity testbench prints the charges it used.
-     - Open. Comes with the linearity testbench (``plan:csa:bench:linearity``).
+     - Covered. The linearity testbench prints ``charge_fC`` and ``step_mV_at_QfC`` for each of the nine charges, ``benches/inl.py`` fails when one is missing or doubled, and ``tests/csa/test_benches.py`` checks that the charges printed are the row's. Every run of commit ea1719b printed all nine.
    * - 9
      - A ring contact written as its own boundary costs 64 bytes, so the Q1 ring alone at a 0.34 µm pitch takes about 38 KB. The complete CSA came to about 200 KB against the 50 KB limit for each view.
      - high
@@ -79,7 +79,7 @@ Findings
      - medium
      - A transmission gate or a PMOS to A and an NMOS to VSS, with on-resistance times group capacitance at or below 0.5 ns at the lowest A of every corner. The trim search clamps its code to 0 to 15.
      - The linearity testbench at slow_cold at codes 0 and 15.
-     - Open. Comes with the trim switches of the CSA schematic (``plan:csa:schematic``) and the linearity testbench (``plan:csa:bench:linearity``).
+     - Covered. The switch to A is a transmission gate of 3, 6, 12 and 24 µm at 0.13 µm for the groups of 1, 2, 4 and 8, and ``tests/csa/test_design.py`` puts its on-resistance times the group's capacitance at 0.368 ns at most, at slow_cold, over A from its lowest level at 200 fC to its rest level. The calibration clamps its code to 0 to 15, which ``tests/csa/test_benches.py`` checks just past each end. The linearity testbench at slow_cold gave 0.128 % at code 0 and 0.093 % at code 15 (``signoff sim signoff/csa.toml linearity --at held_code=K``, commit ea1719b).
    * - 11
      - Q1's 16 units need 40 slots of 6.7 × 7.1 µm, and a 25 fF unit needs a 5.47 µm pitch. The corrected total is about 11,900 µm² with the load filter, still under the 20,000 µm² limit.
      - low
@@ -103,15 +103,15 @@ A second reading of the plan found three more cases. Nothing was simulated for t
    * - 1
      - Retrimming at every corner hides gain drift. A chip is trimmed at 27 °C and 1.2 V and keeps its static TRIM code at other temperatures and supplies, but the planned testbench picks a new code at each corner.
      - Each testbench chooses the code with the corner's process models at 27 °C and 1.2 V, and holds that code while it measures at the corner's temperature and supply.
-     - Open. Comes with the step testbench (``plan:csa:bench:step``).
+     - Covered. Both testbenches calibrate at 27 °C and 1.2 V with the corner's models and hold the code at the corner, and ``tests/csa/test_benches.py`` checks that the gain measured at 85 °C and 1.26 V keeps the code of 27 °C and 1.2 V. ``signoff run signoff/csa.toml`` on commit ea1719b chose codes 7, 4 and 10 and measured 0.987, 0.992 and 0.991 mV/fC at tt, slow_cold and fast_hot.
    * - 2
      - Output headroom is worst with MOS ss, HBT bcs and 85 °C, where A rests lowest and the follower's Vgs is highest. No run reaches that case at 200 fC, because the crossings table has no slow hot case and the crossings run only the shortest testbench.
      - Add the crossing with MOS ss, HBT bcs, RES and CAP bcs, 1.14 V and 85 °C, and run the linearity testbench there as well as the shortest testbench.
-     - Open. Comes with the crossings (``plan:csa:crossings``) and the linearity testbench (``plan:csa:bench:linearity``).
+     - Covered. ``signoff/csa_crossings.toml`` holds the crossing as ``slow_hot_low_supply``. ``signoff sim`` of the step and linearity testbenches there on commit ea1719b gave 0.977 mV/fC and an INL of 0.045 %, with OUT at 0.406 V at rest and 0.210 V at 200 fC against the sink's 0.153 V.
    * - 3
      - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
      - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
-     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+     - Open for ENC, which comes with the noise testbench (``plan:csa:bench:noise``). The schematic feeds the sink's gate through ``res_array_filter`` and a 24 × 10 µm NMOS gate to VSS, whose corner ``tests/csa/test_design.py`` puts at 54.4 to 68.1 kHz, on commit ea1719b.
 
 Found while building
 --------------------
@@ -157,6 +157,36 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - low
      - ``cap_array`` places its units at 6.75 µm. The feedback array of 26 + 15 units takes 4,454 µm² against the plan's 2,800 µm², which raises the CSA's area estimate from about 11,900 to about 13,550 µm², still under the 20,000 µm² limit. ``res_array_rf`` came out at 509 µm² against 900 µm².
      - signoff's ``cap_array_feedback.area_um2`` in the signoff run of commit 15c2ad6, and ``csa.area_um2`` once the CSA layout exists.
+
+Found while drawing the CSA
+---------------------------
+
+These cases came up while the CSA's schematic was drawn. Each was fixed at its cause, and *Charge-sensitive amplifier* lists them as departures from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - A ``mos_mirror`` has one reference group, so the copy that feeds the sink's diode puts a second reference unit on IBIAS beside the load's. With the plan's 15:1 load, the 10 µA would split between the two units and Q1 would get 75 µA.
+     - high
+     - The load is ``mos_mirror_p30x1_split`` and the copy ``mos_mirror_p2x1``, each reference unit at 5 µA, so Q1 gets 150 µA and the sink's diode 10 µA.
+     - The supply current of 0.220 to 0.231 mA in ``signoff run signoff/csa.toml``, and the load's margin to saturation in ``tests/csa/test_design.py``.
+   * - C2
+     - The plan's follower, 40 µm at 0.13 µm, needed a Vgs of 0.424 V at 50 µA at ``slow_hot_low_supply`` with its gate at 0.68 V in a scratch operating point, since the kit's short devices have the higher threshold. That would leave OUT near 0.26 V at rest and some 0.2 V lower at 200 fC, under the sink's saturation voltage of 0.153 V.
+     - high
+     - The follower is 160 µm at 0.5 µm, with a Vgs of 0.273 V there.
+     - The linearity testbench at ``slow_hot_low_supply``, with OUT at 0.210 V at 200 fC, and ``tests/csa/test_design.py``.
+   * - C3
+     - With the plan's 26 fixed units the typical code is 5, and code 0 reaches only 15.4 % above 1.0 mV/fC at tt, at the edge of the trim range's ±15 %.
+     - medium
+     - The fixed group has 24 units, on the same grid of the array. The typical code is 7, and the range reaches 24 % above and 20 % below.
+     - The calibration gains that the step testbench prints at each corner.
 
 Findings from the first built primitives
 ----------------------------------------
