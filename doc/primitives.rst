@@ -500,7 +500,7 @@ The kit's mismatch models vary each device on its own. Every npn13G2 instance ge
 Crossings
 ~~~~~~~~~
 
-You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --samples 0 --corner CORNER --at vdd=V --at temp=T``. A signoff corner sets the MOS, HBT, RES and CAP models together, so the four crossings were run as slow_cold at 1.14 V and -20 °C, fast_hot at 1.14 V and 85 °C, and both corners at 1.2 V and 27 °C, on commit 15c2ad6. Every row held at every crossing. The largest figures of each row were 0.468 % for ``hbt_mirror_ratio`` (slow_cold at 1.2 V and 27 °C), 0.149 % for ``mos_mirror_ratio`` (slow_cold at 1.14 V), 0.689 % for ``cap_array_ratio`` (fast_hot at either supply), 0.017 % for ``res_array_ratio`` and 0.0002 % for ``hbt_pair_ratio``. The crossings that split transistors from passives need the CSA's own corners, so they stay open with it (``plan:csa:crossings``).
+You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --samples 0 --corner CORNER --at vdd=V --at temp=T``. A signoff corner sets the MOS, HBT, RES and CAP models together, so the four crossings were run as slow_cold at 1.14 V and -20 °C, fast_hot at 1.14 V and 85 °C, and both corners at 1.2 V and 27 °C, on commit 15c2ad6. Every row held at every crossing. The largest figures of each row were 0.468 % for ``hbt_mirror_ratio`` (slow_cold at 1.2 V and 27 °C), 0.149 % for ``mos_mirror_ratio`` (slow_cold at 1.14 V), 0.689 % for ``cap_array_ratio`` (fast_hot at either supply), 0.017 % for ``res_array_ratio`` and 0.0002 % for ``hbt_pair_ratio``. The two crossings that split transistors from passives, ss with HBT wcs and RES and CAP bcs, and ff with HBT bcs and RES and CAP wcs, both at 1.2 V and 27 °C, ran on commit ea1719b in a scratch copy of ``signoff/primitives.toml`` with those two corners of ``signoff/csa_crossings.toml`` added. Every row held there too, the largest figures being 0.468 % for ``hbt_mirror_ratio``, 0.172 % for ``mos_mirror_ratio`` (``mos_mirror_n5x1_split``), 0.661 % for ``cap_array_ratio`` and 0.017 % for ``res_array_ratio``, all at the first of the two except the MOS figure.
 
 Departures from the plan
 ------------------------

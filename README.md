@@ -1,6 +1,6 @@
 # latisk
 
-latisk draws matched layout primitives for the IHP SG13G2 PDK. It tiles the kit's SG13_dev PCells into common-centroid arrays with dummies, straps them on Metal2 and Metal3, and writes each cell as GDS, as a SPICE netlist that follows the same placement plan, and as a LEF abstract. The first block built from it is a bipolar-input charge-sensitive amplifier (CSA). Its input transistor Q1 is the `hbt_pair_q1` case of the primitive matrix.
+latisk draws matched layout primitives for the IHP SG13G2 PDK. It tiles the kit's SG13_dev PCells into common-centroid arrays with dummies, straps them on Metal2 and Metal3, and writes each cell as GDS, as a SPICE netlist that follows the same placement plan, and as a LEF abstract. The first block built from it is a bipolar-input charge-sensitive amplifier (CSA), whose schematic `csa/csa.spice` instantiates the cells of `cells/csa.toml` and is described in `doc/csa.rst`. Its input transistor Q1 is the `hbt_pair_q1` case of the primitive matrix.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix into `build/gds`, `build/spice` and `build/lef`. `make test` runs the Rust unit tests, then the tests of the leaf script and of each own check under pytest, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, wide-metal spacing, strap resistance and view size.
+`make` builds the leaf cells into `build/leaf` with KLayout, the `latisk` command with Cargo, and every cell of the primitive matrix and of the CSA into `build/gds`, `build/spice` and `build/lef`. `make test` runs the Rust unit tests, then under pytest the tests of the leaf script, of each own check and of the CSA's testbenches, with the CSA's hand and design checks, then runs the own checks on the built cells: guard rings, dummies, LU.b distance, wide-metal spacing, strap resistance and view size.
 
 `make sizing` runs the sizing study with ngspice. It extracts the per-unit figures of npn13G2, compares the paper's ohmic figure of merit with ngspice noise sweeps and writes the generated tables `doc/sizing/extraction.rst` and `doc/sizing/ohmic.rst`.
 
@@ -39,7 +39,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 ## Cells
 
-A cell description is a TOML file with the kit and a `[[cell]]` table per cell. The primitive matrix is `tests/cases/primitives.toml`.
+A cell description is a TOML file with the kit and a `[[cell]]` table per cell. The primitive matrix is `tests/cases/primitives.toml`, and the CSA's cells are `cells/csa.toml`.
 
 | Key | Meaning |
 |---|---|
