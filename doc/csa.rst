@@ -131,6 +131,8 @@ Bias
 
 The block's reference is a PMOS diode from VDD to IBIAS, and every current comes from it. A ``mos_mirror`` has one reference group, so the load and the copy for the sink each bring their own, and both reference units sit on IBIAS in parallel. Each carries 5 µA of the 10 µA. The load's 30 units then give Q1 150 µA, and the copy's 2 units give 10 µA into the sink's reference diode on ``SINK_REF``, which the sink's 5 units turn into the follower's 50 µA. The load mirrors 15 times its total reference, as the plan has it, at half the plan's current per finger, which also lowers its saturation voltage.
 
+Q1 keeps the plan's 16 units at 150 µA until the sizing study sets them. You change the count in the ratio of ``hbt_pair_q1``, and the current in the ratio of ``mos_mirror_p30x1_split`` and its leaf's finger count, in ``cells/csa.toml``. The matrix holds ``hbt_pair_q1`` too, so change both descriptions together.
+
 The load's gates hang on ``LOAD_GATE``, fed from IBIAS through the load filter. The sink's gates hang on ``SINK_GATE``, fed from ``SINK_REF`` through the sink filter. The reference copy itself is not filtered, since the sink's filter follows it.
 
 Operating point
