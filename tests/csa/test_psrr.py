@@ -27,18 +27,19 @@ Bripple RIPPLE VSS V = k * V(VDD) * V(VDD) / 2.4 * (1 + gamma * (temper - 27))
 Rpole RIPPLE POLE 1k
 Cpole POLE VSS {1 / (6.283185307 * 1k * pole)}
 Bout OUT VSS V = 0.5 - V(GAIN) * V(X) + V(POLE)
+Ba A VSS V = 0.8
 Rsupply VDD VSS 6k
 Rbias VDD IBIAS 50k
 .ends csa
 """
 
-SHARED = re.compile(r"^\* Detector, load.*?(?=^\* Hold the code)", re.S | re.M)
+CALIBRATION = ["trim_code", "calibration_gain_code0", "calibration_gain_code15"]
 
 
-def deck(temp, vdd, **params):
+def deck(temp, vdd, bench="psrr", **params):
     # The corner's temperature and supply and the stand-in ahead of the testbench, its parameters behind it
-    title, body = (BENCHES / "psrr.sp").read_text().split("\n", 1)
-    body = body.rstrip()
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(circuit.ROOT)).rstrip()
     assert body.endswith(".end")
     law = " ".join(f"{name}={value}" for name, value in params.items())
     if law:
@@ -48,7 +49,7 @@ def deck(temp, vdd, **params):
 
 def simulate(case, temp=27, vdd=1.2, **params):
     output = ngspice.run(deck(temp, vdd, **params), WORK / case)
-    found = ngspice.figures(output, ["trim_code", "out_rest", "psrr"])
+    found = ngspice.figures(output, ["out_rest", "psrr", *CALIBRATION])
     print(f"psrr {case}: " + ", ".join(f"{name} {value:.6g}" for name, value in found.items()))
     return found, output
 
@@ -59,11 +60,22 @@ def expected_psrr(k, vdd=1.2, temp=27, gamma=0, pole=1e12, frequency=1e6):
     return -20 * math.log10(coupling)
 
 
-def test_the_psrr_bench_shares_the_calibration_of_the_step_bench():
-    step = SHARED.search((BENCHES / "step.sp").read_text())
-    psrr = SHARED.search((BENCHES / "psrr.sp").read_text())
-    assert step and psrr
-    assert psrr.group(0) == step.group(0)
+@pytest.mark.parametrize("raw", [-3.0, 6.45, 6.55, 14.55, 20.0])
+def test_the_psrr_bench_chooses_the_code_as_the_step_bench_does(raw):
+    # Place the crossing of 1 mV/fC at code raw, around a rounding step and past each end of the range
+    law = {"b": 0.03, "a": 1 - raw * 0.03}
+    psrr, _ = simulate(f"raw_{raw}", **law)
+    output = ngspice.run(deck(27, 1.2, bench="step", **law), WORK / f"step_raw_{raw}")
+    step = ngspice.figures(output, CALIBRATION)
+    print(f"raw {raw}: psrr bench code {psrr['trim_code']:.0f}, step bench code {step['trim_code']:.0f}")
+    for name in CALIBRATION:
+        assert psrr[name] == pytest.approx(step[name], rel=1e-6)
+
+
+def test_a_calibration_without_a_trim_range_fails():
+    with pytest.raises(ngspice.NgspiceError) as failure:
+        simulate("equal_gains", a=1.0, b=0.0)
+    print(f"equal gains: {failure.value}")
 
 
 def test_a_worked_psrr():
