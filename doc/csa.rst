@@ -148,6 +148,89 @@ All testbenches share these conventions.
 
 ENC is the rms noise at the shaper output from ``.noise`` over 1 kHz to 10 GHz, divided by the shaper's peak response per electron from a transient run of the same deck with 10 to 20 fC. The ``s_xfer`` state starts at zero while OUT starts at its rest level, and that start-up step still leaves 25 µV at the shaper output after 300 ns, against 55 nV per electron. The noise testbench therefore injects the charge only after 20τ and takes the peak from the level just before the pulse. It fails unless that level is still within 1% of the peak.
 
+Supply rejection and baseline
+-----------------------------
+
+The psrr testbench, ``benches/psrr.sp``, chooses the trim code with the same calibration as the step testbench and holds it at the corner's supply and temperature. It then puts a 1 V AC ripple on VDD and prints ``psrr``, the ripple over its response at OUT at 1 MHz in dB, with ``trim_code`` and ``out_rest``.
+
+The baseline testbench, ``benches/baseline.sp``, prints OUT's rest level as ``baseline`` in mV, once a run, with Q1's Vbe as ``q1_vbe`` and the follower's Vgs as ``follower_vgs``, both in V. The CSA configuration runs it on 40 mismatch samples with fixed seeds at tt and takes their sigma. The testbench holds code 0 instead of calibrating, because the trim capacitors carry no current at rest. ``tests/csa/test_baseline.py`` reads 488.606, 488.606 and 488.607 mV at tt at codes 0, 7 and 15, and fails if they spread by 10 µV or more.
+
+Both rows are stretch rows, so signoff prints them and they gate nothing. These figures come from ``signoff run signoff/csa.toml`` on commit 83c01b7, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trim_code
+     - 7
+     - 4
+     - 10
+   * - OUT at rest
+     - 0.489 V
+     - 0.479 V
+     - 0.490 V
+   * - psrr
+     - 19.8 dB
+     - 19.0 dB
+     - 20.0 dB
+
+The PSRR misses the stretch row's 30 dB at every corner. At 1 MHz the ripple reaches OUT mostly through A, which carries it at −21.1 dB at tt. The load's gate low-pass leaves the ripple at −27.8 dB between the load's source and gate, and the load turns that into a current into A. In a scratch copy of the schematic with the load's gate held to VDD by an ideal 1 nF capacitor, the PSRR at tt rose to 27.4 dB with A at −34.9 dB, so the remaining ripple reaches OUT by paths other than A.
+
+Over the 40 samples the baseline has a sigma of 1.10 mV, against the stretch row's 5 mV, with a mean of 488.7 mV and samples from 486.5 to 491.3 mV.
+
+``tests/csa/test_baseline.py`` checks one sample by hand, seed 7 with the kit's mismatch models at tt. A rests one Vbe plus Ib·Rf above VSS, and OUT one Vgs below A. Ib is the sum of the base currents of Q1's 16 units and Rf the sum of the DC resistances of the string's 24 units, both from the models' operating points in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Seed 7
+   * - Q1's Vbe
+     - 723.567 mV
+   * - Ib
+     - 197.52 nA
+   * - Rf
+     - 247.20 kΩ
+   * - Ib·Rf
+     - 48.828 mV
+   * - Follower's Vgs
+     - 284.399 mV
+   * - Vbe + Ib·Rf − Vgs
+     - 487.996 mV
+   * - baseline
+     - 487.996 mV
+
+The test fails when the two differ by more than 0.5 mV. Leaving out Ib·Rf, taking it below VSS, adding Vgs or leaving out Vbe each misses by more than 48 mV.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/cases/faults/`` whose first lines say that it is a deliberate test bug. The CSA configuration lists both as ``[[fault]]`` entries, and signoff plants each in a copy of the project and runs the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 15 25
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Result on commit 83c01b7
+   * - ``feedback_doubled``
+     - every group of the feedback ``cap_array`` doubled in ``cells/csa.toml``, 48 fixed units and trim groups of 2, 4, 8 and 16
+     - ``spec:charge_gain``
+     - caught. The calibration clamps to code 0, and the gain is 0.659 mV/fC at tt, 0.604 at slow_cold and 0.721 at fast_hot
+   * - ``input_mirror_tripled``
+     - two more copies of the load's cell beside ``Xload``, on A and ``LOAD_GATE`` with their reference units off at VDD, so that 90 output units mirror the one reference unit
+     - ``spec:enc``
+     - not judged, since that commit has no noise testbench yet. The fault stands in the pending list
+
+latisk refuses a single 90:1 load cell, because its GDS view would be 86,928 bytes against the 50,000 byte limit, so ``input_mirror_tripled`` adds copies of the drawn cell. In a scratch operating point at code 7 the fault raised Q1's collector current from 147.5 to 434.2 µA at tt, from 144.1 to 411.0 µA at slow_cold and from 149.3 to 441.7 µA at fast_hot.
+
 Corners and crossings
 ---------------------
 

@@ -43,7 +43,7 @@ Findings
      - high
      - No design fix. The design is not moved toward the limit to catch the fault. The locked pending list holds ``csa:faults:input_mirror_tripled``, and the measured escape is recorded in this table.
      - ``signoff run signoff/csa.toml`` with the fault planted, printing the faulted ENC at every corner.
-     - Open. Comes with the fault (``plan:fault:input_mirror_tripled``) and the noise testbench. The measured ENC with the fault at each corner is entered here when the CSA fault is run. The figures in the failing case are the review's, not project runs.
+     - Open. The fault is planted as ``tests/cases/faults/input_mirror_tripled.patch`` and listed in ``signoff/csa.toml`` to fail ``spec:enc``. Commit 83c01b7 has no noise testbench yet, so ``signoff run signoff/csa.toml`` there could not judge the fault and said that ``spec:enc`` fails without it too. ``csa:faults:input_mirror_tripled`` stands in the pending list, and the faulted ENC at each corner is entered here when the fault runs with the noise testbench. The figures in the failing case are the review's, not project runs.
    * - 5
      - The shaper's state starts at zero while OUT starts at its rest level. The 121 mV start-up transient still leaves 25 µV at 300 ns, against 55 nV per electron, and taking the maximum over the run gave an ENC near zero, a false pass.
      - medium
