@@ -26,7 +26,7 @@ MISMATCH = [
 
 
 def hand_baseline(vbe, base_current, resistance, vgs):
-    """OUT at rest in mV: A sits one Vbe plus Ib Rf above VSS, and OUT one Vgs below A"""
+    """OUT at rest in mV, with A one Vbe plus Ib Rf above VSS and OUT one Vgs below A"""
     return (vbe + base_current * resistance - vgs) * 1e3
 
 
