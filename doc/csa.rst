@@ -243,7 +243,7 @@ Testbenches
      - psrr (dB), trim_code, out_rest (V)
    * - baseline
      - ``benches/baseline.sp``
-     - baseline (mV), q1_vbe and follower_vgs
+     - baseline (mV), q1_vbe and follower_vgs (V)
 
 Both testbenches also print the gains of the calibration, ``calibration_gain_code0`` and ``calibration_gain_code15``. The step testbench measures the gain at 20 fC as the peak step of OUT from its rest level, and the rise time from 10 to 90 % of that step. The supply current is drawn from VDD at rest at the held code, and it includes the reference, which flows from VDD to IBIAS.
 
