@@ -32,13 +32,15 @@ Rbias VDD IBIAS 50k
 .ends csa
 """
 
-SHARED = re.compile(r"^\* Detector, load.*?(?=^\* Hold the code)", re.S | re.M)
+CALIBRATION = ".include $ROOT/benches/calibration.inc"
+CALIBRATED = ["step", "linearity"]
 
 
 def deck(bench, temp, vdd, **params):
     # Put the corner's temperature and supply and the stand-in in front of the testbench, and the law and any
     # parameter behind it, where signoff puts those of --at
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
     law = " ".join(f"{name}={value}" for name, value in params.items())
     head = f".temp {temp}\n.param vdd={vdd}\n" + STAND_IN
     if law:
@@ -66,11 +68,12 @@ def gain(a, b, code):
     return 1 / (a + b * code)
 
 
-def test_both_benches_share_their_calibration():
-    step = SHARED.search((ROOT / "benches" / "step.sp").read_text())
-    linearity = SHARED.search((ROOT / "benches" / "linearity.sp").read_text())
-    assert step and linearity
-    assert step.group(0) == linearity.group(0)
+@pytest.mark.parametrize("bench", CALIBRATED)
+def test_each_bench_includes_the_one_calibration(bench):
+    # One include line, and no copy of the search itself
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert text.count(CALIBRATION) == 1
+    assert "define trim_raw" not in text
 
 
 def test_a_worked_calibration():
