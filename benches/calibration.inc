@@ -25,12 +25,14 @@ set corner_vdd = "$&corner_vdd"
 set corner_temp = "$&corner_temp"
 
 * A code held with --at held_code=K replaces the calibration
+* The operating point may leave the probe a few ulp off a whole number, so compare it with its nearest code
 if held_code >= 0
-  if held_code > 15 | held_code ne floor(held_code)
+  let held_nearest = floor(held_code + 0.5)
+  if held_nearest > 15 | abs(held_code - held_nearest) > 1e-6
     echo "Error: the held code $&held_code is not a code from 0 to 15"
     quit 1
   end
-  set trim_code = "$&held_code"
+  set trim_code = "$&held_nearest"
   echo "trim_code = $trim_code"
 else
   * Calibrate as on the chip, at 27 C and 1.2 V with the corner's models and this sample
