@@ -33,7 +33,7 @@ Rbias VDD IBIAS 50k
 """
 
 CALIBRATION = ".include $ROOT/benches/calibration.inc"
-CALIBRATED = ["step", "linearity"]
+CALIBRATED = ["step", "linearity", "noise"]
 
 
 def deck(bench, temp, vdd, **params):
