@@ -69,6 +69,7 @@ def read_spectra(path):
     values.frombytes(body)
     if not all(math.isfinite(value) for value in values):
         raise NoiseError(f"{path} holds a value that is not finite")
+    # A PSP device names two of its generators flicker; the first is kept, and only device totals are used
     columns = {}
     for k, name in enumerate(names):
         columns.setdefault(name, values[k::count].tolist())

@@ -15,7 +15,7 @@ Vtrim0 trim0 0 {vdd * bit0}
 Xdut in out ibias trim3 trim2 trim1 trim0 vdd 0 csa
 
 * IBIAS sunk by an NMOS mirror from an ideal 10 uA reference, so that the mirror's noise reaches the CSA.
-* Long devices in strong inversion keep the sunk current within 1 % of 10 uA while IBIAS moves from 0.56 to 0.8 V.
+* Long devices in strong inversion hold the sunk current within about 1 % of 10 uA as IBIAS moves with the corner.
 Ireference vdd bias_ref 10u
 XMreference bias_ref bias_ref 0 0 sg13_lv_nmos w=2u l=8u ng=1
 XMbias bias_drain bias_ref 0 0 sg13_lv_nmos w=2u l=8u ng=1
