@@ -148,6 +148,188 @@ All testbenches share these conventions.
 
 ENC is the rms noise at the shaper output from ``.noise`` over 1 kHz to 10 GHz, divided by the shaper's peak response per electron from a transient run of the same deck with 10 to 20 fC. The ``s_xfer`` state starts at zero while OUT starts at its rest level, and that start-up step still leaves 25 µV at the shaper output after 300 ns, against 55 nV per electron. The noise testbench therefore injects the charge only after 20τ and takes the peak from the level just before the pulse. It fails unless that level is still within 1% of the peak.
 
+Noise and ENC
+-------------
+
+The noise testbench ``benches/noise.sp`` measures ENC behind the CR-RC shaper and the 1/f corner of the input-referred noise. Its post script ``benches/noise.py`` fits the input spectrum and prints each device's share of the output noise. You run it alone with
+
+::
+
+   signoff sim signoff/csa.toml noise --samples 0 --schematic
+
+How the testbench measures
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench chooses its trim code as the step testbench does. The calibration lives in ``benches/calibration.inc``, which the step, linearity and noise testbenches include, so all three choose the code the same way. It then holds the code at the corner's temperature and supply and runs these steps.
+
+1. IBIAS is sunk by an NMOS mirror of two ``sg13_lv_nmos`` devices, 2 µm wide and 8 µm long, fed by an ideal 10 µA reference. The long devices hold the sunk current near 10 µA while IBIAS moves with the corner.
+2. A transient run injects 20 fC at 500 ns, 20τ after the start, and takes the response from the shaper's level at 499 ns to its lowest level. The testbench fails unless the level before the pulse is within 1 % of that response (design review, finding 5).
+3. ``.noise`` runs from 1 kHz to 10 GHz at the shaper output, 20 points a decade, with each device's spectrum. ENC is the integrated output noise divided by the response per electron.
+4. The post script integrates each device's output spectrum over the same band and adds the devices of each instance of the CSA and of the testbench into one share. It fails when the shares miss the total by more than 0.1 %.
+5. The post script fits the input-referred spectrum from 1 kHz to 1 MHz with a white level, a flicker part F/f, a plateau with one pole, and the series noise rising as f². The plateau is the thermal noise of the resistors of the two gate low-passes, which reaches the load's and the sink's gates below the low-pass corners. The fit fails when it misses any point by more than 2 % or puts a corner outside the band.
+
+ngspice's own per-device totals in the integrated noise plot do not match the spectra for the kit's PSP devices, so the post script integrates the spectra itself. Its total agrees with ngspice's ``onoise_total`` within 0.04 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - enc
+     - equivalent noise charge in electrons
+   * - flicker_corner
+     - F divided by the white level, the frequency where the 1/f part alone equals the white level, in Hz
+   * - excess_corner
+     - frequency where the 1/f part and the plateau together equal the white level, in Hz
+   * - input_white_level, input_flicker_coefficient, input_plateau, input_plateau_corner, input_fit_worst_percent
+     - the fitted terms in A²/Hz, A² and Hz, and the largest miss of the fit in percent
+   * - share_NAME
+     - the share of the output noise power of the instance NAME, in percent
+   * - trim_code, out_rest, bias_current, bias_level
+     - the held code, OUT at rest in V, and the current and level of IBIAS
+   * - shaper_before_pulse, shaper_response, output_noise
+     - the shaper's level before the pulse and its response in V, and the integrated output noise in V rms
+
+Measured ENC
+~~~~~~~~~~~~
+
+These figures come from ``signoff run signoff/csa.toml --only spec`` on the schematic at commit 7286cc8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 16 14 14 14
+
+   * - Corner
+     - Trim code
+     - ENC (e-)
+     - Level before the pulse (nV)
+     - Response (mV)
+     - flicker_corner (kHz)
+     - excess_corner (kHz)
+   * - tt
+     - 7
+     - 635.3
+     - 25.7
+     - 6.921
+     - 21.3
+     - 67.6
+   * - slow_cold
+     - 4
+     - 566.6
+     - 16.3
+     - 6.961
+     - 28.1
+     - 68.7
+   * - fast_hot
+     - 10
+     - 727.8
+     - 25.6
+     - 6.943
+     - 14.1
+     - 66.8
+
+The IBIAS mirror sank 10.00 µA at tt, 9.89 µA at slow_cold and 10.09 µA at fast_hot.
+
+1/f corner against the sizing study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing study puts the 1/f corner of the base current noise of 16 units at 150 µA at 35.5 kHz, against 2qIb alone. The CSA's corner at tt is lower, 21.3 kHz, for two reasons that the fit shows. Its white level, 1.349e-25 A²/Hz, is 2.1 times the 2qIb of the sizing study's 16-unit case, because the 250 kΩ of Rf adds about 6.6e-26 A²/Hz. Its flicker coefficient, 2.873e-21 A², is 1.27 times the base current's. The per-device spectra of the same run at 1 kHz show Q1's own flicker part about 3 % below that of the sizing study's 16 units, and the flicker noise of the MOS mirrors adding the rest. Above about 20 kHz the plateau of the gate low-passes' resistors takes over, so the whole excess reaches the white level only at 67.6 kHz. Both corners lie far below the shaper's peak at 6.4 MHz, and the two low-passes' resistors take 1.5 % of the output noise at tt.
+
+Device shares at tt
+~~~~~~~~~~~~~~~~~~~
+
+The shares of the output noise power at tt, from the same run, are these. Instances below 0.01 % are left out of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Share
+     - Instance
+     - Percent
+   * - q1
+     - Q1
+     - 36.29
+   * - load_cap
+     - the load low-pass's capacitor XMload_cap
+     - 27.70
+   * - load
+     - the PMOS load and its reference diodes
+     - 15.84
+   * - rf
+     - Rf
+     - 14.09
+   * - follower
+     - the source follower
+     - 2.00
+   * - sink
+     - the follower's sink
+     - 1.46
+   * - load_filter
+     - the load low-pass's resistor
+     - 1.22
+   * - sink_cap
+     - the sink low-pass's capacitor
+     - 0.98
+   * - sink_filter
+     - the sink low-pass's resistor
+     - 0.26
+   * - trim_switches
+     - the trim switches and their inverters
+     - 0.12
+
+The bias mirror of the testbench takes 0.0019 % and the copy of the reference 0.0034 %, so the two gate low-passes keep the reference's noise out of the shaper's band (second review, case 3). The load low-pass's capacitor, a PMOS 10 µm long, takes 31.3 % at fast_hot, and its input-referred noise rises with frequency as series noise does. That points at the resistance of its long channel in series with its capacitance, so that the low-pass no longer holds the load's gate above a few MHz.
+
+Unfiltered load
+~~~~~~~~~~~~~~~
+
+The comparison run of finding 1 removes the load's gate low-pass and puts the load's gate on IBIAS. It is the patch ``tests/cases/csa/unfiltered_load.patch``, which ``tests/csa/test_noise.py`` applies to a copy of the schematic and runs through the same testbench. The test fails unless ENC misses the 800 e- row at each corner and the load, its reference diodes in the copy and the bias mirror take more than half of the output noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - ENC (e-)
+     - load (%)
+     - copy (%)
+     - bias_mirror (%)
+     - q1 (%)
+     - rf (%)
+   * - tt
+     - 1,027.9
+     - 32.1
+     - 26.4
+     - 20.5
+     - 13.7
+     - 5.6
+   * - slow_cold
+     - 895.8
+     - 30.6
+     - 25.1
+     - 20.2
+     - 16.8
+     - 5.6
+   * - fast_hot
+     - 1,195.2
+     - 33.9
+     - 27.7
+     - 20.1
+     - 11.2
+     - 5.4
+
+Hand checks
+~~~~~~~~~~~
+
+``tests/csa/test_noise.py`` checks the testbench by hand three times.
+
+The load's noise on the unfiltered copy at tt is (N + 1)·4kTγ·g_m at A. N is 15, the 60 load fingers over the 4 reference diode fingers on IBIAS, 2 in the load's mirror and 2 in the copy. g_m is the load's, 1.567 mS. γ is that of one load finger alone at the load's gate and drain levels, 1.141 in the kit's PSP model against 2/3 for a long channel in strong inversion. The thermal channel noise of the load and its reference diodes, referred to a current into A at 1 MHz, is 4.604e-22 A²/Hz against 4.740e-22 A²/Hz by hand, 2.9 % low.
+
+A 100 kΩ resistor from IN through 1 µF to VSS has an ENC of 386.1 e- by the CR-RC formula at 27 °C. Its share of the output noise at tt gives 372.5 e-, 3.5 % low. The formula takes the CSA as an ideal integrator, and the decay through Rf lowers the measured figure by a few percent.
+
+A behavioural stand-in of the CSA with 1 kΩ at OUT as its only noise gives 149.98 e- against 150.00 e- by hand, with the 1 ns pole of that resistor and the 1 pF load taken into the integral. The stand-in also runs the 1 % rule just either side of its limit, with a ramp on OUT that holds the shaper at 0.98 % and 1.02 % of its response before the pulse.
+
 Corners and crossings
 ---------------------
 

@@ -25,7 +25,7 @@ Findings
      - high
      - An RC low-pass on the load's gate, made of an rppd resistor and a capacitor to VDD, with its corner at or below 100 kHz. With 1 MΩ and 2 pF, ENC was 527, 486 and 583 e-. The load is sized from ``.noise`` with each device's contribution printed, and it stays saturated at slow_cold.
      - The noise testbench at the three corners, printing each device's contribution, with the unfiltered load kept as a listed comparison. The load's contribution is checked once by hand against (N+1)·4kTγ·g_m.
-     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+     - Covered on the schematic. The noise testbench gives 635.3 e- (tt), 566.6 e- (slow_cold) and 727.8 e- (fast_hot) with each device's share, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. The unfiltered load, the patch ``tests/cases/csa/unfiltered_load.patch`` run by ``tests/csa/test_noise.py``, gives 1,027.9, 895.8 and 1,195.2 e-. In the same test file the load's noise on the unfiltered copy comes within 2.9 % of (N+1)·4kTγ·g_m at tt. The layout's figures come with ``plan:csa:layout``.
    * - 2
      - Only npn13G2 writes terminal texts (C, B and E on 63/0). The nmos, pmos, rppd and cmim PCells name none, and the MOS gate sits on GatPoly, so the pin tables would be empty and no primitive could be strapped.
      - high
@@ -49,7 +49,7 @@ Findings
      - medium
      - The charge is injected after 20τ, the peak is taken from the level just before the pulse, and the testbench fails unless that level is within 1% of the peak.
      - The noise testbench prints its pre-pulse level. ENC is compared once with a hand calculation from a known noise source at IN.
-     - Open. Comes with the noise testbench (``plan:csa:bench:noise``).
+     - Covered. The noise testbench injects 20 fC at 500 ns, prints its level before the pulse, 16 to 26 nV against responses of 6.92 to 6.96 mV at the three corners, and fails above 1 %, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. ``tests/csa/test_noise.py`` runs the rule just either side of 1 % on a stand-in, and a 100 kΩ resistor at IN gives 372.5 e- against 386.1 e- by hand at tt.
    * - 6
      - The follower's gain is about 0.85, so A swings about 235 mV, not 200 mV. A 10 µm follower with a short sink put OUT at 0.07 to 0.09 V at 200 fC, with an INL of 1.2 to 2.4% at every corner.
      - high
@@ -111,7 +111,7 @@ A second reading of the plan found three more cases. Nothing was simulated for t
    * - 3
      - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
      - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
-     - Open. Comes with the CSA schematic (``plan:csa:schematic``) and the noise testbench (``plan:csa:bench:noise``).
+     - Covered on the schematic. The noise testbench sinks IBIAS through an NMOS mirror, and ENC at fast_hot is 727.8 e-, with the bias mirror at 0.0025 % and the copy of the reference at 0.0046 % of the output noise, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. Without the load's low-pass the bias mirror takes 20 % (``tests/csa/test_noise.py``).
 
 Found while building
 --------------------
