@@ -50,11 +50,7 @@ echo "shaper_before_pulse = $&before"
 echo "shaper_response = $&response"
 set per_electron = "$&per_electron"
 
-* Refuse a negative response, or a level before the pulse that the shaper's start-up still holds
-if response <= 0
-  echo "Error: the shaper's response to 20 fC is $&response V, not a negative step"
-  quit 1
-end
+* Refuse a level before the pulse that the shaper's start-up still holds, which also refuses a missing step
 if abs(before) > 0.01 * response
   echo "Error: the shaper stands at $&before V before the pulse, more than 1 % of its response $&response V"
   quit 1

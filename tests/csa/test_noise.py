@@ -1,7 +1,6 @@
 # Tests of the noise testbench: its checks on a behavioural stand-in, and hand checks on the CSA's schematic
 
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -55,8 +54,9 @@ def deck(netlist, extra="", **params):
     return f"{title}\n{netlist}{extra}{body[: -len('.end')]}{tail}"
 
 
-def stand_in(temp=27, vdd=1.2):
-    return f"{ngspice.model_lines()}\n.temp {temp}\n.param vdd={vdd}\n{STAND_IN}"
+def stand_in():
+    # The kit's typical models for the bias mirror, at 27 C and 1.2 V
+    return f"{ngspice.model_lines()}\n.temp 27\n.param vdd=1.2\n{STAND_IN}"
 
 
 def schematic(corner, text=None):
@@ -124,7 +124,8 @@ def test_the_level_before_the_pulse_just_either_side_of_one_percent(fraction, pa
 
 @pytest.mark.parametrize("case, law", [("negative_step", {"sign": -1}), ("no_step", {"sign": 0})])
 def test_a_missing_or_negative_response_fails(case, law):
-    with pytest.raises(ngspice.NgspiceError) as failure:
+    # The shaper's lowest level after the pulse is then its level before it, so the 1 % rule refuses the run
+    with pytest.raises(ngspice.NgspiceError, match="before the pulse") as failure:
         simulate(stand_in(), f"stand_in_{case}", held_code=7, **law)
     print(f"{case}: {failure.value}")
 
