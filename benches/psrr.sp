@@ -15,75 +15,10 @@ Vtrim1 trim1 0 {vdd * bit1}
 Vtrim0 trim0 0 {vdd * bit0}
 Xdut in out ibias trim3 trim2 trim1 trim0 vdd 0 csa
 
-* Probes of the simulation temperature and of a code held by hand
-Btemperature temperature 0 V=temper
-Rtemperature temperature 0 1k
-Vheld held 0 {held_code}
-Rheld held 0 1k
+* Trim calibration at 27 C and 1.2 V, or a code held by hand
+.include $ROOT/benches/calibration.inc
 
 .control
-* The inverse gain is linear in the feedback capacitance, so interpolate it between codes 0 and 15,
-* round to the nearest code and clamp that to 0 to 15
-define trim_raw(gain_low, gain_high) 15 * (1 - 1 / gain_low) / (1 / gain_high - 1 / gain_low)
-define trim_clamped(raw) (floor(raw + 0.5) + 15 - abs(floor(raw + 0.5) - 15) + abs(floor(raw + 0.5) + 15 - abs(floor(raw + 0.5) - 15))) / 4
-
-* Note the corner's supply and temperature, and a code held by hand
-op
-let corner_vdd = v(vdd)
-let corner_temp = v(temperature)
-let held_code = v(held)
-set corner_vdd = "$&corner_vdd"
-set corner_temp = "$&corner_temp"
-
-* A code held with --at held_code=K replaces the calibration
-if held_code >= 0
-  if held_code > 15 | held_code ne floor(held_code)
-    echo "Error: the held code $&held_code is not a code from 0 to 15"
-    quit 1
-  end
-  set trim_code = "$&held_code"
-  echo "trim_code = $trim_code"
-else
-  * Calibrate as on the chip, at 27 C and 1.2 V with the corner's models and this sample
-  alterparam vdd = 1.2
-  alterparam code = 0
-  reset
-  option temp = 27
-  tran 50p 80n 0 50p
-  meas tran rest find v(out) at=19n
-  meas tran peak min v(out) from=20n to=80n
-  let gain_code0 = (rest - peak) / 20f * 1e-12
-  if gain_code0 <= 0
-    echo "Error: the calibration step at code 0 is $&gain_code0 mV/fC, not a positive step"
-    quit 1
-  end
-  set gain_code0 = "$&gain_code0"
-
-  alterparam code = 15
-  reset
-  option temp = 27
-  tran 50p 80n 0 50p
-  meas tran rest find v(out) at=19n
-  meas tran peak min v(out) from=20n to=80n
-  let gain_code15 = (rest - peak) / 20f * 1e-12
-  if gain_code15 <= 0
-    echo "Error: the calibration step at code 15 is $&gain_code15 mV/fC, not a positive step"
-    quit 1
-  end
-
-  * Refuse a trim that moves the gain by less than 10 %, well under the range it must cover
-  if $gain_code0 < 1.1 * gain_code15
-    echo "Error: the gain moves only from $gain_code0 to $&gain_code15 mV/fC between codes 0 and 15"
-    quit 1
-  end
-
-  let trim_code = trim_clamped(trim_raw($gain_code0, gain_code15))
-  set trim_code = "$&trim_code"
-  echo "calibration_gain_code0 = $gain_code0"
-  echo "calibration_gain_code15 = $&gain_code15"
-  echo "trim_code = $trim_code"
-end
-
 * Hold the code at the corner's supply and temperature
 alterparam vdd = $corner_vdd
 alterparam code = $trim_code
