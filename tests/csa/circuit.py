@@ -10,6 +10,14 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "csa" / "csa.spice"
 PORTS = "IN OUT IBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS"
 
+# Input of the stand-ins: the charge on 1 pF as X, and the trim code as CODE
+STAND_IN_INPUT = """Vin IN VSS 0.7
+Fcharge VSS X Vin 1
+Ccharge X VSS 1p
+Rcharge X VSS 1T
+Bcode CODE VSS V = (8 * V(TRIM3) + 4 * V(TRIM2) + 2 * V(TRIM1) + V(TRIM0)) / V(VDD)
+"""
+
 
 def corners():
     """Corners of the locked limits and of the crossing configuration, by name"""

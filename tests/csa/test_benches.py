@@ -9,6 +9,8 @@ import pytest
 
 from sizing import ngspice
 
+import circuit
+
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build" / "test" / "csa" / "benches"
 sys.path.insert(0, str(ROOT / "benches"))
@@ -19,12 +21,7 @@ import inl  # noqa: E402
 STAND_IN = """
 .param a=0.8 b=0.03 alpha=0 beta=0 k=0 sign=1
 .subckt csa IN OUT IBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
-Vin IN VSS 0.7
-Fcharge VSS X Vin 1
-Ccharge X VSS 1p
-Rcharge X VSS 1T
-Bcode CODE VSS V = (8 * V(TRIM3) + 4 * V(TRIM2) + 2 * V(TRIM1) + V(TRIM0)) / V(VDD)
-Bgain GAIN VSS V = sign / (a + b * V(CODE)) * (1 + alpha * (temper - 27)) * (1 + beta * (V(VDD) - 1.2))
+""" + circuit.STAND_IN_INPUT + """Bgain GAIN VSS V = sign / (a + b * V(CODE)) * (1 + alpha * (temper - 27)) * (1 + beta * (V(VDD) - 1.2))
 Bout OUT VSS V = 0.5 - V(GAIN) * V(X) * (1 + k * V(X))
 Ba A VSS V = 0.8
 Rsupply VDD VSS 6k

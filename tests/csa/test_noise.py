@@ -30,12 +30,7 @@ FIGURES = ["trim_code", "out_rest", "bias_current", "shaper_before_pulse", "shap
 STAND_IN = """
 .param a=0.8 b=0.03 sign=1 ramp=0
 .subckt csa IN OUT IBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
-Vin IN VSS 0.7
-Fcharge VSS X Vin 1
-Ccharge X VSS 1p
-Rcharge X VSS 1T
-Bcode CODE VSS V = (8 * V(TRIM3) + 4 * V(TRIM2) + 2 * V(TRIM1) + V(TRIM0)) / V(VDD)
-Bgain GAIN VSS V = sign / (a + b * V(CODE))
+""" + circuit.STAND_IN_INPUT + """Bgain GAIN VSS V = sign / (a + b * V(CODE))
 Bdrive DRIVE VSS V = 0.5 - V(GAIN) * V(X) - ramp * time
 Rnoise DRIVE OUT 1k
 Rbias VDD IBIAS 50k

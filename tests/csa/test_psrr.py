@@ -17,12 +17,7 @@ BENCHES = circuit.ROOT / "benches"
 STAND_IN = """
 .param a=0.8 b=0.03 k=0.01 gamma=0 pole=1e12
 .subckt csa IN OUT IBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
-Vin IN VSS 0.7
-Fcharge VSS X Vin 1
-Ccharge X VSS 1p
-Rcharge X VSS 1T
-Bcode CODE VSS V = (8 * V(TRIM3) + 4 * V(TRIM2) + 2 * V(TRIM1) + V(TRIM0)) / V(VDD)
-Bgain GAIN VSS V = 1 / (a + b * V(CODE))
+""" + circuit.STAND_IN_INPUT + """Bgain GAIN VSS V = 1 / (a + b * V(CODE))
 Bripple RIPPLE VSS V = k * V(VDD) * V(VDD) / 2.4 * (1 + gamma * (temper - 27))
 Rpole RIPPLE POLE 1k
 Cpole POLE VSS {1 / (6.283185307 * 1k * pole)}
