@@ -106,7 +106,7 @@ The cells that the primitive matrix also holds keep its description, and ``tests
    * - Load filter
      - ``Xload_filter``, ``XMload_cap``
      - ``res_array_filter`` and sg13_lv pmos
-     - 39 rppd units of 0.5 × 50 µm, and a gate of 24 × 10 µm to VDD
+     - 39 rppd units of 0.5 × 50 µm, and a PMOS gate of 96 × 2.5 µm in 16 fingers to VDD
    * - Reference copy
      - ``Xcopy``
      - ``mos_mirror_p2x1``
@@ -118,7 +118,7 @@ The cells that the primitive matrix also holds keep its description, and ``tests
    * - Sink filter
      - ``Xsink_filter``, ``XMsink_cap``
      - ``res_array_filter`` and sg13_lv nmos
-     - as the load's resistor, and a gate of 24 × 10 µm to VSS
+     - as the load's resistor, and an NMOS gate of 24 × 10 µm to VSS
    * - Follower
      - ``XMfollower``
      - sg13_lv nmos
@@ -384,10 +384,10 @@ Gate low-passes
      - 39.4 kHz
      - 54.4 kHz
    * - fast_hot
-     - 46.8 kHz
+     - 46.7 kHz
      - 66.7 kHz
    * - ss, bcs, bcs, 1.14 V, 85 °C
-     - 49.5 kHz
+     - 49.4 kHz
      - 68.1 kHz
 
 Noise and ENC
@@ -436,7 +436,7 @@ ngspice's own per-device totals in the integrated noise plot do not match the sp
 Measured ENC
 ~~~~~~~~~~~~
 
-These figures come from ``signoff run signoff/csa.toml --only spec`` on the schematic at commit 7286cc8.
+These figures come from ``signoff run signoff/csa.toml --only spec`` on the schematic at commit 2bfdeb3.
 
 .. list-table::
    :header-rows: 1
@@ -451,32 +451,32 @@ These figures come from ``signoff run signoff/csa.toml --only spec`` on the sche
      - excess_corner (kHz)
    * - tt
      - 7
-     - 635.3
-     - 25.7
+     - 548.0
+     - 22.9
      - 6.921
      - 21.3
-     - 67.6
+     - 67.7
    * - slow_cold
      - 4
-     - 566.6
-     - 16.3
+     - 499.1
+     - 15.8
      - 6.961
      - 28.1
-     - 68.7
+     - 68.8
    * - fast_hot
      - 10
-     - 727.8
-     - 25.6
-     - 6.943
+     - 613.7
+     - 22.8
+     - 6.944
      - 14.1
-     - 66.8
+     - 67.0
 
 The IBIAS mirror sank 10.00 µA at tt, 9.89 µA at slow_cold and 10.09 µA at fast_hot.
 
 1/f corner against the sizing study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizing study puts the 1/f corner of the base current noise of 16 units at 150 µA at 35.5 kHz, against 2qIb alone. The CSA's corner at tt is lower, 21.3 kHz, for two reasons that the fit shows. Its white level, 1.349e-25 A²/Hz, is 2.1 times the 2qIb of the sizing study's 16-unit case, because the 250 kΩ of Rf adds about 6.6e-26 A²/Hz. Its flicker coefficient, 2.873e-21 A², is 1.27 times the base current's. The per-device spectra of the same run at 1 kHz show Q1's own flicker part about 3 % below that of the sizing study's 16 units, and the flicker noise of the MOS mirrors adding the rest. Above about 20 kHz the plateau of the gate low-passes' resistors takes over, so the whole excess reaches the white level only at 67.6 kHz. Both corners lie far below the shaper's peak at 6.4 MHz, and the two low-passes' resistors take 1.5 % of the output noise at tt.
+The sizing study puts the 1/f corner of the base current noise of 16 units at 150 µA at 35.5 kHz, against 2qIb alone. The CSA's corner at tt is lower, 21.3 kHz, for two reasons that the fit shows. Its white level, 1.346e-25 A²/Hz, is 2.1 times the 2qIb of the sizing study's 16-unit case, because the 250 kΩ of Rf adds about 6.6e-26 A²/Hz. Its flicker coefficient, 2.872e-21 A², is 1.27 times the base current's. The per-device spectra at 1 kHz of the run at commit 7286cc8 showed Q1's own flicker part about 3 % below that of the sizing study's 16 units, and the flicker noise of the MOS mirrors adding the rest. Above about 20 kHz the plateau of the gate low-passes' resistors takes over, so the whole excess reaches the white level only at 67.7 kHz. Both corners lie far below the shaper's peak at 6.4 MHz, and the two low-passes' resistors take 2.0 % of the output noise at tt.
 
 Device shares at tt
 ~~~~~~~~~~~~~~~~~~~
@@ -492,36 +492,38 @@ The shares of the output noise power at tt, from the same run, are these. Instan
      - Percent
    * - q1
      - Q1
-     - 36.29
-   * - load_cap
-     - the load low-pass's capacitor XMload_cap
-     - 27.70
+     - 48.79
    * - load
      - the PMOS load and its reference diodes
-     - 15.84
+     - 21.31
    * - rf
      - Rf
-     - 14.09
+     - 18.94
+   * - load_cap
+     - the load low-pass's capacitor XMload_cap
+     - 2.83
    * - follower
      - the source follower
-     - 2.00
+     - 2.68
    * - sink
      - the follower's sink
-     - 1.46
+     - 1.96
    * - load_filter
      - the load low-pass's resistor
-     - 1.22
+     - 1.63
    * - sink_cap
      - the sink low-pass's capacitor
-     - 0.98
+     - 1.32
    * - sink_filter
      - the sink low-pass's resistor
-     - 0.26
+     - 0.35
    * - trim_switches
      - the trim switches and their inverters
-     - 0.12
+     - 0.16
 
-The bias mirror of the testbench takes 0.0019 % and the copy of the reference 0.0034 %, so the two gate low-passes keep the reference's noise out of the shaper's band (second review, case 3). The load low-pass's capacitor, a PMOS 10 µm long, takes 31.3 % at fast_hot, and its input-referred noise rises with frequency as series noise does. That points at the resistance of its long channel in series with its capacitance, so that the low-pass no longer holds the load's gate above a few MHz.
+The bias mirror of the testbench takes 0.0026 % and the copy of the reference 0.0046 %, so the two gate low-passes keep the reference's noise out of the shaper's band (second review, case 3).
+
+The load low-pass's capacitor was first a PMOS 24 µm wide and 10 µm long. At commit 7286cc8 it took 27.7 % at tt and 31.3 % at fast_hot, and its input-referred noise rose with frequency as series noise does. The resistance of its long channel in series with its capacitance let the load's gate move above a few MHz. It is now 96 µm wide and 2.5 µm long in 16 fingers, with the same gate area, so the low-pass keeps its corner and the channel resistance falls about sixteenfold. It takes 2.8 % at tt and 3.4 % at fast_hot, and ENC at fast_hot fell from 727.8 to 613.7 e- (design review, C4).
 
 Unfiltered load
 ~~~~~~~~~~~~~~~
@@ -579,7 +581,7 @@ The psrr testbench, ``benches/psrr.sp``, chooses the trim code with the same cal
 
 The baseline testbench, ``benches/baseline.sp``, prints OUT's rest level as ``baseline`` in mV, once a run, with Q1's Vbe as ``q1_vbe`` and the follower's Vgs as ``follower_vgs``, both in V. The CSA configuration runs it on 40 mismatch samples with fixed seeds at tt and takes their sigma. The testbench holds code 0 instead of calibrating, because the trim capacitors carry no current at rest. ``tests/csa/test_baseline.py`` reads 488.606, 488.606 and 488.607 mV at tt at codes 0, 7 and 15, and fails if they spread by 10 µV or more.
 
-Both rows are stretch rows, so signoff prints them and they gate nothing. These figures come from ``signoff run signoff/csa.toml`` on commit 83c01b7, on the schematic.
+Both rows are stretch rows, so signoff prints them and they gate nothing. These figures come from ``signoff run signoff/csa.toml --only spec`` on commit 2bfdeb3, on the schematic. The run of commit 83c01b7, with the earlier 10 µm load capacitor, gave the same figures to 0.1 dB and 0.01 mV.
 
 .. list-table::
    :header-rows: 1
@@ -602,7 +604,7 @@ Both rows are stretch rows, so signoff prints them and they gate nothing. These 
      - 19.0 dB
      - 20.0 dB
 
-The PSRR misses the stretch row's 30 dB at every corner. At 1 MHz the ripple reaches OUT mostly through A, which carries it at −21.1 dB at tt. The load's gate low-pass leaves the ripple at −27.8 dB between the load's source and gate, and the load turns that into a current into A. In a scratch copy of the schematic with the load's gate held to VDD by an ideal 1 nF capacitor, the PSRR at tt rose to 27.4 dB with A at −34.9 dB, so the remaining ripple reaches OUT by paths other than A.
+The PSRR misses the stretch row's 30 dB at every corner. The paths below were traced at commit 83c01b7. At 1 MHz the ripple reaches OUT mostly through A, which carries it at −21.1 dB at tt. The load's gate low-pass leaves the ripple at −27.8 dB between the load's source and gate, and the load turns that into a current into A. In a scratch copy of the schematic with the load's gate held to VDD by an ideal 1 nF capacitor, the PSRR at tt rose to 27.4 dB with A at −34.9 dB, so the remaining ripple reaches OUT by paths other than A.
 
 Over the 40 samples the baseline has a sigma of 1.10 mV, against the stretch row's 5 mV, with a mean of 488.7 mV and samples from 486.5 to 491.3 mV.
 
@@ -643,17 +645,19 @@ Each fault is a patch in ``tests/cases/faults/`` whose first lines say that it i
    * - Fault
      - Patch
      - Caught by
-     - Result on commit 83c01b7
+     - Result
    * - ``feedback_doubled``
      - every group of the feedback ``cap_array`` doubled in ``cells/csa.toml``, 48 fixed units and trim groups of 2, 4, 8 and 16
      - ``spec:charge_gain``
-     - caught. The calibration clamps to code 0, and the gain is 0.659 mV/fC at tt, 0.604 at slow_cold and 0.721 at fast_hot
+     - caught on commit 83c01b7, and again on commit 2bfdeb3. The calibration clamps to code 0, and the gain is 0.659 mV/fC at tt, 0.604 at slow_cold and 0.721 at fast_hot
    * - ``input_mirror_tripled``
      - two more copies of the load's cell beside ``Xload``, on A and ``LOAD_GATE`` with their reference units off at VDD, so that 90 output units mirror the one reference unit
      - ``spec:enc``
-     - not judged, since that commit has no noise testbench yet. The fault stands in the pending list
+     - escapes on commit 2bfdeb3, with ENC at 546.1 e- at tt, 518.9 at slow_cold and 557.3 at fast_hot, as the plan expects (design review, finding 4). The fault stands in the pending list
 
 latisk refuses a single 90:1 load cell, because its GDS view would be 86,928 bytes against the 50,000 byte limit, so ``input_mirror_tripled`` adds copies of the drawn cell. In a scratch operating point at code 7 the fault raised Q1's collector current from 147.5 to 434.2 µA at tt, from 144.1 to 411.0 µA at slow_cold and from 149.3 to 441.7 µA at fast_hot.
+
+signoff judges ``input_mirror_tripled`` only once ``spec:enc`` passes without it, and that row stays open until the layout gives an extracted netlist. Until then signoff reports the fault as open and prints that ``spec:enc`` fails without the fault too. The faulted ENC in the table is the noise testbench's own figure from that fault run. It lies 0.3 % below the unfaulted 548.0 e- at tt, 4.0 % above 499.1 e- at slow_cold and 9.2 % below 613.7 e- at fast_hot, all far inside the 800 e- row.
 
 Corners and crossings
 ---------------------
@@ -716,7 +720,7 @@ A crossing splits the MOS models from the HBT and passive ones, which no corner 
    signoff sim signoff/csa_crossings.toml step --corner slow_hot_low_supply --samples 0
    signoff sim signoff/csa_crossings.toml linearity --corner slow_hot_low_supply --samples 0
 
-The step testbench is the shortest. These figures come from those commands at each crossing on commit ea1719b. Every row is met at every crossing.
+The step testbench is the shortest. These figures come from those commands at each crossing on commit ea1719b. The same commands on commit 2bfdeb3, after the load's capacitor was shortened, gave the same figures in every column of both tables. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1

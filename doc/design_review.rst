@@ -25,7 +25,7 @@ Findings
      - high
      - An RC low-pass on the load's gate, made of an rppd resistor and a capacitor to VDD, with its corner at or below 100 kHz. With 1 MΩ and 2 pF, ENC was 527, 486 and 583 e-. The load is sized from ``.noise`` with each device's contribution printed, and it stays saturated at slow_cold.
      - The noise testbench at the three corners, printing each device's contribution, with the unfiltered load kept as a listed comparison. The load's contribution is checked once by hand against (N+1)·4kTγ·g_m.
-     - Covered on the schematic. The noise testbench gives 635.3 e- (tt), 566.6 e- (slow_cold) and 727.8 e- (fast_hot) with each device's share, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. The unfiltered load, the patch ``tests/cases/csa/unfiltered_load.patch`` run by ``tests/csa/test_noise.py``, gives 1,027.9, 895.8 and 1,195.2 e-. In the same test file the load's noise on the unfiltered copy comes within 2.9 % of (N+1)·4kTγ·g_m at tt. The layout's figures come with ``plan:csa:layout``.
+     - Covered on the schematic. The noise testbench gives 548.0 e- (tt), 499.1 e- (slow_cold) and 613.7 e- (fast_hot) with each device's share, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. The unfiltered load, the patch ``tests/cases/csa/unfiltered_load.patch`` run by ``tests/csa/test_noise.py``, gives 1,027.9, 895.8 and 1,195.2 e-. In the same test file the load's noise on the unfiltered copy comes within 2.9 % of (N+1)·4kTγ·g_m at tt. The layout's figures come with ``plan:csa:layout``.
    * - 2
      - Only npn13G2 writes terminal texts (C, B and E on 63/0). The nmos, pmos, rppd and cmim PCells name none, and the MOS gate sits on GatPoly, so the pin tables would be empty and no primitive could be strapped.
      - high
@@ -43,13 +43,13 @@ Findings
      - high
      - No design fix. The design is not moved toward the limit to catch the fault. The locked pending list holds ``csa:faults:input_mirror_tripled``, and the measured escape is recorded in this table.
      - ``signoff run signoff/csa.toml`` with the fault planted, printing the faulted ENC at every corner.
-     - Open. The fault is planted as ``tests/cases/faults/input_mirror_tripled.patch`` and listed in ``signoff/csa.toml`` to fail ``spec:enc``. Commit 83c01b7 has no noise testbench yet, so ``signoff run signoff/csa.toml`` there could not judge the fault and said that ``spec:enc`` fails without it too. ``csa:faults:input_mirror_tripled`` stands in the pending list, and the faulted ENC at each corner is entered here when the fault runs with the noise testbench. The figures in the failing case are the review's, not project runs.
+     - Escapes on the schematic, as expected. The fault is planted as ``tests/cases/faults/input_mirror_tripled.patch`` and listed in ``signoff/csa.toml`` to fail ``spec:enc``. In ``signoff run signoff/csa.toml --only faults`` at commit 2bfdeb3 the faulted ENC was 546.1 e- (tt), 518.9 e- (slow_cold) and 557.3 e- (fast_hot), against 548.0, 499.1 and 613.7 e- without the fault. signoff could not judge the fault, because ``spec:enc`` stays open until the layout exists, and it said that ``spec:enc`` fails without the fault too. ``csa:faults:input_mirror_tripled`` stands in the pending list. The figures in the failing case are the review's, not project runs.
    * - 5
      - The shaper's state starts at zero while OUT starts at its rest level. The 121 mV start-up transient still leaves 25 µV at 300 ns, against 55 nV per electron, and taking the maximum over the run gave an ENC near zero, a false pass.
      - medium
      - The charge is injected after 20τ, the peak is taken from the level just before the pulse, and the testbench fails unless that level is within 1% of the peak.
      - The noise testbench prints its pre-pulse level. ENC is compared once with a hand calculation from a known noise source at IN.
-     - Covered. The noise testbench injects 20 fC at 500 ns, prints its level before the pulse, 16 to 26 nV against responses of 6.92 to 6.96 mV at the three corners, and fails above 1 %, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. ``tests/csa/test_noise.py`` runs the rule just either side of 1 % on a stand-in, and a 100 kΩ resistor at IN gives 372.5 e- against 386.1 e- by hand at tt.
+     - Covered. The noise testbench injects 20 fC at 500 ns, prints its level before the pulse, 16 to 23 nV against responses of 6.92 to 6.96 mV at the three corners, and fails above 1 %, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. ``tests/csa/test_noise.py`` runs the rule just either side of 1 % on a stand-in, and a 100 kΩ resistor at IN gives 372.5 e- against 386.1 e- by hand at tt.
    * - 6
      - The follower's gain is about 0.85, so A swings about 235 mV, not 200 mV. A 10 µm follower with a short sink put OUT at 0.07 to 0.09 V at 200 fC, with an INL of 1.2 to 2.4% at every corner.
      - high
@@ -111,7 +111,7 @@ A second reading of the plan found three more cases. Nothing was simulated for t
    * - 3
      - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
      - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
-     - Covered on the schematic. The noise testbench sinks IBIAS through an NMOS mirror, and ENC at fast_hot is 727.8 e-, with the bias mirror at 0.0025 % and the copy of the reference at 0.0046 % of the output noise, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. Without the load's low-pass the bias mirror takes 20 % (``tests/csa/test_noise.py``).
+     - Covered on the schematic. The noise testbench sinks IBIAS through an NMOS mirror, and ENC at fast_hot is 613.7 e-, with the bias mirror at 0.0035 % and the copy of the reference at 0.0064 % of the output noise, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. Without the load's low-pass the bias mirror takes 20 % (``tests/csa/test_noise.py``).
 
 Found while building
 --------------------
@@ -156,12 +156,12 @@ These cases came up while the primitives were built. Each was fixed at its cause
      - The plan's 5.47 µm pitch for a 25 fF cap_cmim unit leaves no room for a VSS grid between the bottom plates and for the dummies' ties. Built at that budget, the feedback array would not be clean, and its units would see unequal plate edges.
      - low
      - ``cap_array`` places its units at 6.75 µm. The feedback array of 26 + 15 units takes 4,454 µm² against the plan's 2,800 µm², which raises the CSA's area estimate from about 11,900 to about 13,550 µm², still under the 20,000 µm² limit. ``res_array_rf`` came out at 509 µm² against 900 µm².
-     - signoff's ``cap_array_feedback.area_um2`` in the signoff run of commit 15c2ad6, and ``csa.area_um2`` once the CSA layout exists.
+     - signoff's ``cap_array_feedback.area_um2`` in the signoff run of commit 15c2ad6, and ``csa.area_um2`` once the CSA layout exists. The array keeps 4,454 µm² with 24 fixed units (C3), in the signoff run of commit 2bfdeb3.
 
 Found while drawing the CSA
 ---------------------------
 
-These cases came up while the CSA's schematic was drawn. Each was fixed at its cause, and *Charge-sensitive amplifier* lists them as departures from the plan.
+These cases came up while the CSA's schematic was drawn. Each was fixed at its cause. C1 to C3 depart from the plan, and *Charge-sensitive amplifier* lists them under "Departures from the plan".
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ These cases came up while the CSA's schematic was drawn. Each was fixed at its c
      - medium
      - The fixed group has 24 units, on the same grid of the array. The typical code is 7, and the range reaches 24 % above and 20 % below.
      - The calibration gains that the step testbench prints at each corner.
+   * - C4
+     - The load low-pass's capacitor, a PMOS 24 µm wide and 10 µm long, took 27.7 % of the output noise at tt and 31.3 % at fast_hot, where ENC was 727.8 e-, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. Its input-referred noise rose with frequency, because the resistance of its long channel in series with its capacitance let the load's gate move above a few MHz.
+     - medium
+     - ``XMload_cap`` is 96 µm wide and 2.5 µm long in 16 fingers. The gate area and the low-pass's corner stay, and the channel resistance falls about sixteenfold. Its share fell to 2.8 % at tt and 3.4 % at fast_hot, and ENC at fast_hot to 613.7 e-.
+     - The noise testbench's shares in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3, and the low-pass corners in ``tests/csa/test_design.py`` (46.7 kHz at fast_hot).
 
 Findings from the first built primitives
 ----------------------------------------

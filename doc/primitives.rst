@@ -296,7 +296,7 @@ Planted faults
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` and ``make test`` on commit 15c2ad6, which ended SIGNOFF PASS, with every cell extracted with ``parasitics = "rc"``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. All 25 cells are clean in drc and lvs, their 75 LEF items pass signoff's lef check, every guard ring is closed with no gap, every dummy was found, and every wide-metal space keeps its rule (the cap arrays' Metal5 at exactly the 0.24 µm of M5.e).
+The figures below come from ``signoff run signoff/primitives.toml`` and ``make test`` on commit 2bfdeb3, which ended SIGNOFF PASS, with every cell extracted with ``parasitics = "rc"``. Ratio errors are the match testbench's after extraction, in percent, against the 1 % limit of each row. Area is signoff's LVS figure and includes the guard ring. All 27 cells are clean in drc and lvs, their 81 LEF items pass signoff's lef check, every guard ring is closed with no gap, every dummy was found, and every wide-metal space keeps its rule (the cap arrays' Metal5 at exactly the 0.24 µm of M5.e).
 
 .. list-table::
    :header-rows: 1
@@ -415,6 +415,18 @@ The figures below come from ``signoff run signoff/primitives.toml`` and ``make t
      - 0.031
      - 0.027
      - no N+ outside NWell
+   * - ``mos_mirror_p15x1_split``
+     - 441
+     - 0.065
+     - 0.069
+     - 0.064
+     - no N+ outside NWell
+   * - ``mos_mirror_n5x1_split``
+     - 217
+     - 0.170
+     - 0.196
+     - 0.144
+     - 4.04
    * - ``res_array_1x1``
      - 110
      - 0.0053
@@ -453,12 +465,12 @@ The figures below come from ``signoff run signoff/primitives.toml`` and ``make t
      - no N+ outside NWell
    * - ``cap_array_feedback``
      - 4,454
-     - 0.623
-     - 0.569
-     - 0.689
+     - 0.597
+     - 0.545
+     - 0.660
      - no N+ outside NWell
 
-The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold identical units and Magic writes no resistance in the wires to their terminals. ``rules/strap_resistance.py`` puts the strap share at 0.138 % for ``hbt_pair_q1`` and ``hbt_pair_6x10_parallel`` and under 0.009 % for the other pairs and the mirrors. The MOS errors now include wire resistance. With ``parasitics = "c"`` the worst was 0.0036 % (``mos_mirror_p15x1`` at fast_hot), and with ``"rc"`` it is 0.149 % (the same cell at slow_cold).
+The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold identical units and Magic writes no resistance in the wires to their terminals. ``rules/strap_resistance.py`` puts the strap share at 0.138 % for ``hbt_pair_q1`` and ``hbt_pair_6x10_parallel`` and under 0.009 % for the other pairs and the mirrors. The MOS errors now include wire resistance. With ``parasitics = "c"`` the worst was 0.0036 % (``mos_mirror_p15x1`` at fast_hot). With ``"rc"`` that cell gives 0.149 % at slow_cold, and the worst is 0.196 % (``mos_mirror_n5x1_split`` at slow_cold).
 
 The ``cap_array`` errors come from the smallest group of each case, whose share of the wiring to the common plate is largest: the one-unit groups of ``cap_array_trim`` and ``cap_array_feedback``. The matched 4 + 4 case stays at 0.0003 %. The measured unit is 25.40 fF at tt against the 25.006 fF of the kit's area and fringe coefficients, the rest being wiring. The ``res_array`` errors stay under 0.02 %. The strings measured 247.8 kΩ (``res_array_rf``) and 996.9 kΩ (``res_array_filter``) at tt, 270.4 and 1,088 kΩ at slow_cold and 225.8 and 907.6 kΩ at fast_hot. ``res_array_rf`` takes 509 µm² against the plan's 900 µm². ``res_array_filter`` takes 1,684 µm² of the 2,000 µm² that the plan gives the load's gate filter, which leaves 316 µm² for its 2 pF, enough for a MOS gate capacitor but not for cap_cmim.
 
@@ -488,11 +500,11 @@ The kit's mismatch models vary each device on its own. Every npn13G2 instance ge
      - none
    * - ``cap_array_1x1``, 4 + 4 units
      - ``cap_array_mismatch``
-     - 0.174
+     - 0.162
      - 1 / √16.24 × √(1/4 + 1/4) = 0.175
    * - ``res_array_1x1``, 2 + 2 units
      - ``res_array_mismatch``
-     - 0.900
+     - 0.855
      - none
 
 ``tests/bench/test_mismatch.py`` runs the match testbench with its own 20 seeds on the schematic netlists and holds both HBT sigmas within a factor of 1.5 of the hand figure. It gave 5.93 % and 12.33 %.
@@ -500,7 +512,7 @@ The kit's mismatch models vary each device on its own. Every npn13G2 instance ge
 Crossings
 ~~~~~~~~~
 
-You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --samples 0 --corner CORNER --at vdd=V --at temp=T``. A signoff corner sets the MOS, HBT, RES and CAP models together, so the four crossings were run as slow_cold at 1.14 V and -20 °C, fast_hot at 1.14 V and 85 °C, and both corners at 1.2 V and 27 °C, on commit 15c2ad6. Every row held at every crossing. The largest figures of each row were 0.468 % for ``hbt_mirror_ratio`` (slow_cold at 1.2 V and 27 °C), 0.149 % for ``mos_mirror_ratio`` (slow_cold at 1.14 V), 0.689 % for ``cap_array_ratio`` (fast_hot at either supply), 0.017 % for ``res_array_ratio`` and 0.0002 % for ``hbt_pair_ratio``. The two crossings that split transistors from passives, ss with HBT wcs and RES and CAP bcs, and ff with HBT bcs and RES and CAP wcs, both at 1.2 V and 27 °C, ran on commit ea1719b in a scratch copy of ``signoff/primitives.toml`` with those two corners of ``signoff/csa_crossings.toml`` added. Every row held there too, the largest figures being 0.468 % for ``hbt_mirror_ratio``, 0.172 % for ``mos_mirror_ratio`` (``mos_mirror_n5x1_split``), 0.661 % for ``cap_array_ratio`` and 0.017 % for ``res_array_ratio``, all at the first of the two except the MOS figure.
+You can rerun the match testbench at the plan's crossings with ``signoff sim signoff/primitives.toml match --samples 0 --corner CORNER --at vdd=V --at temp=T``. A signoff corner sets the MOS, HBT, RES and CAP models together, so the four crossings were run as slow_cold at 1.14 V and -20 °C, fast_hot at 1.14 V and 85 °C, and both corners at 1.2 V and 27 °C, on commit 2bfdeb3. Every row held at every crossing. The largest figures of each row were 0.468 % for ``hbt_mirror_ratio`` (slow_cold at 1.2 V and 27 °C), 0.196 % for ``mos_mirror_ratio`` (``mos_mirror_n5x1_split``, slow_cold at 1.14 V), 0.661 % for ``cap_array_ratio`` (fast_hot at either supply), 0.017 % for ``res_array_ratio`` and 0.0002 % for ``hbt_pair_ratio``. The two crossings that split transistors from passives, ss with HBT wcs and RES and CAP bcs, and ff with HBT bcs and RES and CAP wcs, both at 1.2 V and 27 °C, ran on commit ea1719b in a scratch copy of ``signoff/primitives.toml`` with those two corners of ``signoff/csa_crossings.toml`` added. Every row held there too, the largest figures being 0.468 % for ``hbt_mirror_ratio``, 0.172 % for ``mos_mirror_ratio`` (``mos_mirror_n5x1_split``), 0.661 % for ``cap_array_ratio`` and 0.017 % for ``res_array_ratio``, all at the first of the two except the MOS figure.
 
 Departures from the plan
 ------------------------
