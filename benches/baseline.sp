@@ -12,6 +12,11 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 Xdut in out ibias trim3 trim2 trim1 trim0 vdd 0 csa
 
+* Shunt every node by 100 TOhm. Without it the operating point of mismatch sample 5 finds no start, and
+* ngspice stops on a singular matrix at the load filter's inner nodes. Sample 7 gives the same OUT to 1 uV
+* with and without the shunt
+.option rshunt=1e14
+
 .control
 * Take OUT at rest in mV, with Q1's Vbe and the follower's Vgs that set it
 op

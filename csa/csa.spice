@@ -3,6 +3,7 @@
 * The primitives' subcircuits as latisk writes them
 .include ../build/spice/hbt_pair_q1.spice
 .include ../build/spice/res_array_rf.spice
+.include ../build/spice/res_array_load_filter.spice
 .include ../build/spice/res_array_filter.spice
 .include ../build/spice/cap_array_feedback.spice
 .include ../build/spice/mos_mirror_p30x1_split.spice
@@ -43,8 +44,8 @@ XMground3 PLATE3 TRIM3_N VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * PMOS load, its reference diode on IBIAS, and its gate low-pass to VDD
 Xload IBIAS A LOAD_GATE VDD VDD VSS mos_mirror_p30x1_split
-Xload_filter IBIAS LOAD_GATE VSS res_array_filter
-XMload_cap VDD LOAD_GATE VDD VDD sg13_lv_pmos w=96u l=2.5u ng=16
+Xload_filter IBIAS LOAD_GATE VSS res_array_load_filter
+XMload_cap VDD LOAD_GATE VDD VDD sg13_lv_pmos w=384u l=2.5u ng=64
 
 * Copy of the reference into the sink's diode, the sink, and its gate low-pass to VSS
 Xcopy IBIAS SINK_REF VDD VDD VSS mos_mirror_p2x1

@@ -15,6 +15,10 @@ FULL_SCALE_FC = 200
 GROUPS = {0: 1, 1: 2, 2: 4, 3: 8}
 SWITCH_LIMIT_NS = 0.5
 FILTER_LIMIT_HZ = 100e3
+# The sink runs above its 5:1 because OUT, its drain, rests above the diode on SINK_REF
+FOLLOWER_BAND_UA = (50, 65)
+# Ripple of the load's gate against its source, VDD, at 1 MHz (second review of the CSA, R1)
+GATE_RIPPLE_LIMIT_DB = -35
 
 BENCH = """Vdd vdd 0 {vdd}
 Ibias ibias 0 dc 10u ac 1
@@ -44,11 +48,13 @@ let out_rest = v(out)
 let load_vsd = v(vdd) - v(xdut.a)
 let load_vdss = abs(@n.xdut.xload.{load}.nsg13_lv_pmos[vdss])
 let sink_vdss = abs(@n.xdut.xsink.{sink}.nsg13_lv_nmos[vdss])
+let follower_current = abs(@n.xdut.xmfollower.nsg13_lv_nmos[ids])
 echo "a_rest = $&a_rest"
 echo "out_rest = $&out_rest"
 echo "load_vsd = $&load_vsd"
 echo "load_vdss = $&load_vdss"
 echo "sink_vdss = $&sink_vdss"
+echo "follower_current = $&follower_current"
 ac dec 50 1e3 1e7
 let load_filter = db(v(xdut.load_gate) / v(ibias))
 let sink_filter = db(v(xdut.sink_gate) / v(xdut.sink_ref))
@@ -56,13 +62,18 @@ meas ac load_f3 when load_filter = -3 fall=1
 meas ac sink_f3 when sink_filter = -3 fall=1
 echo "load_corner = $&load_f3"
 echo "sink_corner = $&sink_f3"
+alter ibias acmag = 0
+alter vdd acmag = 1
+ac lin 1 1e6 1e6
+let gate_ripple = db(v(xdut.load_gate) - v(vdd))
+echo "load_gate_ripple = $&gate_ripple"
 tran 50p 80n 0 50p
 meas tran a_min min v(xdut.a) from=20n to=80n
 echo "a_low = $&a_min"
 .endc
 .end
 """
-    names = ["a_rest", "out_rest", "load_vsd", "load_vdss", "sink_vdss", "load_corner", "sink_corner", "a_low"]
+    names = ["a_rest", "out_rest", "load_vsd", "load_vdss", "sink_vdss", "follower_current", "load_corner", "sink_corner", "load_gate_ripple", "a_low"]
     return ngspice.figures(ngspice.run(deck, WORK / condition / "rest"), names)
 
 
@@ -144,11 +155,26 @@ def test_out_at_full_scale_stays_above_the_sink_saturation(condition):
     assert lowest > found["sink_vdss"]
 
 
+def test_the_follower_current_stays_in_its_band(condition):
+    name, found = condition
+    current = found["follower_current"] * 1e6
+    low, high = FOLLOWER_BAND_UA
+    print(f"{name}: follower {current:.1f} uA, band {low} to {high} uA")
+    assert low <= current <= high
+
+
 def test_gate_low_passes_have_their_corner_at_or_below_100_khz(condition):
     name, found = condition
     print(f"{name}: load filter {found['load_corner'] / 1e3:.1f} kHz, sink filter {found['sink_corner'] / 1e3:.1f} kHz")
     assert found["load_corner"] <= FILTER_LIMIT_HZ
     assert found["sink_corner"] <= FILTER_LIMIT_HZ
+
+
+def test_the_load_gate_follows_vdd_at_1_mhz(condition):
+    # The load turns what is left of the ripple between its source and gate into a current into A
+    name, found = condition
+    print(f"{name}: load gate to VDD ripple {found['load_gate_ripple']:.1f} dB at 1 MHz, limit {GATE_RIPPLE_LIMIT_DB} dB")
+    assert found["load_gate_ripple"] < GATE_RIPPLE_LIMIT_DB
 
 
 def test_trim_switches_settle_within_half_a_nanosecond(condition):
