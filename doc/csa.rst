@@ -1,7 +1,7 @@
 Charge-sensitive amplifier
 ==========================
 
-The CSA is a bipolar-input charge-sensitive amplifier for a 5 pF detector. It is built from latisk primitives so that you can place it unchanged on several chips. Its schematic is ``csa/csa.spice``, its cells are described in ``cells/csa.toml``, and its step and linearity testbenches run in CI on the schematic. The layout and the noise, PSRR and baseline testbenches are not built yet.
+The CSA is a bipolar-input charge-sensitive amplifier for a 5 pF detector. It is built from latisk primitives so that you can place it unchanged on several chips. Its schematic is ``csa/csa.spice``, its cells are described in ``cells/csa.toml``, and its step, linearity, noise, PSRR and baseline testbenches run in CI on the schematic. The layout is not built yet.
 
 Each figure in this guide names the run that gave it. The limits that the CSA must meet are the CSA configuration's locked limits, and this guide does not repeat them. The second review in *Design review* sets several of the rules below.
 
@@ -65,7 +65,7 @@ Schematic
 
 ``csa/csa.spice`` holds the subcircuit ``csa``. Every matched device is an instance of a cell of ``cells/csa.toml``, which ``make`` builds with the primitive matrix into ``build/gds``, ``build/spice`` and ``build/lef``, so the layout will place the same cells and LVS can match them. The schematic includes each cell's netlist from ``build/spice``, so run ``make`` before you simulate it. The trim switches, their inverters, the follower and the two filter capacitors are single kit devices, which nothing needs to match. No ideal element is in the block.
 
-The cells that the primitive matrix also holds keep its description, and ``tests/csa/test_cells.py`` fails when the two differ.
+The cells that the primitive matrix also holds keep its description, and ``tests/csa/test_cells.py`` fails when the two differ. The three cells that only the CSA uses, ``res_array_load_filter``, ``mos_mirror_p30x1_split`` and ``mos_mirror_p2x1``, are outside the matrix's signoff run. On commit 88e3c7e they were clean in drc, lvs and lef in a scratch signoff configuration that held only them, and ``make test`` runs the own checks on them.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The cells that the primitive matrix also holds keep its description, and ``tests
      - 30 output units and one reference unit, each two fingers of 2 µm at 1 µm
    * - Load filter
      - ``Xload_filter``, ``XMload_cap``
-     - ``res_array_filter`` and sg13_lv pmos
-     - 39 rppd units of 0.5 × 50 µm, and a PMOS gate of 96 × 2.5 µm in 16 fingers to VDD
+     - ``res_array_load_filter`` and sg13_lv pmos
+     - 10 rppd units of 0.5 × 50 µm, and a PMOS gate of 384 × 2.5 µm in 64 fingers to VDD
    * - Reference copy
      - ``Xcopy``
      - ``mos_mirror_p2x1``
@@ -118,7 +118,7 @@ The cells that the primitive matrix also holds keep its description, and ``tests
    * - Sink filter
      - ``Xsink_filter``, ``XMsink_cap``
      - ``res_array_filter`` and sg13_lv nmos
-     - as the load's resistor, and an NMOS gate of 24 × 10 µm to VSS
+     - 39 rppd units of 0.5 × 50 µm, and an NMOS gate of 24 × 10 µm to VSS
    * - Follower
      - ``XMfollower``
      - sg13_lv nmos
@@ -129,16 +129,18 @@ The inner nets are ``A``, ``LOAD_GATE``, ``SINK_REF``, ``SINK_GATE``, the trim g
 Bias
 ~~~~
 
-The block's reference is a PMOS diode from VDD to IBIAS, and every current comes from it. A ``mos_mirror`` has one reference group, so the load and the copy for the sink each bring their own, and both reference units sit on IBIAS in parallel. Each carries 5 µA of the 10 µA. The load's 30 units then give Q1 150 µA, and the copy's 2 units give 10 µA into the sink's reference diode on ``SINK_REF``, which the sink's 5 units turn into the follower's 50 µA. The load mirrors 15 times its total reference, as the plan has it, at half the plan's current per finger, which also lowers its saturation voltage.
+The block's reference is a PMOS diode from VDD to IBIAS, and every current comes from it. A ``mos_mirror`` has one reference group, so the load and the copy for the sink each bring their own, and both reference units sit on IBIAS in parallel. Each carries 5 µA of the 10 µA. The load's 30 units then give Q1 150 µA, and the copy's 2 units give 10 µA into the sink's reference diode on ``SINK_REF``, which the sink's 5 units turn into the follower's current. The sink runs above its 5:1, because OUT, its drain, rests higher than its diode. ``tests/csa/test_design.py`` measures the follower's current at 58.2 µA at tt, 55.1 µA at slow_cold, 60.8 µA at fast_hot and 54.3 µA at ``slow_hot_low_supply``, and fails outside 50 to 65 µA (design review, R2). The load mirrors 15 times its total reference, as the plan has it, at half the plan's current per finger, which also lowers its saturation voltage.
 
 Q1 keeps the plan's 16 units at 150 µA until the sizing study sets them. You change the count in the ratio of ``hbt_pair_q1``, and the current in the ratio of ``mos_mirror_p30x1_split`` and its leaf's finger count, in ``cells/csa.toml``. The matrix holds ``hbt_pair_q1`` too, so change both descriptions together.
 
 The load's gates hang on ``LOAD_GATE``, fed from IBIAS through the load filter. The sink's gates hang on ``SINK_GATE``, fed from ``SINK_REF`` through the sink filter. The reference copy itself is not filtered, since the sink's filter follows it.
 
+The load filter has 10 rppd units against the sink filter's 39, and a capacitor four times as large as the sink's. Its corner stays below 100 kHz, and its lower impedance holds the load's gate to VDD at 1 MHz, so that less of the supply ripple reaches A. ``tests/csa/test_design.py`` measures the ripple between the load's gate and VDD at 1 MHz at −42.5 to −42.9 dB, and fails above −35 dB (design review, R1).
+
 Operating point
 ---------------
 
-The rest levels come from ``tests/csa/test_design.py`` at code 0, and the small-signal figures at tt from ``tests/csa/test_hand.py`` at code 7, both on commit ea1719b. The supply current comes from ``signoff run signoff/csa.toml`` on commit ea1719b.
+The rest levels come from ``tests/csa/test_design.py`` at code 0, and the small-signal figures at tt from ``tests/csa/test_hand.py`` at code 7, both on commit 88e3c7e. The supply current comes from ``signoff run signoff/csa.toml`` on commit 88e3c7e.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +176,7 @@ A cap_cmim corner moves the capacitance by ±10%, which is as wide as the charge
 
 It is built from 25 fF units of one ``cap_array``, with a fixed group of 24 units and four binary trim groups of 1, 2, 4 and 8 units. The top plates of all units connect to IN. Each trim group's bottom plate is switched to A when its bit TRIM<k> is high and to VSS when it is low. An NMOS switch is off at the rest level of A, so the switch to A is a transmission gate, and the switch to VSS is an NMOS. One inverter per bit drives the transmission gate's PMOS and the switch to VSS.
 
-The fixed group sets where the typical gain falls in the range. With 24 units, the calibration at tt gives 1.237 mV/fC at code 0 and 0.803 mV/fC at code 15, so the range reaches 24 % above and 20 % below 1.0 mV/fC, and the typical code is 7. A step of one unit moves the gain by about 2.9 %. The plan's 26 units would shift the range by two units, so the typical code would be 5 and code 0 would reach only 15.4 % above 1.0 mV/fC, at the edge of the ±15 % that the range must cover, and slow_cold would calibrate to code 2. Both sizes take the same grid of 5 × 9 slots, so the array keeps its 4,454 µm².
+The fixed group sets where the typical gain falls in the range. With 24 units, the calibration at tt gives 1.271 mV/fC at code 0 and 0.817 mV/fC at code 15, so the range reaches 27 % above and 18 % below 1.0 mV/fC, and the typical code is 7. A step of one unit moves the gain by about 2.9 %. On commit ea1719b, before the load filter changed, the plan's 26 units would shift the range by two units, so the typical code would be 5 and code 0 would reach only 15.4 % above 1.0 mV/fC, at the edge of the ±15 % that the range must cover, and slow_cold would calibrate to code 2. Both sizes take the same grid of 5 × 9 slots, so the array keeps its 4,454 µm².
 
 TRIM<3:0> is static. You trim a chip once, at 27 °C and 1.2 V, and it keeps that code at every other temperature and supply. The gain then drifts with temperature and supply, and the testbenches measure that drift instead of retrimming it away.
 
@@ -196,22 +198,22 @@ The transmission gates are sized so that the on-resistance times the group's cap
      - 2 units
      - 4 units
      - 8 units
-   * - tt, A 0.481 to 0.773 V
+   * - tt, A 0.473 to 0.773 V
      - 0.060 ns
      - 0.055 ns
      - 0.055 ns
      - 0.055 ns
-   * - slow_cold, A 0.580 to 0.848 V
+   * - slow_cold, A 0.573 to 0.848 V
      - 0.368 ns
-     - 0.301 ns
-     - 0.301 ns
-     - 0.301 ns
-   * - fast_hot, A 0.362 to 0.679 V
+     - 0.298 ns
+     - 0.298 ns
+     - 0.298 ns
+   * - fast_hot, A 0.352 to 0.679 V
      - 0.021 ns
      - 0.019 ns
      - 0.019 ns
      - 0.019 ns
-   * - ss, bcs, bcs, 1.14 V, 85 °C, A 0.362 to 0.679 V
+   * - ss, bcs, bcs, 1.14 V, 85 °C, A 0.353 to 0.679 V
      - 0.106 ns
      - 0.096 ns
      - 0.096 ns
@@ -289,7 +291,7 @@ ENC is the rms noise at the shaper output from ``.noise`` over 1 kHz to 10 GHz, 
 Results
 -------
 
-These figures come from ``signoff run signoff/csa.toml`` on commit ea1719b, on the schematic, since the CSA has no layout yet. Every row is met at every corner.
+These figures come from ``signoff run signoff/csa.toml`` on commit 88e3c7e, on the schematic, since the CSA has no layout yet. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -302,39 +304,39 @@ These figures come from ``signoff run signoff/csa.toml`` on commit ea1719b, on t
    * - trim_code
      - 7
      - 4
-     - 10
+     - 11
    * - Gain at codes 0 and 15, at 27 °C and 1.2 V
-     - 1.237, 0.803 mV/fC
-     - 1.130, 0.733 mV/fC
-     - 1.361, 0.885 mV/fC
+     - 1.271, 0.817 mV/fC
+     - 1.161, 0.745 mV/fC
+     - 1.401, 0.903 mV/fC
    * - charge_gain
+     - 1.009 mV/fC
+     - 1.014 mV/fC
      - 0.987 mV/fC
-     - 0.992 mV/fC
-     - 0.991 mV/fC
    * - rise_time
-     - 3.35 ns
-     - 2.95 ns
-     - 3.88 ns
+     - 3.41 ns
+     - 3.00 ns
+     - 3.95 ns
    * - supply_current
      - 0.226 mA
      - 0.220 mA
      - 0.231 mA
    * - inl
-     - 0.069 %
-     - 0.116 %
-     - 0.047 %
+     - 0.058 %
+     - 0.108 %
+     - 0.031 %
    * - OUT at rest
      - 0.489 V
      - 0.479 V
      - 0.490 V
    * - OUT at 200 fC
-     - 0.290 V
-     - 0.278 V
-     - 0.291 V
+     - 0.286 V
+     - 0.274 V
+     - 0.292 V
    * - A at 200 fC
-     - 0.541 V
-     - 0.615 V
-     - 0.446 V
+     - 0.536 V
+     - 0.610 V
+     - 0.448 V
    * - Q1's largest collector to emitter voltage
      - 0.773 V
      - 0.848 V
@@ -358,12 +360,12 @@ Hand checks
      - Simulated
    * - Charge gain
      - G_f / C_f = 0.863 / 0.799 pF = 1.080 mV/fC
-     - 0.987 mV/fC, 0.914 of the hand figure
+     - 1.009 mV/fC, 0.934 of the hand figure
    * - Rise time
-     - 2.2 τ = 3.37 ns
-     - 3.35 ns, 0.994 of the estimate
+     - 2.2 τ = 3.38 ns
+     - 3.41 ns, 1.008 of the estimate
 
-The step falls 9 % short of G_f / C_f through the loop's finite gain and Rf's discharge before the peak. The test fails outside 0.85 to 1.05 of it. The rise time is one pole of the closed loop, τ = (C_D C_f + C_D C_A + C_f C_A) / (g_m C_f), with C_D = 5.265 pF at IN besides the feedback, C_A = 0.414 pF at A besides the feedback and g_m = 5.49 mS. The test fails outside 0.75 to 1.33 of it.
+The step falls 7 % short of G_f / C_f through the loop's finite gain and Rf's discharge before the peak. The test fails outside 0.85 to 1.05 of it. The rise time is one pole of the closed loop, τ = (C_D C_f + C_D C_A + C_f C_A) / (g_m C_f), with C_D = 5.265 pF at IN besides the feedback, C_A = 0.417 pF at A besides the feedback and g_m = 5.49 mS. The test fails outside 0.75 to 1.33 of it.
 
 Gate low-passes
 ~~~~~~~~~~~~~~~
@@ -378,16 +380,16 @@ Gate low-passes
      - Load filter
      - Sink filter
    * - tt
-     - 42.8 kHz
+     - 53.8 kHz
      - 60.2 kHz
    * - slow_cold
-     - 39.4 kHz
+     - 49.7 kHz
      - 54.4 kHz
    * - fast_hot
-     - 46.7 kHz
+     - 58.7 kHz
      - 66.7 kHz
    * - ss, bcs, bcs, 1.14 V, 85 °C
-     - 49.4 kHz
+     - 62.2 kHz
      - 68.1 kHz
 
 Noise and ENC
@@ -436,7 +438,7 @@ ngspice's own per-device totals in the integrated noise plot do not match the sp
 Measured ENC
 ~~~~~~~~~~~~
 
-These figures come from ``signoff run signoff/csa.toml --only spec`` on the schematic at commit 2bfdeb3.
+These figures come from ``signoff run signoff/csa.toml`` on the schematic at commit 88e3c7e.
 
 .. list-table::
    :header-rows: 1
@@ -451,32 +453,32 @@ These figures come from ``signoff run signoff/csa.toml --only spec`` on the sche
      - excess_corner (kHz)
    * - tt
      - 7
-     - 548.0
-     - 22.9
-     - 6.921
-     - 21.3
-     - 67.7
+     - 542.4
+     - 17.7
+     - 7.074
+     - 21.7
+     - 53.9
    * - slow_cold
      - 4
-     - 499.1
-     - 15.8
-     - 6.961
-     - 28.1
-     - 68.8
+     - 494.7
+     - 14.9
+     - 7.112
+     - 28.5
+     - 54.5
    * - fast_hot
-     - 10
-     - 613.7
-     - 22.8
-     - 6.944
-     - 14.1
-     - 67.0
+     - 11
+     - 607.0
+     - 20.3
+     - 6.926
+     - 14.5
+     - 53.9
 
 The IBIAS mirror sank 10.00 µA at tt, 9.89 µA at slow_cold and 10.09 µA at fast_hot.
 
 1/f corner against the sizing study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizing study puts the 1/f corner of the base current noise of 16 units at 150 µA at 35.5 kHz, against 2qIb alone. The CSA's corner at tt is lower, 21.3 kHz, for two reasons that the fit shows. Its white level, 1.346e-25 A²/Hz, is 2.1 times the 2qIb of the sizing study's 16-unit case, because the 250 kΩ of Rf adds about 6.6e-26 A²/Hz. Its flicker coefficient, 2.872e-21 A², is 1.27 times the base current's. The per-device spectra at 1 kHz of the run at commit 7286cc8 showed Q1's own flicker part about 3 % below that of the sizing study's 16 units, and the flicker noise of the MOS mirrors adding the rest. Above about 20 kHz the plateau of the gate low-passes' resistors takes over, so the whole excess reaches the white level only at 67.7 kHz. Both corners lie far below the shaper's peak at 6.4 MHz, and the two low-passes' resistors take 2.0 % of the output noise at tt.
+The sizing study puts the 1/f corner of the base current noise of 16 units at 150 µA at 35.5 kHz, against 2qIb alone. The CSA's corner at tt is lower, 21.7 kHz, for two reasons that the fit shows. Its white level, 1.320e-25 A²/Hz, is 2.1 times the 2qIb of the sizing study's 16-unit case, because the 250 kΩ of Rf adds about 6.6e-26 A²/Hz. Its flicker coefficient, 2.870e-21 A², is 1.27 times the base current's. The per-device spectra at 1 kHz of the run at commit 7286cc8 showed Q1's own flicker part about 3 % below that of the sizing study's 16 units, and the flicker noise of the MOS mirrors adding the rest. Above about 20 kHz the plateau of the gate low-passes' resistors takes over, so the whole excess reaches the white level only at 53.9 kHz. Both corners lie far below the shaper's peak at 6.4 MHz, and the two low-passes' resistors take 0.75 % of the output noise at tt.
 
 Device shares at tt
 ~~~~~~~~~~~~~~~~~~~
@@ -492,38 +494,38 @@ The shares of the output noise power at tt, from the same run, are these. Instan
      - Percent
    * - q1
      - Q1
-     - 48.79
+     - 49.78
    * - load
      - the PMOS load and its reference diodes
-     - 21.31
+     - 22.95
    * - rf
      - Rf
-     - 18.94
-   * - load_cap
-     - the load low-pass's capacitor XMload_cap
-     - 2.83
+     - 19.32
    * - follower
      - the source follower
-     - 2.68
+     - 2.62
    * - sink
      - the follower's sink
-     - 1.96
-   * - load_filter
-     - the load low-pass's resistor
-     - 1.63
+     - 1.91
    * - sink_cap
      - the sink low-pass's capacitor
-     - 1.32
+     - 1.29
+   * - load_cap
+     - the load low-pass's capacitor XMload_cap
+     - 1.16
+   * - load_filter
+     - the load low-pass's resistor
+     - 0.41
    * - sink_filter
      - the sink low-pass's resistor
-     - 0.35
+     - 0.34
    * - trim_switches
      - the trim switches and their inverters
      - 0.16
 
-The bias mirror of the testbench takes 0.0026 % and the copy of the reference 0.0046 %, so the two gate low-passes keep the reference's noise out of the shaper's band (second review, case 3).
+The bias mirror of the testbench takes 0.0071 % and the copy of the reference 0.0105 %, so the two gate low-passes keep the reference's noise out of the shaper's band (second review, case 3).
 
-The load low-pass's capacitor was first a PMOS 24 µm wide and 10 µm long. At commit 7286cc8 it took 27.7 % at tt and 31.3 % at fast_hot, and its input-referred noise rose with frequency as series noise does. The resistance of its long channel in series with its capacitance let the load's gate move above a few MHz. It is now 96 µm wide and 2.5 µm long in 16 fingers, with the same gate area, so the low-pass keeps its corner and the channel resistance falls about sixteenfold. It takes 2.8 % at tt and 3.4 % at fast_hot, and ENC at fast_hot fell from 727.8 to 613.7 e- (design review, C4).
+The load low-pass's capacitor was first a PMOS 24 µm wide and 10 µm long. At commit 7286cc8 it took 27.7 % at tt and 31.3 % at fast_hot, and its input-referred noise rose with frequency as series noise does. The resistance of its long channel in series with its capacitance let the load's gate move above a few MHz. At 96 µm wide and 2.5 µm long in 16 fingers, with the same gate area, the low-pass kept its corner and the channel resistance fell about sixteenfold. At commit 2bfdeb3 it took 2.8 % at tt and 3.4 % at fast_hot, and ENC at fast_hot fell from 727.8 to 613.7 e- (design review, C4). Since the load filter changed (design review, R1), the capacitor is 384 µm wide in 64 fingers at the same length, and it takes 1.2 % at tt and 1.4 % at fast_hot.
 
 Unfiltered load
 ~~~~~~~~~~~~~~~
@@ -579,9 +581,9 @@ Supply rejection and baseline
 
 The psrr testbench, ``benches/psrr.sp``, chooses the trim code with the same calibration as the step testbench and holds it at the corner's supply and temperature. It then puts a 1 V AC ripple on VDD and prints ``psrr``, the ripple over its response at OUT at 1 MHz in dB, with ``trim_code`` and ``out_rest``.
 
-The baseline testbench, ``benches/baseline.sp``, prints OUT's rest level as ``baseline`` in mV, once a run, with Q1's Vbe as ``q1_vbe`` and the follower's Vgs as ``follower_vgs``, both in V. The CSA configuration runs it on 40 mismatch samples with fixed seeds at tt and takes their sigma. The testbench holds code 0 instead of calibrating, because the trim capacitors carry no current at rest. ``tests/csa/test_baseline.py`` reads 488.606, 488.606 and 488.607 mV at tt at codes 0, 7 and 15, and fails if they spread by 10 µV or more.
+The baseline testbench, ``benches/baseline.sp``, prints OUT's rest level as ``baseline`` in mV, once a run, with Q1's Vbe as ``q1_vbe`` and the follower's Vgs as ``follower_vgs``, both in V. The CSA configuration runs it on 40 mismatch samples with fixed seeds at tt and takes their sigma. The testbench holds code 0 instead of calibrating, because the trim capacitors carry no current at rest. ``tests/csa/test_baseline.py`` reads 488.643, 488.643 and 488.644 mV at tt at codes 0, 7 and 15, and fails if they spread by 10 µV or more. The testbench shunts every node by 100 TΩ, because the operating point of sample 5 found no start without it. Sample 7 gives the same baseline to 1 µV with and without the shunt.
 
-Both rows are stretch rows, so signoff prints them and they gate nothing. These figures come from ``signoff run signoff/csa.toml --only spec`` on commit 2bfdeb3, on the schematic. The run of commit 83c01b7, with the earlier 10 µm load capacitor, gave the same figures to 0.1 dB and 0.01 mV.
+Both rows are stretch rows, so signoff prints them and they gate nothing. These figures come from ``signoff run signoff/csa.toml`` on commit 88e3c7e, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -594,19 +596,19 @@ Both rows are stretch rows, so signoff prints them and they gate nothing. These 
    * - trim_code
      - 7
      - 4
-     - 10
+     - 11
    * - OUT at rest
      - 0.489 V
      - 0.479 V
      - 0.490 V
    * - psrr
-     - 19.8 dB
-     - 19.0 dB
-     - 20.0 dB
+     - 25.5 dB
+     - 24.1 dB
+     - 26.3 dB
 
-The PSRR misses the stretch row's 30 dB at every corner. The paths below were traced at commit 83c01b7. At 1 MHz the ripple reaches OUT mostly through A, which carries it at −21.1 dB at tt. The load's gate low-pass leaves the ripple at −27.8 dB between the load's source and gate, and the load turns that into a current into A. In a scratch copy of the schematic with the load's gate held to VDD by an ideal 1 nF capacitor, the PSRR at tt rose to 27.4 dB with A at −34.9 dB, so the remaining ripple reaches OUT by paths other than A.
+The PSRR misses the stretch row's 30 dB at every corner, by 3.7 to 5.9 dB. With the earlier load filter of 39 units and a capacitor 96 µm wide, it was 19.0 to 20.0 dB in the run of commit 2bfdeb3. The review of the CSA as drawn in *Design review* traced the paths at tt in a scratch copy of the schematic that gives each path its own supply net. With the earlier filter, the load's sources and its gate capacitor together put −20.8 dB on OUT. The filter's rppd units load ``LOAD_GATE`` with their capacitance to the substrate, so the load's gate sat at −27.8 dB from VDD, and the load turned that into a current into A. The copy, the follower's drain and the load's reference unit added −28.0, −31.1 and −32.8 dB. The present filter holds the load's gate at −42.8 dB from VDD. What remains in the review's runs is the follower's drain, at −31.1 dB on OUT by itself, and A at −30.4 dB, so reaching 30 dB would take a change of topology (design review, R1).
 
-Over the 40 samples the baseline has a sigma of 1.10 mV, against the stretch row's 5 mV, with a mean of 488.7 mV and samples from 486.5 to 491.3 mV.
+Over the 40 samples the baseline has a sigma of 1.03 mV, against the stretch row's 5 mV, with a mean of 488.8 mV and samples from 486.0 to 490.9 mV.
 
 ``tests/csa/test_baseline.py`` checks one sample by hand, seed 7 with the kit's mismatch models at tt. A rests one Vbe plus Ib·Rf above VSS, and OUT one Vgs below A. Ib is the sum of the base currents of Q1's 16 units and Rf the sum of the DC resistances of the string's 24 units, both from the models' operating points in the same run.
 
@@ -617,19 +619,19 @@ Over the 40 samples the baseline has a sigma of 1.10 mV, against the stretch row
    * - Quantity
      - Seed 7
    * - Q1's Vbe
-     - 723.567 mV
+     - 723.581 mV
    * - Ib
-     - 197.52 nA
+     - 197.62 nA
    * - Rf
      - 247.20 kΩ
    * - Ib·Rf
-     - 48.828 mV
+     - 48.852 mV
    * - Follower's Vgs
-     - 284.399 mV
+     - 286.434 mV
    * - Vbe + Ib·Rf − Vgs
-     - 487.996 mV
+     - 485.999 mV
    * - baseline
-     - 487.996 mV
+     - 485.998 mV
 
 The test fails when the two differ by more than 0.5 mV. Leaving out Ib·Rf, taking it below VSS, adding Vgs or leaving out Vbe each misses by more than 48 mV.
 
@@ -649,15 +651,15 @@ Each fault is a patch in ``tests/cases/faults/`` whose first lines say that it i
    * - ``feedback_doubled``
      - every group of the feedback ``cap_array`` doubled in ``cells/csa.toml``, 48 fixed units and trim groups of 2, 4, 8 and 16
      - ``spec:charge_gain``
-     - caught on commit 83c01b7, and again on commit 2bfdeb3. The calibration clamps to code 0, and the gain is 0.659 mV/fC at tt, 0.604 at slow_cold and 0.721 at fast_hot
+     - caught on commit 88e3c7e. The calibration clamps to code 0, and the gain is 0.670 mV/fC at tt, 0.613 at slow_cold and 0.735 at fast_hot
    * - ``input_mirror_tripled``
      - two more copies of the load's cell beside ``Xload``, on A and ``LOAD_GATE`` with their reference units off at VDD, so that 90 output units mirror the one reference unit
      - ``spec:enc``
-     - escapes on commit 2bfdeb3, with ENC at 546.1 e- at tt, 518.9 at slow_cold and 557.3 at fast_hot, as the plan expects (design review, finding 4). The fault stands in the pending list
+     - escapes on commit 88e3c7e, with ENC at 547.1 e- at tt, 520.5 at slow_cold and 557.5 at fast_hot, as the plan expects (design review, finding 4). The fault stands in the pending list
 
 latisk refuses a single 90:1 load cell, because its GDS view would be 86,928 bytes against the 50,000 byte limit, so ``input_mirror_tripled`` adds copies of the drawn cell. In a scratch operating point at code 7 the fault raised Q1's collector current from 147.5 to 434.2 µA at tt, from 144.1 to 411.0 µA at slow_cold and from 149.3 to 441.7 µA at fast_hot.
 
-signoff judges ``input_mirror_tripled`` only once ``spec:enc`` passes without it, and that row stays open until the layout gives an extracted netlist. Until then signoff reports the fault as open and prints that ``spec:enc`` fails without the fault too. The faulted ENC in the table is the noise testbench's own figure from that fault run. It lies 0.3 % below the unfaulted 548.0 e- at tt, 4.0 % above 499.1 e- at slow_cold and 9.2 % below 613.7 e- at fast_hot, all far inside the 800 e- row.
+signoff judges ``input_mirror_tripled`` only once ``spec:enc`` passes without it, and that row stays open until the layout gives an extracted netlist. Until then signoff reports the fault as open and prints that ``spec:enc`` fails without the fault too. The faulted ENC in the table is the noise testbench's own figure from that fault run. It lies 0.9 % above the unfaulted 542.4 e- at tt, 5.2 % above 494.7 e- at slow_cold and 8.2 % below 607.0 e- at fast_hot, all far inside the 800 e- row.
 
 Corners and crossings
 ---------------------
@@ -720,7 +722,7 @@ A crossing splits the MOS models from the HBT and passive ones, which no corner 
    signoff sim signoff/csa_crossings.toml step --corner slow_hot_low_supply --samples 0
    signoff sim signoff/csa_crossings.toml linearity --corner slow_hot_low_supply --samples 0
 
-The step testbench is the shortest. These figures come from those commands at each crossing on commit ea1719b. The same commands on commit 2bfdeb3, after the load's capacitor was shortened, gave the same figures in every column of both tables. Every row is met at every crossing.
+The step testbench is the shortest. These figures come from those commands at each crossing on commit 88e3c7e. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -734,32 +736,32 @@ The step testbench is the shortest. These figures come from those commands at ea
      - OUT at rest (V)
    * - slow_and_cold
      - 4
-     - 0.992
-     - 2.95
+     - 1.014
+     - 3.00
      - 0.220
      - 0.479
    * - fast_hot_low_supply
-     - 10
-     - 0.979
-     - 3.90
+     - 11
+     - 0.977
+     - 3.96
      - 0.229
      - 0.486
    * - slow_transistors_fast_passives
-     - 9
-     - 1.013
-     - 3.37
+     - 10
+     - 1.008
+     - 3.42
      - 0.223
      - 0.478
    * - fast_transistors_slow_passives
-     - 4
-     - 1.004
-     - 3.33
+     - 5
+     - 0.995
+     - 3.38
      - 0.228
      - 0.506
    * - slow_hot_low_supply
-     - 10
-     - 0.977
-     - 3.94
+     - 11
+     - 0.974
+     - 4.00
      - 0.223
      - 0.406
 
@@ -776,21 +778,21 @@ Q1's collector to emitter voltage is at most 0.848 V at the crossings, at ``slow
      - OUT at 200 fC (V)
      - A at 200 fC (V)
    * - fast_hot_low_supply
-     - 10
-     - 0.081
+     - 11
+     - 0.064
      - 0.486
-     - 0.289
-     - 0.447
+     - 0.290
+     - 0.448
    * - slow_hot_low_supply
-     - 10
-     - 0.045
+     - 11
+     - 0.035
      - 0.406
      - 0.210
-     - 0.447
+     - 0.448
 
 At ``slow_hot_low_supply``, the sink's saturation voltage is 0.153 V at rest (``tests/csa/test_design.py``), so OUT at 200 fC stays 57 mV above it. That test also holds OUT at rest less 1.1 mV/fC times 200 fC, the row's largest gain, above the saturation voltage there, with 33 mV to spare.
 
-Finding 10 asks for the linearity testbench at slow_cold with all trim groups on VSS and with all on A. ``signoff sim signoff/csa.toml linearity --corner slow_cold --samples 0 --at held_code=0`` gave an INL of 0.128 % with OUT at 0.249 V and A at 0.580 V at 200 fC, and ``--at held_code=15`` gave 0.093 %, on commit ea1719b.
+Finding 10 asks for the linearity testbench at slow_cold with all trim groups on VSS and with all on A. ``signoff sim signoff/csa.toml linearity --corner slow_cold --samples 0 --at held_code=0`` gave an INL of 0.119 % with OUT at 0.243 V and A at 0.573 V at 200 fC, and ``--at held_code=15`` gave 0.086 %, on commit 88e3c7e.
 
 Departures from the plan
 ------------------------
@@ -799,3 +801,4 @@ Departures from the plan
 * The follower is 160 µm at 0.5 µm, not 40 µm at 0.13 µm. The kit's short devices have the higher threshold, and at the crossing ``slow_hot_low_supply`` a scratch operating point gave a Vgs of 0.424 V for 40 µm at 0.13 µm at 50 µA with the gate at 0.68 V, where the chosen follower needs 0.273 V.
 * The sink's saturation voltage in the kit's model is 0.11 to 0.16 V, not under 0.1 V. OUT at 200 fC keeps above it by the margins given above.
 * The feedback array has 24 fixed units, not 26, as described under Gain trim.
+* The load filter is 10 rppd units of about 258 kΩ with a PMOS gate of 384 × 2.5 µm as its capacitor, not 1 MΩ and 2 pF. Its corner stays at 50 to 62 kHz, and it holds the load's gate closer to VDD at 1 MHz, as described under Bias.

@@ -25,7 +25,7 @@ Findings
      - high
      - An RC low-pass on the load's gate, made of an rppd resistor and a capacitor to VDD, with its corner at or below 100 kHz. With 1 MΩ and 2 pF, ENC was 527, 486 and 583 e-. The load is sized from ``.noise`` with each device's contribution printed, and it stays saturated at slow_cold.
      - The noise testbench at the three corners, printing each device's contribution, with the unfiltered load kept as a listed comparison. The load's contribution is checked once by hand against (N+1)·4kTγ·g_m.
-     - Covered on the schematic. The noise testbench gives 548.0 e- (tt), 499.1 e- (slow_cold) and 613.7 e- (fast_hot) with each device's share, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. The unfiltered load, the patch ``tests/cases/csa/unfiltered_load.patch`` run by ``tests/csa/test_noise.py``, gives 1,027.9, 895.8 and 1,195.2 e-. In the same test file the load's noise on the unfiltered copy comes within 2.9 % of (N+1)·4kTγ·g_m at tt. The layout's figures come with ``plan:csa:layout``.
+     - Covered on the schematic. The noise testbench gives 542.4 e- (tt), 494.7 e- (slow_cold) and 607.0 e- (fast_hot) with each device's share, in ``signoff run signoff/csa.toml`` at commit 88e3c7e. The unfiltered load, the patch ``tests/cases/csa/unfiltered_load.patch`` run by ``tests/csa/test_noise.py``, gives 1,027.9, 895.8 and 1,195.2 e-. In the same test file the load's noise on the unfiltered copy comes within 2.9 % of (N+1)·4kTγ·g_m at tt. The layout's figures come with ``plan:csa:layout``.
    * - 2
      - Only npn13G2 writes terminal texts (C, B and E on 63/0). The nmos, pmos, rppd and cmim PCells name none, and the MOS gate sits on GatPoly, so the pin tables would be empty and no primitive could be strapped.
      - high
@@ -43,19 +43,19 @@ Findings
      - high
      - No design fix. The design is not moved toward the limit to catch the fault. The locked pending list holds ``csa:faults:input_mirror_tripled``, and the measured escape is recorded in this table.
      - ``signoff run signoff/csa.toml`` with the fault planted, printing the faulted ENC at every corner.
-     - Escapes on the schematic, as expected. The fault is planted as ``tests/cases/faults/input_mirror_tripled.patch`` and listed in ``signoff/csa.toml`` to fail ``spec:enc``. In ``signoff run signoff/csa.toml --only faults`` at commit 2bfdeb3 the faulted ENC was 546.1 e- (tt), 518.9 e- (slow_cold) and 557.3 e- (fast_hot), against 548.0, 499.1 and 613.7 e- without the fault. signoff could not judge the fault, because ``spec:enc`` stays open until the layout exists, and it said that ``spec:enc`` fails without the fault too. ``csa:faults:input_mirror_tripled`` stands in the pending list. The figures in the failing case are the review's, not project runs.
+     - Escapes on the schematic, as expected. The fault is planted as ``tests/cases/faults/input_mirror_tripled.patch`` and listed in ``signoff/csa.toml`` to fail ``spec:enc``. In ``signoff run signoff/csa.toml`` at commit 88e3c7e the faulted ENC was 547.1 e- (tt), 520.5 e- (slow_cold) and 557.5 e- (fast_hot), against 542.4, 494.7 and 607.0 e- without the fault. signoff could not judge the fault, because ``spec:enc`` stays open until the layout exists, and it said that ``spec:enc`` fails without the fault too. ``csa:faults:input_mirror_tripled`` stands in the pending list. The figures in the failing case are the review's, not project runs.
    * - 5
      - The shaper's state starts at zero while OUT starts at its rest level. The 121 mV start-up transient still leaves 25 µV at 300 ns, against 55 nV per electron, and taking the maximum over the run gave an ENC near zero, a false pass.
      - medium
      - The charge is injected after 20τ, the peak is taken from the level just before the pulse, and the testbench fails unless that level is within 1% of the peak.
      - The noise testbench prints its pre-pulse level. ENC is compared once with a hand calculation from a known noise source at IN.
-     - Covered. The noise testbench injects 20 fC at 500 ns, prints its level before the pulse, 16 to 23 nV against responses of 6.92 to 6.96 mV at the three corners, and fails above 1 %, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. ``tests/csa/test_noise.py`` runs the rule just either side of 1 % on a stand-in, and a 100 kΩ resistor at IN gives 372.5 e- against 386.1 e- by hand at tt.
+     - Covered. The noise testbench injects 20 fC at 500 ns, prints its level before the pulse, 15 to 20 nV against responses of 6.93 to 7.11 mV at the three corners, and fails above 1 %, in ``signoff run signoff/csa.toml`` at commit 88e3c7e. ``tests/csa/test_noise.py`` runs the rule just either side of 1 % on a stand-in, and a 100 kΩ resistor at IN gives 372.5 e- against 386.1 e- by hand at tt.
    * - 6
      - The follower's gain is about 0.85, so A swings about 235 mV, not 200 mV. A 10 µm follower with a short sink put OUT at 0.07 to 0.09 V at 200 fC, with an INL of 1.2 to 2.4% at every corner.
      - high
      - The follower and its sink are sized so that OUT at 200 fC stays above the sink's saturation voltage at every corner. A 40 µm follower at 0.13 µm with a long sink gave 0.04 to 0.15%.
      - The linearity testbench at every corner and at the crossing "fast and hot at low supply", printing OUT at rest and at 200 fC.
-     - Covered. The follower is 160 µm at 0.5 µm and the sink is ``mos_mirror_n5x1_split``. ``signoff run signoff/csa.toml`` on commit ea1719b gave an INL of 0.069 %, 0.116 % and 0.047 % with OUT at 0.290, 0.278 and 0.291 V at 200 fC (tt, slow_cold, fast_hot), and ``signoff sim signoff/csa_crossings.toml linearity`` gave 0.081 % with OUT at 0.289 V at ``fast_hot_low_supply``. The sink's saturation voltage is 0.112 to 0.155 V at rest (``tests/csa/test_design.py``).
+     - Covered. The follower is 160 µm at 0.5 µm and the sink is ``mos_mirror_n5x1_split``. ``signoff run signoff/csa.toml`` on commit 88e3c7e gave an INL of 0.058 %, 0.108 % and 0.031 % with OUT at 0.286, 0.274 and 0.292 V at 200 fC (tt, slow_cold, fast_hot), and ``signoff sim signoff/csa_crossings.toml linearity`` gave 0.064 % with OUT at 0.290 V at ``fast_hot_low_supply``. The sink's saturation voltage is 0.112 to 0.155 V at rest (``tests/csa/test_design.py``).
    * - 7
      - A planner change that drops the row-end dummies removes them from both the GDS and the netlist. LVS drops shorted dummies anyway, so neither LVS nor a check built on the plan would fail.
      - medium
@@ -67,7 +67,7 @@ Findings
      - low
      - The fit uses 0, 2, 5, 10, 25, 50, 100, 150 and 200 fC.
      - The linearity testbench prints the charges it used.
-     - Covered. The linearity testbench prints ``charge_fC`` and ``step_mV_at_QfC`` for each of the nine charges, ``benches/inl.py`` fails when one is missing or doubled, and ``tests/csa/test_benches.py`` checks that the charges printed are the row's. Every run of commit ea1719b printed all nine.
+     - Covered. The linearity testbench prints ``charge_fC`` and ``step_mV_at_QfC`` for each of the nine charges, ``benches/inl.py`` fails when one is missing or doubled, and ``tests/csa/test_benches.py`` checks that the charges printed are the row's. Every run of commit 88e3c7e printed all nine.
    * - 9
      - A ring contact written as its own boundary costs 64 bytes, so the Q1 ring alone at a 0.34 µm pitch takes about 38 KB. The complete CSA came to about 200 KB against the 50 KB limit for each view.
      - high
@@ -79,7 +79,7 @@ Findings
      - medium
      - A transmission gate or a PMOS to A and an NMOS to VSS, with on-resistance times group capacitance at or below 0.5 ns at the lowest A of every corner. The trim search clamps its code to 0 to 15.
      - The linearity testbench at slow_cold at codes 0 and 15.
-     - Covered. The switch to A is a transmission gate of 3, 6, 12 and 24 µm at 0.13 µm for the groups of 1, 2, 4 and 8, and ``tests/csa/test_design.py`` puts its on-resistance times the group's capacitance at 0.368 ns at most, at slow_cold, over A from its lowest level at 200 fC to its rest level. The calibration clamps its code to 0 to 15, which ``tests/csa/test_benches.py`` checks just past each end. The linearity testbench at slow_cold gave 0.128 % at code 0 and 0.093 % at code 15 (``signoff sim signoff/csa.toml linearity --at held_code=K``, commit ea1719b).
+     - Covered. The switch to A is a transmission gate of 3, 6, 12 and 24 µm at 0.13 µm for the groups of 1, 2, 4 and 8, and ``tests/csa/test_design.py`` puts its on-resistance times the group's capacitance at 0.368 ns at most, at slow_cold, over A from its lowest level at 200 fC to its rest level. The calibration clamps its code to 0 to 15, which ``tests/csa/test_benches.py`` checks just past each end. The linearity testbench at slow_cold gave 0.119 % at code 0 and 0.086 % at code 15 (``signoff sim signoff/csa.toml linearity --at held_code=K``, commit 88e3c7e).
    * - 11
      - Q1's 16 units need 40 slots of 6.7 × 7.1 µm, and a 25 fF unit needs a 5.47 µm pitch. The corrected total is about 11,900 µm² with the load filter, still under the 20,000 µm² limit.
      - low
@@ -103,15 +103,45 @@ A second reading of the plan found three more cases. Nothing was simulated for t
    * - 1
      - Retrimming at every corner hides gain drift. A chip is trimmed at 27 °C and 1.2 V and keeps its static TRIM code at other temperatures and supplies, but the planned testbench picks a new code at each corner.
      - Each testbench chooses the code with the corner's process models at 27 °C and 1.2 V, and holds that code while it measures at the corner's temperature and supply.
-     - Covered. Both testbenches calibrate at 27 °C and 1.2 V with the corner's models and hold the code at the corner, and ``tests/csa/test_benches.py`` checks that the gain measured at 85 °C and 1.26 V keeps the code of 27 °C and 1.2 V. ``signoff run signoff/csa.toml`` on commit ea1719b chose codes 7, 4 and 10 and measured 0.987, 0.992 and 0.991 mV/fC at tt, slow_cold and fast_hot.
+     - Covered. Both testbenches calibrate at 27 °C and 1.2 V with the corner's models and hold the code at the corner, and ``tests/csa/test_benches.py`` checks that the gain measured at 85 °C and 1.26 V keeps the code of 27 °C and 1.2 V. ``signoff run signoff/csa.toml`` on commit 88e3c7e chose codes 7, 4 and 11 and measured 1.009, 1.014 and 0.987 mV/fC at tt, slow_cold and fast_hot.
    * - 2
      - Output headroom is worst with MOS ss, HBT bcs and 85 °C, where A rests lowest and the follower's Vgs is highest. No run reaches that case at 200 fC, because the crossings table has no slow hot case and the crossings run only the shortest testbench.
      - Add the crossing with MOS ss, HBT bcs, RES and CAP bcs, 1.14 V and 85 °C, and run the linearity testbench there as well as the shortest testbench.
-     - Covered. ``signoff/csa_crossings.toml`` holds the crossing as ``slow_hot_low_supply``. ``signoff sim`` of the step and linearity testbenches there on commit ea1719b gave 0.977 mV/fC and an INL of 0.045 %, with OUT at 0.406 V at rest and 0.210 V at 200 fC against the sink's 0.153 V.
+     - Covered. ``signoff/csa_crossings.toml`` holds the crossing as ``slow_hot_low_supply``. ``signoff sim`` of the step and linearity testbenches there on commit 88e3c7e gave 0.974 mV/fC and an INL of 0.035 %, with OUT at 0.406 V at rest and 0.210 V at 200 fC against the sink's 0.153 V.
    * - 3
      - Reference noise reaches OUT through the follower's sink, an unfiltered 5× copy of the 10 µA reference. By the case's estimate each mirror transistor adds about 270 e- at 85 °C, which raises ENC at fast_hot from 583 to about 750 e- with the three internal devices, and to about 840 e- against 800 e- once IBIAS comes from a real two-transistor mirror. The ideal IBIAS sink of the testbench hides that last part.
      - Feed the follower sink's gate through its own RC low-pass to VSS, with a corner at or below 100 kHz. In the noise testbench, drive IBIAS from a transistor mirror.
-     - Covered on the schematic. The noise testbench sinks IBIAS through an NMOS mirror, and ENC at fast_hot is 613.7 e-, with the bias mirror at 0.0035 % and the copy of the reference at 0.0064 % of the output noise, in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3. Without the load's low-pass the bias mirror takes 20 % (``tests/csa/test_noise.py``).
+     - Covered on the schematic. The noise testbench sinks IBIAS through an NMOS mirror, and ENC at fast_hot is 607.0 e-, with the bias mirror at 0.0092 % and the copy of the reference at 0.0143 % of the output noise, in ``signoff run signoff/csa.toml`` at commit 88e3c7e. Without the load's low-pass the bias mirror takes 20 % (``tests/csa/test_noise.py``).
+
+Review of the CSA as drawn
+--------------------------
+
+The CSA departs from the plan in the ways that *Charge-sensitive amplifier* lists, so a fresh review of the CSA as drawn ran with its own ngspice decks on the schematic of commit 8e8f898. It looked at ordinary operation, at the corners, crossings, supply and temperature range, start-up, charges past 200 fC, the trim codes 0 and 15 and a missing or late IBIAS, and at the budgets. The figures in the failing cases are the review's own. The status column gives the project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - R1
+     - The PSRR at 1 MHz was 19.0 to 20.1 dB against the 30 dB stretch row. The rppd units of the load filter, 39 of them, load ``LOAD_GATE`` with their capacitance to the substrate, so the load's gate sat at −27.8 dB from VDD and the load and its gate capacitor put −20.8 dB on OUT at tt.
+     - low
+     - The load filter has 10 units, a quarter of the resistance, and ``XMload_cap`` is 384 µm wide in 64 fingers at 2.5 µm, so the corner stays below 100 kHz. In the review's runs the gate fell to −42.8 dB, the PSRR rose to 24.1 to 26.2 dB and ENC fell slightly. No plain fix reaches 30 dB. The follower's drain alone puts −31.1 dB on OUT, so the full row needs a change of topology.
+     - ``benches/psrr.sp`` at the three corners, and the load's gate ripple at 1 MHz in ``tests/csa/test_design.py``, which fails above −35 dB.
+     - Mended, the stretch row still missed. ``signoff run signoff/csa.toml`` at commit 88e3c7e gives 25.5, 24.1 and 26.3 dB at tt, slow_cold and fast_hot, and the design test gives −42.5 to −42.9 dB at its four conditions. ``res_array_load_filter`` takes 602 µm² against the 1,684 µm² of ``res_array_filter``.
+   * - R2
+     - *Charge-sensitive amplifier* said that the sink gives the follower 50 µA. The sink gave 54.3 to 63.8 µA over the corners, crossings and range, because OUT, its drain, rests above its diode. No row failed.
+     - low
+     - The guide states the simulated current.
+     - ``tests/csa/test_design.py`` prints the follower's current and fails outside 50 to 65 µA.
+     - Covered. The test gives 58.2, 55.1, 60.8 and 54.3 µA at tt, slow_cold, fast_hot and ``slow_hot_low_supply`` at commit 88e3c7e.
+
+The review found the rest sound in its own runs. Both reference units on IBIAS carried 5.00 µA at 27 conditions of process, supply and temperature, and the load's share of IBIAS had a sigma of 0.37 to 0.47 % over 40 mismatch samples. The step showed no overshoot at any of seven conditions at codes 0, 7 and 15 with 20 and 200 fC, and the larger follower adds 0.05 to 0.22 ns to the rise time against the plan's. Every device kept at least 0.13 V of headroom at rest. ENC stayed at 499 to 617 e- at the corners and crossings. Charges up to 5 pC recovered to within 1 mV of rest in 1.0 to 1.9 µs. The block came up to its operating point with VDD ramps of 1 µs and 100 µs and with IBIAS arriving late, and drew at most 0.7 µA without IBIAS. The review left out gradients between the two reference cells, the area of the whole CSA, an AC loop-gain run, and start-up with TRIM held low while VDD ramps.
 
 Found while building
 --------------------
@@ -191,7 +221,7 @@ These cases came up while the CSA's schematic was drawn. Each was fixed at its c
      - The load low-pass's capacitor, a PMOS 24 µm wide and 10 µm long, took 27.7 % of the output noise at tt and 31.3 % at fast_hot, where ENC was 727.8 e-, in ``signoff run signoff/csa.toml --only spec`` at commit 7286cc8. Its input-referred noise rose with frequency, because the resistance of its long channel in series with its capacitance let the load's gate move above a few MHz.
      - medium
      - ``XMload_cap`` is 96 µm wide and 2.5 µm long in 16 fingers. The gate area and the low-pass's corner stay, and the channel resistance falls about sixteenfold. Its share fell to 2.8 % at tt and 3.4 % at fast_hot, and ENC at fast_hot to 613.7 e-.
-     - The noise testbench's shares in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3, and the low-pass corners in ``tests/csa/test_design.py`` (46.7 kHz at fast_hot).
+     - The noise testbench's shares in ``signoff run signoff/csa.toml --only spec`` at commit 2bfdeb3, and the low-pass corners in ``tests/csa/test_design.py`` (46.7 kHz at fast_hot). R1 later widened the capacitor to 384 µm at the same length.
 
 Findings from the first built primitives
 ----------------------------------------

@@ -472,7 +472,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` and ``make t
 
 The ``hbt_mirror`` errors are base current, and they agree with the hand figure (m + n) / (n β) at each corner: 2/753 = 0.266 % for 1:1 at tt, for example. The ``hbt_pair`` errors are at the resolution of the testbench's 0.5 mV sweep, because the extracted netlists hold identical units and Magic writes no resistance in the wires to their terminals. ``rules/strap_resistance.py`` puts the strap share at 0.138 % for ``hbt_pair_q1`` and ``hbt_pair_6x10_parallel`` and under 0.009 % for the other pairs and the mirrors. The MOS errors now include wire resistance. With ``parasitics = "c"`` the worst was 0.0036 % (``mos_mirror_p15x1`` at fast_hot). With ``"rc"`` that cell gives 0.149 % at slow_cold, and the worst is 0.196 % (``mos_mirror_n5x1_split`` at slow_cold).
 
-The ``cap_array`` errors come from the smallest group of each case, whose share of the wiring to the common plate is largest: the one-unit groups of ``cap_array_trim`` and ``cap_array_feedback``. The matched 4 + 4 case stays at 0.0003 %. The measured unit is 25.40 fF at tt against the 25.006 fF of the kit's area and fringe coefficients, the rest being wiring. The ``res_array`` errors stay under 0.02 %. The strings measured 247.8 kΩ (``res_array_rf``) and 996.9 kΩ (``res_array_filter``) at tt, 270.4 and 1,088 kΩ at slow_cold and 225.8 and 907.6 kΩ at fast_hot. ``res_array_rf`` takes 509 µm² against the plan's 900 µm². ``res_array_filter`` takes 1,684 µm² of the 2,000 µm² that the plan gives the load's gate filter, which leaves 316 µm² for its 2 pF, enough for a MOS gate capacitor but not for cap_cmim.
+The ``cap_array`` errors come from the smallest group of each case, whose share of the wiring to the common plate is largest: the one-unit groups of ``cap_array_trim`` and ``cap_array_feedback``. The matched 4 + 4 case stays at 0.0003 %. The measured unit is 25.40 fF at tt against the 25.006 fF of the kit's area and fringe coefficients, the rest being wiring. The ``res_array`` errors stay under 0.02 %. The strings measured 247.8 kΩ (``res_array_rf``) and 996.9 kΩ (``res_array_filter``) at tt, 270.4 and 1,088 kΩ at slow_cold and 225.8 and 907.6 kΩ at fast_hot. ``res_array_rf`` takes 509 µm² against the plan's 900 µm². ``res_array_filter`` takes 1,684 µm² of the 2,000 µm² that the plan gives the load's gate filter, which leaves 316 µm² for its 2 pF, enough for a MOS gate capacitor but not for cap_cmim. The CSA now uses ``res_array_filter`` for the sink's gate filter only. Its load filter is ``res_array_load_filter``, 10 units in 602 µm² (*Design review*, R1), built from ``cells/csa.toml`` and checked by ``make test`` but not part of the matrix.
 
 Mismatch
 ~~~~~~~~

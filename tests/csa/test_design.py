@@ -17,7 +17,7 @@ SWITCH_LIMIT_NS = 0.5
 FILTER_LIMIT_HZ = 100e3
 # The sink runs above its 5:1 because OUT, its drain, rests above the diode on SINK_REF
 FOLLOWER_BAND_UA = (50, 65)
-# Ripple of the load's gate against its source, VDD, at 1 MHz (second review of the CSA, R1)
+# Ripple of the load's gate against its source, VDD, at 1 MHz (design review, R1)
 GATE_RIPPLE_LIMIT_DB = -35
 
 BENCH = """Vdd vdd 0 {vdd}
