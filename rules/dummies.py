@@ -12,7 +12,6 @@ import klayout.db as db
 
 from gds_input import CheckError, read_gds
 
-ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "dummies.py"
 DATABASE_UNIT = 0.001
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
@@ -659,8 +658,8 @@ def main():
         description="Check that every dummy that the description and the primitive's dummy rule call for holds its device",
     )
     parser.add_argument("description", type=Path, help="TOML description of the cells")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds (default build/gds)")
-    parser.add_argument("--leaf", type=Path, default=ROOT / "build" / "leaf", help="folder of the leaf pin tables (default build/leaf)")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of CELL.gds (default build/gds)")
+    parser.add_argument("--leaf", type=Path, default=Path("build/leaf"), help="folder of the leaf pin tables (default build/leaf)")
     arguments = parser.parse_args()
 
     try:

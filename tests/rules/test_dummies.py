@@ -347,6 +347,14 @@ class Refused(unittest.TestCase):
         empty.mkdir(parents=True, exist_ok=True)
         self.assertRefused(check(CASES / "dummies_pair.toml", gds=empty), "hbt_pair_4x4.gds", "no such file")
 
+    def test_default_folders_are_those_of_the_working_directory(self):
+        # A user's description in another folder must not be checked against this project's build
+        elsewhere = WORK / "elsewhere"
+        (elsewhere / "build" / "leaf").mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "build" / "leaf" / "npn13G2_nx1.pins.json", elsewhere / "build" / "leaf")
+        run = subprocess.run([PYTHON_EXE, str(SCRIPT), str(CASES / "dummies_pair.toml")], cwd=elsewhere, capture_output=True, text=True)
+        self.assertRefused(run, "build/gds/hbt_pair_4x4.gds", "no such file")
+
     def test_garbled_gds(self):
         folder = WORK / "garbled"
         folder.mkdir(parents=True, exist_ok=True)
