@@ -62,15 +62,15 @@ The primitives, their ports, the own checks and the planted faults are described
 
 ## CI time
 
-CI must end within 60 minutes on 2 cores. These step times come from `.ci/run` on a clean clone of commit b47324c with an empty HOME, held to two cores with `taskset -c 0,1`, in seconds as the script prints them.
+CI must end within 60 minutes on 2 cores. These step times come from `.ci/run` on a clean clone of commit 1e923ce with an empty HOME, held to two cores with `taskset -c 0,1`, in seconds as the script prints them.
 
 | Step | Seconds |
 |---|---|
 | install (all tools present) | 1 |
-| leaf cells, 17 PCells | 78 |
-| Cargo build, crates fetched | 101 |
-| `make`, the 27 matrix cells and the CSA's 7 | 0 |
-| `make test`, with the own checks and the CSA's hand and design checks | 567 |
-| `signoff run signoff/primitives.toml`, 27 cells with four faults | 458 |
-| `signoff run signoff/csa.toml`, the step and linearity testbenches on the schematic | 200 |
-| Whole run | 1405 |
+| leaf cells, 17 PCells | 61 |
+| Cargo build, crates fetched | 81 |
+| `make`, the 27 matrix cells and the CSA's 8 | 0 |
+| `make test`, with the own checks and the CSA's hand and design checks | 729 |
+| `signoff run signoff/primitives.toml`, 27 cells with four faults | 376 |
+| `signoff run signoff/csa.toml`, the five testbenches on the schematic with two faults | 647 |
+| Whole run | 1895 |
