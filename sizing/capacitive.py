@@ -184,22 +184,13 @@ def noise_resistance(device, currents, curve, folder, base_path=KIT_BASE_PATH, p
     frequencies where the overlap capacitances shunt the base, unlike Re(Zin) of the extraction.
     """
     instance, sources = base_path
-    circuit = [
-        "Vb b 0 dc 0.7 ac 1",
-        "Vc c 0 dc 0.7",
-        device.instance("1", "c", "b", "0", "0"),
-        "Hout out 0 Vc 1",
-    ]
+    circuit = extract.unit_at_zero_vbc(device) + ["Hout out 0 Vc 1"]
     low, high = RESISTANCE_BAND
     control = []
     for k, vbe in enumerate(extract.vbe_at(curve, currents)):
         parts = " + ".join(f"onoise_{instance}_{source}^2" for source in sources)
+        control += extract.bias_lines(k, vbe)
         control += [
-            f"alter Vb dc = {vbe:.6f}",
-            f"alter Vc dc = {vbe:.6f}",
-            "op",
-            "let ic = -vc#branch",
-            f'echo "ic_{k} = $&ic"',
             f"noise v(out) Vb dec {per_decade} {low:g} {high:g} 1",
             "setplot noise1",
             "let gain = onoise_spectrum / inoise_spectrum",

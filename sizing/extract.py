@@ -126,6 +126,16 @@ def vbe_at(curve, currents):
     return [interpolate_log(curve["ic"], curve["vbe"], current) for current in currents]
 
 
+def unit_at_zero_vbc(device):
+    """One unit with its base on Vb and its collector on Vc, both set to the same level"""
+    return ["Vb b 0 dc 0.7 ac 1", "Vc c 0 dc 0.7", device.instance("1", "c", "b", "0", "0")]
+
+
+def bias_lines(k, vbe):
+    """Control lines that set the unit's Vbe at Vbc = 0 and print its collector current as ic_k"""
+    return [f"alter Vb dc = {vbe:.6f}", f"alter Vc dc = {vbe:.6f}", "op", "let ic = -vc#branch", f'echo "ic_{k} = $&ic"']
+
+
 def current_grid(per_decade, low=CURRENT_MIN, high=CURRENT_MAX):
     count = int(round(math.log10(high / low) * per_decade)) + 1
     return list(np.geomspace(low, high, count))
@@ -161,15 +171,11 @@ def longest_run(mask):
 
 def transit(device, currents, curve, folder, per_decade=10):
     """h21 at Vbc = 0 at each collector current, giving f_T and the measured Ic"""
-    circuit = ["Vb b 0 dc 0.7 ac 1", "Vc c 0 dc 0.7", device.instance("1", "c", "b", "0", "0")]
+    circuit = unit_at_zero_vbc(device)
     control = []
     for k, vbe in enumerate(vbe_at(curve, currents)):
+        control += bias_lines(k, vbe)
         control += [
-            f"alter Vb dc = {vbe:.6f}",
-            f"alter Vc dc = {vbe:.6f}",
-            "op",
-            "let ic = -vc#branch",
-            f'echo "ic_{k} = $&ic"',
             f"ac dec {per_decade} 1e6 2e12",
             "let h21 = vc#branch / vb#branch",
             "let hr = real(h21)",
@@ -258,15 +264,11 @@ def flat_value(values, name):
 
 def base_resistance(device, currents, curve, folder, per_decade=20):
     """Real part of the input impedance at high frequency, at Vbc = 0, at each current"""
-    circuit = ["Vb b 0 dc 0.7 ac 1", "Vc c 0 dc 0.7", device.instance("1", "c", "b", "0", "0")]
+    circuit = unit_at_zero_vbc(device)
     control = []
     for k, vbe in enumerate(vbe_at(curve, currents)):
+        control += bias_lines(k, vbe)
         control += [
-            f"alter Vb dc = {vbe:.6f}",
-            f"alter Vc dc = {vbe:.6f}",
-            "op",
-            "let ic = -vc#branch",
-            f'echo "ic_{k} = $&ic"',
             f"ac dec {per_decade} 1e9 2e12",
             "let zin = real(-1 / vb#branch)",
             f"wrdata zin_{k}.txt zin",
