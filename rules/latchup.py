@@ -35,7 +35,6 @@ BLOCK = 1 << 22
 USAGE = f"usage: $PYTHON_EXE rules/{PROGRAM} CELL.gds [CELL.gds ...]"
 
 
-
 class Worst(NamedTuple):
     distance: float
     point: tuple
@@ -62,7 +61,6 @@ def read_limit():
     if not isinstance(value, (int, float)) or value <= 0:
         raise CheckError(f"{path}: drc_rules.{RULE_KEY} = {value!r} is not a distance in um")
     return path, float(value)
-
 
 
 def layer_region(layout, cell, layer):

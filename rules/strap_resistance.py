@@ -40,7 +40,6 @@ EXTRACT_TECH = Path("ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech
 RESISTANCE_VARIANTS = {"typ": "", "wcs": "hrhc", "bcs": "lrhc"}
 
 
-
 class Limits(NamedTuple):
     path: Path
     corner: str
@@ -132,7 +131,6 @@ def read_kit(res):
         return Kit(path, variant, float(sheets[0]) / 1000, float(vias[0]) / 1000)
     except ValueError:
         raise CheckError(f"{path}: Metal2 or Via2 resistance '{sheets[0]}', '{vias[0]}' is not a number")
-
 
 
 def read_plate(path):

@@ -53,7 +53,6 @@ SHOWN = 10
 USAGE = f"usage: $PYTHON_EXE rules/{PROGRAM} CELL.gds [CELL.gds ...]"
 
 
-
 class Rule(NamedTuple):
     name: str
     layer: str
@@ -138,7 +137,6 @@ def read_layers():
     if missing:
         raise CheckError(f"{path}: the kit's layer table has no {', '.join(missing)}")
     return path, found
-
 
 
 def units(layout, value, what, cell):
