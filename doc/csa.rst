@@ -44,7 +44,7 @@ Ports
      - detector node, DC at one Vbe
    * - OUT
      - output
-     - buffered output, steps down for positive charge
+     - buffered output for a load of up to 1 pF, steps down for positive charge
    * - IBIAS
      - input
      - reference current sunk from the block, 10 µA nominal
